@@ -1,0 +1,51 @@
+# =====================================================================
+# Makefile   tyresamplebank builds, benches and sign-off
+# =====================================================================
+CONFIG   := signoff/tyresamplebank.toml
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+VENV     := .venv
+PYTHON   := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all function check test signoff pending decks bench clean
+
+# main job: whole circuit at the typical corner
+all: function
+
+function: $(VENV)/.done
+	signoff sim $(CONFIG) function --corner tt
+
+# python packages for the benches and tests
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# generated decks
+decks: $(VENV)/.done
+	$(PYTHON) benches/seqgen.py
+
+# one bench at one corner, e.g. make bench BENCH=loop CORNER=tt
+BENCH  ?= function
+CORNER ?= tt
+bench: $(VENV)/.done
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# test command: own tests, sign-off of every configuration, open items
+check: test signoff pending
+
+test: $(VENV)/.done
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(VENV)/.done
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build $(VENV)

@@ -1,0 +1,361 @@
+#!/usr/bin/env python3
+# =====================================================================
+# seqgen.py   pin sequences and deck writer for whole-circuit benches
+# =====================================================================
+"""Writes the whole-circuit benches (function, inl, settle, power, droop).
+
+Run `python3 benches/seqgen.py` from the project root after changing the
+timing or the patterns; the decks it writes say that they are generated.
+"""
+
+import sys
+from pathlib import Path
+
+# ---------------------------------------------------------------------
+# Datasheet timing, in 20 ns sequencer cycles
+# ---------------------------------------------------------------------
+CYCLE_NS = 20
+WRITE_HIGH = 11
+WRITE_LOW = 3
+READ_HIGH = 21
+READ_LOW = 13
+SETUP = 1
+HOLD = 2
+ADC_START = 1          # ADC tracks one cycle after CLK rises, when ZR is open
+ADC_STOP = 1           # and holds one cycle before CLK falls
+EDGE_NS = 1.0
+STARTUP_NS = 3000      # bias start-up and first amplifier reset
+
+LOGIC_PINS = ["CLK", "WR", "RD", "D1", "D0", "C1", "C0"]
+TRIM_PINS = ["TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"]
+
+
+class Sequence:
+    """Piecewise-linear pin waveforms built from access commands."""
+
+    def __init__(self, vin_start=(1.5, 1.5, 1.5, 1.5), adc_start=2.5):
+        self.t = float(STARTUP_NS)
+        self.levels = {pin: [(0.0, 0.0)] for pin in LOGIC_PINS + ["ADC"]}
+        self.vin = [[(0.0, v)] for v in vin_start]
+        self.adc_start = adc_start
+        self.reads = []
+        self.writes = []
+
+    # waveform edits
+    def _set(self, pin, t, value):
+        points = self.levels[pin]
+        if points[-1][1] != value:
+            points.append((t, points[-1][1]))
+            points.append((t + EDGE_NS, value))
+
+    def _set_vin(self, channel, t, value):
+        points = self.vin[channel]
+        if points[-1][1] != value:
+            points.append((t, points[-1][1]))
+            points.append((t + EDGE_NS, value))
+
+    def _pins(self, t, wr, rd, row, channel):
+        self._set("WR", t, wr)
+        self._set("RD", t, rd)
+        self._set("D1", t, (row >> 1) & 1)
+        self._set("D0", t, row & 1)
+        self._set("C1", t, (channel >> 1) & 1)
+        self._set("C0", t, channel & 1)
+
+    # accesses
+    def write(self, row, values):
+        """All four channels into row; pins and inputs change one setup before CLK."""
+        start = self.t
+        self._pins(start, 1, 0, row, 0)
+        for channel, value in enumerate(values):
+            self._set_vin(channel, start, value)
+        rise = start + SETUP * CYCLE_NS
+        fall = rise + WRITE_HIGH * CYCLE_NS
+        self._set("CLK", rise, 1)
+        self._set("CLK", fall, 0)
+        self.writes.append((row, list(values), rise, fall))
+        self.t = fall + WRITE_LOW * CYCLE_NS - SETUP * CYCLE_NS
+
+    def read(self, row, channel, label=None, high=READ_HIGH):
+        start = self.t
+        self._pins(start, 0, 1, row, channel)
+        rise = start + SETUP * CYCLE_NS
+        fall = rise + high * CYCLE_NS
+        self._set("CLK", rise, 1)
+        self._set("ADC", rise + ADC_START * CYCLE_NS, 1)
+        self._set("ADC", fall - ADC_STOP * CYCLE_NS, 0)
+        self._set("CLK", fall, 0)
+        strobe = fall - ADC_STOP * CYCLE_NS - 1.0
+        self.reads.append((row, channel, rise, fall, strobe, label))
+        self.t = fall + READ_LOW * CYCLE_NS - SETUP * CYCLE_NS
+
+    def idle(self, cycles):
+        self.t += cycles * CYCLE_NS
+
+    def end(self):
+        return self.t + SETUP * CYCLE_NS
+
+    # deck text
+    @staticmethod
+    def _pwl(points, scale):
+        body = " ".join(f"{t:g}n {v * scale:g}" if scale != "vdd" else f"{t:g}n {{{v}*vdd}}"
+                        for t, v in points)
+        return body
+
+    def sources(self):
+        lines = ["* supplies and common mode",
+                 "VDD       vdd   0     {vdd}",
+                 "VCMSRC    vcms  0     {vcm}",
+                 "RVCM      vcms  vcm   200",
+                 "",
+                 "* channel inputs through the sensor source resistance"]
+        for channel, points in enumerate(self.vin):
+            pwl = " ".join(f"{t:g}n {v:g}" for t, v in points)
+            lines.append(f"VINSRC{channel}  vins{channel} 0 PWL({pwl})")
+            lines.append(f"RVIN{channel}     vins{channel} vin{channel} 1k")
+        lines += ["", "* logic pins, 1 ns edges through 100 Ohm"]
+        for pin in LOGIC_PINS:
+            pwl = " ".join(f"{t:g}n {{{v}*vdd}}" for t, v in self.levels[pin])
+            net = pin.lower()
+            lines.append(f"V{pin}SRC  {net}s 0 PWL({pwl})")
+            lines.append(f"R{pin}     {net}s {net} 100")
+        return lines
+
+    def adc(self):
+        pwl = " ".join(f"{t:g}n {{{v}*vdd}}" for t, v in self.levels["ADC"])
+        pwln = " ".join(f"{t:g}n {{{1 - v}*vdd}}" for t, v in self.levels["ADC"])
+        return ["* ADC input: track switch and 4 pF holding the previous sample",
+                f"VADCG     adcg  0 PWL({pwl})",
+                f"VADCGN    adcgn 0 PWL({pwln})",
+                "XADCN     vout  adcg  adc 0   sg13_hv_nmos w=4u l=0.45u",
+                "XADCP     vout  adcgn adc vdd sg13_hv_pmos w=8u l=0.4u",
+                "CADC      adc   0     4p",
+                f".ic v(adc)={self.adc_start:g}"]
+
+
+def trim_sources(code=0):
+    sign = 1 if code < 0 else 0
+    magnitude = abs(code)
+    bits = [sign] + [(magnitude >> k) & 1 for k in (3, 2, 1, 0)]
+    lines = ["* trim code, static"]
+    for pin, bit in zip(TRIM_PINS, bits):
+        lines.append(f"V{pin}  {pin.lower()} 0 {{{bit}*vdd}}")
+    return lines
+
+
+def dut():
+    return ["* macro",
+            "XDUT vdd 0 vcm vin0 vin1 vin2 vin3 vout clk wr rd d1 d0 c1 c0",
+            "+    trim4 trim3 trim2 trim1 trim0 tsb_top"]
+
+
+def header(title, generator_note=True):
+    lines = [title]
+    if generator_note:
+        lines.append("* Generated by benches/seqgen.py; edit the generator, not this deck.")
+    lines += [".include cells/tsb_array.spice",
+              ".include cells/tsb_top.spice",
+              ".options method=gear reltol=1e-4",
+              ""]
+    return lines
+
+
+# ---------------------------------------------------------------------
+# Function bench
+# ---------------------------------------------------------------------
+def pattern_values():
+    """16 distinct values; read order alternates a low and a high cell."""
+    low = [round(0.50 + 0.04 * k, 3) for k in range(8)]
+    high = [round(2.50 - 0.04 * k, 3) for k in range(8)]
+    order = []
+    for k in range(8):
+        order += [low[k], high[k]]
+    return order
+
+
+def function_deck():
+    values = pattern_values()
+    # cell n = 4 d + c is read n-th, so value n goes to row n // 4, channel n % 4
+    seq = Sequence(adc_start=2.5)
+    for row in range(4):
+        seq.write(row, [values[4 * row + c] for c in range(4)])
+    for n in range(16):
+        seq.read(n // 4, n % 4, label=f"r{n}")
+    repeat_cell = 5
+    for k in range(16):
+        seq.read(repeat_cell // 4, repeat_cell % 4, label=f"q{k}")
+    stop = seq.end()
+
+    lines = header("tyresamplebank function: 16 writes, 16 reads, one cell read 16 times")
+    lines += seq.sources() + [""] + trim_sources(0) + [""] + dut() + [""] + seq.adc()
+    lines += ["", f".tran 0.2n {stop:g}n", "", ".control",
+              "save v(adc) v(xdut.sum) v(vcm)",
+              "run",
+              "", "* ADC value of every read, one line each for the post script",
+              "echo \"# label kind written_v read_v\" > function_reads.txt"]
+    for row, channel, rise, fall, strobe, label in seq.reads:
+        n = 4 * row + channel
+        kind = "pattern" if label.startswith("r") else "repeat"
+        lines.append(f"meas tran {label} find v(adc) at={strobe:g}n")
+        lines.append(f"echo \"{label} {kind} {values[n]:g} $&{label}\" >> function_reads.txt")
+    lines += ["", "* lowest SUM and VCM bus voltages",
+              "meas tran sum_min_v min v(xdut.sum) from=100n",
+              "meas tran vcm_min_v min v(vcm) from=100n",
+              "echo \"sum_min_v = $&sum_min_v\"",
+              "echo \"vcm_min_v = $&vcm_min_v\"",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------
+# INL bench
+# ---------------------------------------------------------------------
+INL_POINTS = 17
+
+
+def inl_ramp():
+    return [round(0.5 + 2.0 * k / (INL_POINTS - 1), 4) for k in range(INL_POINTS)]
+
+
+def inl_deck():
+    ramp = inl_ramp()
+    seq = Sequence(adc_start=2.5)
+    for k, value in enumerate(ramp):
+        reverse = ramp[INL_POINTS - 1 - k]
+        seq.write(0, [value, reverse, reverse, reverse])
+        seq.read(0, 0, label=f"p{k}")
+    stop = seq.end()
+
+    lines = header("tyresamplebank inl: 17-point write-read ramp on channel 0")
+    lines += seq.sources() + [""] + trim_sources(0) + [""] + dut() + [""] + seq.adc()
+    lines += ["", f".tran 0.2n {stop:g}n", "", ".control",
+              "save v(adc)",
+              "run",
+              "", "* ADC value of each point, written at full precision for the post script",
+              f"let vin = vector({INL_POINTS})",
+              f"let vout = vector({INL_POINTS})"]
+    for k, (row, channel, rise, fall, strobe, label) in enumerate(seq.reads):
+        lines.append(f"meas tran {label} find v(adc) at={strobe:g}n")
+        lines.append(f"let vin[{k}] = {ramp[k]:g}")
+        lines.append(f"let vout[{k}] = {label}")
+    lines += ["setscale vout vin", "wrdata inl_points.txt vout"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------
+# Settling bench
+# ---------------------------------------------------------------------
+SETTLE_HIGH = 50       # long read windows so that the final value is well defined
+
+
+def settle_deck():
+    seq = Sequence(adc_start=2.5)
+    seq.write(0, [0.5, 2.5, 1.5, 1.5])
+    # the 0.5 V read leaves 0.5 V on the ADC before the 2.5 V one, and back
+    seq.read(0, 0, label="warm", high=SETTLE_HIGH)
+    seq.read(0, 1, label="up", high=SETTLE_HIGH)
+    seq.read(0, 0, label="down", high=SETTLE_HIGH)
+    stop = seq.end()
+
+    lines = header("tyresamplebank settle: full-scale reads after the opposite full scale")
+    lines += seq.sources() + [""] + trim_sources(0) + [""] + dut() + [""] + seq.adc()
+    lines += ["", f".tran 0.1n {stop:g}n", "", ".control",
+              "save v(vout)",
+              "run",
+              "", "* read windows: direction, CLK rise, end of the ADC window",
+              "echo \"# direction t_rise_s t_end_s\" > settle_edges.txt"]
+    for row, channel, rise, fall, strobe, label in seq.reads[1:]:
+        lines.append(f"echo \"{label} {rise * 1e-9:g} {strobe * 1e-9:g}\" >> settle_edges.txt")
+    lines += ["set wr_singlescale",
+              "wrdata settle_wave.txt v(vout)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------
+# Power bench
+# ---------------------------------------------------------------------
+def power_deck():
+    seq = Sequence(adc_start=2.5)
+    seq.write(0, [0.5, 2.5, 0.5, 2.5])
+    start_reads = seq.t
+    for k in range(4):
+        seq.read(0, k % 4, label=f"r{k}")
+    stop_reads = seq.t
+    stop = seq.end()
+
+    lines = header("tyresamplebank power: continuous reads at the datasheet timing")
+    lines += seq.sources() + [""] + trim_sources(0) + [""] + dut() + [""] + seq.adc()
+    lines += ["", f".tran 0.2n {stop:g}n", "", ".control",
+              "save i(vdd) v(vdd)",
+              "run",
+              f"meas tran supply_a avg i(vdd) from={start_reads + SETUP * CYCLE_NS:g}n to={stop_reads + SETUP * CYCLE_NS:g}n",
+              f"meas tran supply_v avg v(vdd) from={start_reads + SETUP * CYCLE_NS:g}n to={stop_reads + SETUP * CYCLE_NS:g}n",
+              "let read_mw = -supply_a * supply_v * 1000",
+              "echo \"read_mw = $&read_mw\"",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------
+# Droop bench
+# ---------------------------------------------------------------------
+HOLD_NS = 100000
+
+
+def droop_deck():
+    seq = Sequence(vin_start=(0.5, 2.5, 0.5, 2.5), adc_start=1.5)
+    seq.write(0, [0.5, 2.5, 0.5, 2.5])
+    seq.read(0, 0, label="low_before")
+    seq.read(0, 1, label="high_before")
+    # opposite line levels while the row holds
+    hold_start = seq.t
+    for channel, value in enumerate([2.5, 0.5, 2.5, 0.5]):
+        seq._set_vin(channel, hold_start, value)
+    seq.t = hold_start + HOLD_NS
+    for channel, value in enumerate([0.5, 2.5, 0.5, 2.5]):
+        seq._set_vin(channel, seq.t - 200, value)
+    seq.read(0, 0, label="low_after")
+    seq.read(0, 1, label="high_after")
+    stop = seq.end()
+
+    lines = header("tyresamplebank droop: 100 us hold against the opposite line levels")
+    lines += seq.sources() + [""] + trim_sources(0) + [""] + dut() + [""] + seq.adc()
+    lines += ["", f".tran 0.5n {stop:g}n", "", ".control",
+              "save v(adc)",
+              "run"]
+    for row, channel, rise, fall, strobe, label in seq.reads:
+        lines.append(f"meas tran {label} find v(adc) at={strobe:g}n")
+    lines += ["let low_mv = abs(low_after - low_before) * 1000",
+              "let high_mv = abs(high_after - high_before) * 1000",
+              "let droop_mv = low_mv",
+              "if high_mv > droop_mv",
+              "  let droop_mv = high_mv",
+              "end",
+              "echo \"droop_low_mv = $&low_mv\"",
+              "echo \"droop_high_mv = $&high_mv\"",
+              "echo \"droop_mv = $&droop_mv\"",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+DECKS = {
+    "benches/function.sp": function_deck,
+    "benches/inl.sp": inl_deck,
+    "benches/settle.sp": settle_deck,
+    "benches/power.sp": power_deck,
+    "benches/droop.sp": droop_deck,
+}
+
+
+def main(argv):
+    root = Path(__file__).resolve().parent.parent
+    for name, build in DECKS.items():
+        (root / name).write_text(build())
+        print(f"wrote {name}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

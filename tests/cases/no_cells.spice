@@ -1,0 +1,3 @@
+*=====================================================================
+* no_cells.spice   empty cell netlist for stand-in bench tests
+*=====================================================================

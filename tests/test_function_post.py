@@ -1,0 +1,81 @@
+# =====================================================================
+# test_function_post.py   error count of the pattern test
+# =====================================================================
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import function_post  # noqa: E402
+
+
+def reads_text(pattern, repeat):
+    lines = ["# label kind written_v read_v"]
+    for k, (written, measured) in enumerate(pattern):
+        lines.append(f"r{k} pattern {written} {measured}")
+    for k, measured in enumerate(repeat):
+        lines.append(f"q{k} repeat 1.5 {measured}")
+    return "\n".join(lines) + "\n"
+
+
+def test_clean_pattern_has_no_error():
+    text = reads_text([(0.5, 0.5012), (2.5, 2.4970)], [1.5003, 1.5001, 1.5004])
+    result = function_post.count_errors(function_post.parse(text))
+    assert result["errors"] == 0
+    assert result["worst_read_mv"] == pytest.approx(3.0, abs=1e-6)
+    assert result["read_shift_mv"] == pytest.approx(0.3, abs=1e-6)
+
+
+def test_read_off_by_more_than_5_mv_counts_either_sign():
+    text = reads_text([(0.5, 0.5051), (2.5, 2.4949), (1.0, 1.0049)], [1.5, 1.5])
+    assert function_post.count_errors(function_post.parse(text))["errors"] == 2
+
+
+def test_tolerance_is_5_mv_not_10_or_2_5():
+    # 4 mV passes and 6 mV fails: catches a factor of 2 either way
+    ok = reads_text([(1.0, 1.004)], [1.5, 1.5])
+    bad = reads_text([(1.0, 1.006)], [1.5, 1.5])
+    assert function_post.count_errors(function_post.parse(ok))["errors"] == 0
+    assert function_post.count_errors(function_post.parse(bad))["errors"] == 1
+
+
+@pytest.mark.parametrize("repeat", [[1.5, 1.5015], [1.5015, 1.5]])
+def test_repeat_shift_counted_once_in_both_orders(repeat):
+    text = reads_text([(1.0, 1.0)], repeat + [1.5007])
+    result = function_post.count_errors(function_post.parse(text))
+    assert result["errors"] == 1
+    assert result["read_shift_mv"] == pytest.approx(1.5, abs=1e-6)
+
+
+def test_repeat_shift_under_1_mv_passes():
+    text = reads_text([(1.0, 1.0)], [1.5, 1.5009, 1.5004])
+    assert function_post.count_errors(function_post.parse(text))["errors"] == 0
+
+
+@pytest.mark.parametrize("text", [
+    "r0 pattern 0.5\n",
+    "r0 pattern 0.5 abc\nq0 repeat 1.5 1.5\nq1 repeat 1.5 1.5\n",
+    "r0 other 0.5 0.5\n",
+    "r0 pattern 0.5 nan\nq0 repeat 1.5 1.5\nq1 repeat 1.5 1.5\n",
+])
+def test_garbled_lines_fail(text):
+    with pytest.raises(ValueError):
+        function_post.count_errors(function_post.parse(text))
+
+
+def test_missing_reads_fail():
+    with pytest.raises(ValueError):
+        function_post.count_errors(function_post.parse("# nothing\n"))
+    with pytest.raises(ValueError):
+        function_post.count_errors(function_post.parse("r0 pattern 1 1\n"))
+
+
+def test_missing_file_fails(tmp_path):
+    assert function_post.main([str(tmp_path)]) == 1
+
+
+def test_file_prints_errors(tmp_path, capsys):
+    (tmp_path / "function_reads.txt").write_text(reads_text([(0.5, 0.52)], [1.5, 1.5]))
+    assert function_post.main([str(tmp_path)]) == 0
+    assert "errors = 1" in capsys.readouterr().out

@@ -1,0 +1,73 @@
+#=====================================================================
+# test_offset_bench.py   offset bench against the stand-in top
+#=====================================================================
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+SECTIONS = {"MOSlv": "mos_tt", "MOShv": "mos_tt", "RES": "res_typ", "CAP": "cap_typ", "HBT": "hbt_typ"}
+
+
+def header(folder, seed=None):
+    """A typical-corner header as signoff writes one, with the mismatch sections when seeded."""
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+    end = "_mismatch" if seed else ""
+    lines = [f".lib {models}/corner{name}.lib {section}{end}" for name, section in SECTIONS.items()]
+    lines += [f".lib {models}/cornerDIO.lib dio_tt", f".include {models}/sg13g2_bondpad.lib",
+              f".option seed={seed or 1}", ".temp 27", ".param vdd=3.3", ".param vcm=1.2"]
+    path = folder / f"header_{seed or 0}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def standin(folder, offset_mv):
+    path = folder / "standin_top.spice"
+    text = (CASES / "standin_top.spice").read_text()
+    path.write_text(text.replace(".param standin_offset_mv = 2.0", f".param standin_offset_mv = {offset_mv}"))
+    return path
+
+
+def bench(folder, top, header_path):
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "offset.py"), "--top", str(top), "--folder",
+                           str(folder / "run"), "--header", str(header_path), "--netlist",
+                           str(CASES / "no_cells.spice")], cwd=ROOT, stdout=subprocess.PIPE,
+                          stderr=subprocess.PIPE, text=True)
+    figures = {}
+    for line in done.stdout.splitlines():
+        if "=" in line and not line.startswith("#"):
+            name, value = line.split("=")
+            figures[name.strip()] = float(value)
+    return done, figures
+
+
+def test_known_offset_without_mismatch(tmp_path):
+    done, found = bench(tmp_path, standin(tmp_path, 2.5), header(tmp_path))
+    assert done.returncode == 0, done.stderr
+    assert found["untrimmed_mv"] == pytest.approx(2.5, abs=0.01)
+    assert found["untrimmed_a_mv"] == pytest.approx(2.5, abs=0.01)
+    assert found["trim_code"] == -6
+    assert found["residual_mv"] == pytest.approx(0.2, abs=0.01)
+    # worst point -40 C and 3.0 V: -0.2 - 0.004 * 67 - 0.3 * 0.3 mV
+    assert found["trimmed_mv"] == pytest.approx(0.558, abs=0.01)
+
+
+def test_mismatch_draw_repeats(tmp_path):
+    done, found = bench(tmp_path, standin(tmp_path, 0.0), header(tmp_path, seed=5))
+    assert done.returncode == 0, done.stderr
+    assert found["untrimmed_a_mv"] == found["untrimmed_b_mv"]
+    assert abs(found["untrimmed_a_mv"]) > 0.05
+    assert found["trim_code"] * found["untrimmed_a_mv"] < 0
+    assert found["residual_mv"] <= 0.225 + 0.01
+
+
+def test_failed_simulation_exits_nonzero(tmp_path):
+    top = tmp_path / "broken_top.spice"
+    top.write_text((CASES / "standin_top.spice").read_text().replace("sg13_hv_nmos", "no_such_device"))
+    done, found = bench(tmp_path, top, header(tmp_path))
+    assert done.returncode != 0
+    assert "trimmed_mv" not in found
