@@ -3,17 +3,19 @@ tyresamplebank noise: sampling, reset and read terms from .noise
 * noise.sp   input-referred noise of one write and read
 *=====================================================================
 * ngspice has no periodic noise analysis, so each term is the noise
-* frozen or passed in one phase, integrated from .noise, and the total
-* is an estimate. A noiseless resistor gives the read loop its DC point.
+* frozen or passed in one phase, from .noise, and the total is an
+* estimate. Spectra start at 1 kHz because slower noise stays put over a
+* write and read and is part of the offset. A noiseless resistor gives
+* the read loop its DC point.
 .include cells/tsb_array.spice
 
 * supplies and common mode
 VDD       vdd   0     {vdd}
-VCMSRC    vcms  0     {vcm}
+VCMSRC    vcms  0     dc {vcm} ac 1
 RVCM      vcms  vcm   200
 
 * channel input through the sensor source resistance
-VINSRC    vins  0     1.5
+VINSRC    vins  0     dc 1.5 ac 1
 RVIN      vins  l     1k
 
 * bias and read amplifier, trim at code 0
@@ -44,31 +46,26 @@ VZR       zr    0     {reset*vdd}
 * sampling: WT and WB on, noise across the cell frozen when WT opens
 alterparam write=1
 reset
-noise v(xcell.t, xcell.b) VINSRC dec 20 1 1e11
-let ktc_uv = sqrt(noise2.onoise_total) * 1e6
+noise v(xcell.t, xcell.b) VINSRC dec 20 1e3 1e11
 
 * reset: amplifier in unity gain through ZR, noise frozen on SUM
 alterparam write=0
 alterparam reset=1
 reset
-noise v(sum) VCMSRC dec 20 1 1e11
-let reset_sum_uv = sqrt(noise4.onoise_total) * 1e6
+noise v(sum) VCMSRC dec 20 1e3 1e11
 
 * read: cell flipped around the amplifier, noise at OUT
 alterparam reset=0
 alterparam read=1
 reset
-noise v(out) VCMSRC dec 20 1 1e11
-let read_uv = sqrt(noise6.onoise_total) * 1e6
+noise v(out) VCMSRC dec 20 1e3 1e11
 
-* terms, input-referred in uV; SUM passes C_SUM / C = 0.6 pF / 2 pF of its reset noise
-let reset_uv = reset_sum_uv * 0.3
-let total_uv = sqrt(ktc_uv^2 + reset_uv^2 + read_uv^2)
-echo "reset_sum_uv = $&reset_sum_uv"
-echo "ktc_uv = $&ktc_uv"
-echo "reset_uv = $&reset_uv"
-echo "read_uv = $&read_uv"
-echo "total_uv = $&total_uv"
-echo "note: total_uv is an estimate from .noise"
+* spectra for the post script, which integrates them
+setplot noise1
+wrdata noise_sampling.txt onoise_spectrum
+setplot noise3
+wrdata noise_reset.txt onoise_spectrum
+setplot noise5
+wrdata noise_read.txt onoise_spectrum
 .endc
 .end

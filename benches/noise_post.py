@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+# =====================================================================
+# noise_post.py   noise terms of one write and read
+# =====================================================================
+"""Integrates the three spectra that benches/noise.sp writes.
+
+Each file holds `frequency spectrum` lines (Hz, V/sqrt(Hz)) as ngspice's
+wrdata writes them. The sampling term is the noise across the cell, the
+reset term is the noise on SUM scaled by C_SUM / C, and the read term is
+the noise at OUT of the flip-around loop.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+C_SUM = 0.6e-12        # SUM total, wire and pair gates included
+C_CELL = 2.0e-12
+
+FILES = {"ktc_uv": "noise_sampling.txt",
+         "reset_sum_uv": "noise_reset.txt",
+         "read_uv": "noise_read.txt"}
+
+
+def integrated_rms(frequency, density):
+    """RMS voltage of a one-sided spectral density (V/sqrt(Hz))."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape:
+        raise ValueError("frequency and density must be equal-length vectors")
+    if len(frequency) < 2:
+        raise ValueError("fewer than two frequencies")
+    if not np.all(np.isfinite(frequency)) or not np.all(np.isfinite(density)):
+        raise ValueError("NaN or infinite value in the spectrum")
+    if np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequencies do not increase")
+    if np.any(density < 0):
+        raise ValueError("negative spectral density")
+    return float(np.sqrt(np.trapezoid(density ** 2, frequency)))
+
+
+def read_spectrum(path):
+    if not path.is_file():
+        raise ValueError(f"{path.name} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ValueError(f"{path.name}: {error}") from None
+    if data.shape[1] != 2:
+        raise ValueError(f"{path.name}: expected 2 columns, got {data.shape[1]}")
+    return data[:, 0], data[:, 1]
+
+
+def terms(folder):
+    values = {name: integrated_rms(*read_spectrum(folder / file)) * 1e6
+              for name, file in FILES.items()}
+    values["reset_uv"] = values["reset_sum_uv"] * C_SUM / C_CELL
+    values["total_uv"] = float(np.sqrt(values["ktc_uv"] ** 2 + values["reset_uv"] ** 2
+                                       + values["read_uv"] ** 2))
+    return values
+
+
+def main(argv):
+    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        values = terms(folder)
+    except ValueError as error:
+        print(f"noise_post: {error}", file=sys.stderr)
+        return 1
+    for name in ("ktc_uv", "reset_sum_uv", "reset_uv", "read_uv", "total_uv"):
+        print(f"{name} = {values[name]:.4g}")
+    print("# total_uv is an estimate from .noise")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

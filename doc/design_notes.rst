@@ -1,0 +1,109 @@
+=====================================================================
+Tyresamplebank design notes
+=====================================================================
+
+Each note records a design failure met while the first circuit was built, with its cause and
+fix. Figures come from schematic simulations at the typical corner unless a note names another.
+
+1. Read amplifier
+=================
+
+1.1 Offset drift with temperature
+---------------------------------
+
+The untrimmed offset moved 2.1 mV from 27 to 125 C. The two first-stage drains sat 0.7 V apart,
+so the pair's output conductance and the loads' mismatch did not cancel. The second-stage driver
+now runs at the loads' gate voltage over temperature, which equalises both drains, and the drift
+is about 0.05 mV.
+
+1.2 Phase margin in unity-gain reset
+------------------------------------
+
+The reset loop had 59 degrees because the mirror pole of the first stage sat near the crossover.
+Rz was raised and the loads and second-stage driver were reshaped, giving 70 degrees at tt.
+
+1.3 Read noise
+--------------
+
+The first cut read 141 uV at 27 C. A large Rz adds kT Rz gm6 / CL at OUT, and bias noise
+reached OUT through the mirrors. Rz is now about 1.2 / gm6, Cc is 6.9 pF, the second-stage
+source has a filtered local bias, and VBP and the local bias carry MOS bypass capacitors.
+
+1.4 Slow recovery after the output swings
+-----------------------------------------
+
+Reads first settled in 465 ns. OUT swings kicked VBP through the second-stage source's
+gate-drain capacitance, and the beta multiplier recovered slowly. The source now hangs on its
+own local diode and VBP has an 18 pF bypass, so reads settle in 191 ns.
+
+1.5 RC filter on VBP
+--------------------
+
+An RC filter on VBP made settling worse, because the kick then decayed with the filter's time
+constant. The filter was moved out of the fast path into the local bias.
+
+2. Bias and trim
+================
+
+2.1 Start-up at -40 C
+---------------------
+
+The bias did not start at tt, -40 C. A strong sense device held the start-up node low from a
+stalled low-current state. It is now a weak w=1u l=4u device.
+
+2.2 Start-up figure of the slow ramp
+------------------------------------
+
+The 100 us ramp figure was inflated because the probe current moved with the supply through
+channel-length modulation. The probes now run at a fixed 1 V drain.
+
+2.3 Trim bench operating point at sf
+------------------------------------
+
+The trim bench's operating point failed at sf. The tolerances were relaxed for that bench, a
+nodeset gives the starting point, and a failed point now prints 999 instead of a number.
+
+3. Whole circuit
+================
+
+3.1 Operating point with empty cells
+------------------------------------
+
+The whole-circuit operating point diverged (NaN on every node, "trouble with node vcm"). With
+every switch open, each cell's T and B have no DC path, and gmin and source stepping both fail.
+A shunt of 1e11 Ohm on every node converged but would add 0.6 mV of droop. The benches now start
+every cell empty (T at 1.2 V, B at 1.5 V) with ``.ic``, which converges in seconds.
+
+3.2 Transient step
+------------------
+
+The first function run had not finished after 11 CPU-minutes. ngspice limits the step to the
+print step when no maximum is given, and a 0.2 ns print step forced 130,000 points. The decks now
+use 1 to 5 ns print steps and rely on the sources' breakpoints at every edge.
+
+4. Bench tooling
+================
+
+4.1 Measures with raw output
+----------------------------
+
+ngspice in batch refuses ``.meas`` together with ``-r``. The tooling runs the measures in a
+second ngspice on the raw file.
+
+4.2 Temperature in a running session
+------------------------------------
+
+A ``.temp`` line in a deck overrides ``.option temp``. The offset bench sets temperature with
+the ``option temp=`` command in its running session.
+
+4.3 Idle BLAS threads
+---------------------
+
+numpy's idle OpenBLAS threads doubled the CPU time of a sample. The scripts set
+``OPENBLAS_NUM_THREADS=1``.
+
+4.4 Start-up file of a command bench
+------------------------------------
+
+signoff sets ``SPICE_USERINIT_DIR``, which hides a local ``.spiceinit``. The offset bench writes
+its own start-up file into its run folder and points that variable there.

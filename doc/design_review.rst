@@ -1,0 +1,108 @@
+=====================================================================
+Tyresamplebank design review
+=====================================================================
+
+1. Scope
+========
+
+The plan was reviewed before any circuit was drawn, by reading cases through it by hand from the
+kit's model files. A second reading of the plan added two cases (S1, S2). Each finding below has
+its failing case, its severity, the fix that is now in the circuit or the benches, and the test or
+run that covers it. A covering bench that has not met its figure yet is listed in
+``signoff/pending``.
+
+2. Findings
+===========
+
+The following table holds every finding with its fix and its covering test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Back-to-back reads with one 20 ns low cycle leave ZR closed for at most 16 ns, so SUM keeps
+       0.3 to 1.1 V of the previous read and the next read is off by 0.15 to 0.5 V.
+     - serious
+     - CLK stays low at least 260 ns after a read (13 cycles), so ZR is closed at least 200 ns.
+     - ``function`` reads 16 cells alternating 0.5 V and 2.5 V at that timing.
+   * - R2
+     - Latches that are transparent while CLK is low pass a new address during the closing
+       sequence, and an unaddressed WB or RB closes for up to t_bp.
+     - serious
+     - Address and mode latches are enabled by the clock generator's IDLE, which is high only
+       after ZR has closed again. The datasheet hold time is 40 ns.
+     - ``select_timing`` toggles the pins at CLK fall -1, 0 and +1 ns and prints the highest
+       unaddressed gate voltage (limit 0.3 V). ``function`` writes rows 0 to 3 back to back and
+       reads right after a write.
+   * - R3
+     - A trim current copied from the bias scales with the pair's overdrive while the offset does
+       not, leaving 1.5 to 2.3 mV at 125 C after a 27 C trim.
+     - serious
+     - Input pair in strong inversion on the constant-gm bias, and a trim unit current of
+       VCM / R_trim from an rppd matched to the bias resistor.
+     - ``trim_lsb`` prints the input-referred LSB at codes +1, -1, +15 and -15 at -40, 27 and
+       125 C as a ratio to its 27 C value. ``offset`` measures at 125 C and 3.0 V.
+   * - R4
+     - RT and ZR channel charge left on T makes reads destructive, 0.6 to 1.25 mV a read.
+     - serious
+     - RT and ZR gates fall with slow edges, current-starved from VBN, while the loop holds both
+       sides.
+     - ``function`` reads one cell 16 times and counts a shift above 1 mV as an error.
+   * - R5
+     - The offset row alone is 1,500 transients, about fifteen times the planned CI time.
+     - major
+     - Runs are budgeted by count, one ngspice process per sample, planted faults on short rows.
+     - ``doc/cpu_time.rst`` keeps the CPU time of one run of each bench.
+   * - R6
+     - The model referenced the gain error to 0 V, off by 0.17 to 0.32 mV at the range ends.
+     - major
+     - Gain error is referenced to VCM in the model and in every bench.
+     - Model unit test, when the model is built (pending).
+   * - R7
+     - The summing-node reset noise was budgeted two times low.
+     - major
+     - Reset term is (C_SUM / C) times the unity-gain noise frozen on SUM, with C_SUM at most
+       0.6 pF.
+     - ``noise`` prints the sampling, reset and read terms apart.
+   * - R8
+     - An input above VCM + 1.6 V pulls SUM below ground at its read, and a weak VCM source lets
+       the VCM bus go below ground at a write.
+     - major
+     - Absolute limits in the datasheet (VIN at most VCM + 1.6 V, VCM source at most 200 Ohm).
+     - ``function`` prints the lowest SUM and VCM bus voltages.
+   * - R9
+     - A fixed 4 pF load hides the ADC's sampling kick.
+     - major
+     - Every read bench loads VOUT with a kit-transistor track switch and 4 pF that holds the
+       previous sample.
+     - ``settle``, ``function``, ``inl`` and ``offset``.
+   * - R10
+     - A 10-cycle write is exactly 200 ns at the pins.
+     - minor
+     - Writes are 11 cycles.
+     - Sequencer bench, when the sequencer is built (pending).
+   * - R11
+     - RT and RB resistance in the read loop adds a pole near 9 MHz.
+     - major
+     - The loop bench measures the read loop with RT and RB as the cell's transistors.
+     - ``loop`` prints the worse of the reset and read loops.
+   * - S1
+     - The ADC starts tracking at CLK rise while ZR is still closed, so the kick of its 4 pF is
+       pulled onto SUM and trapped there when ZR opens.
+     - serious
+     - The ADC tracks from one sequencer cycle (20 ns) after CLK rises, when ZR is open, until
+       20 ns before CLK falls. Settling is still timed from CLK rise.
+     - Every read bench drives its ADC switch with this timing (``benches/seqgen.py``).
+   * - S2
+     - A sequencer reset in the middle of a read returns CLK low for only a few cycles, so ZR is
+       closed for about 30 ns instead of 200 ns and the next read is off by up to 90 mV.
+     - serious
+     - Reset must enter the busy state with CLK low for the full 13 cycles before a command is
+       accepted.
+     - Not built yet: the sequencer and its bench with a reset in mid-read are pending.

@@ -1,0 +1,73 @@
+# =====================================================================
+# test_noise_post.py   spectrum integration of the noise bench
+# =====================================================================
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import noise_post  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+
+
+def one_pole(resistance, capacitance, temperature=300.0, start=1e3, stop=1e12):
+    """White resistor noise filtered by RC: integrates to kT/C."""
+    frequency = np.logspace(math.log10(start), math.log10(stop), 4001)
+    pole = 1 / (2 * math.pi * resistance * capacitance)
+    density = np.sqrt(4 * BOLTZMANN * temperature * resistance / (1 + (frequency / pole) ** 2))
+    return frequency, density
+
+
+def test_rc_integrates_to_kt_over_c():
+    frequency, density = one_pole(10e3, 2e-12)
+    expected = math.sqrt(BOLTZMANN * 300.0 / 2e-12)
+    assert noise_post.integrated_rms(frequency, density) == pytest.approx(expected, rel=0.01)
+
+
+def test_scales_with_capacitance_not_resistance():
+    small = noise_post.integrated_rms(*one_pole(10e3, 0.5e-12))
+    large = noise_post.integrated_rms(*one_pole(1e3, 2e-12))
+    assert small / large == pytest.approx(2.0, rel=0.01)
+
+
+@pytest.mark.parametrize("bad", [
+    ([1.0], [1e-9]),
+    ([1.0, 2.0], [1e-9]),
+    ([2.0, 1.0], [1e-9, 1e-9]),
+    ([1.0, 2.0], [1e-9, float("nan")]),
+    ([1.0, 2.0], [1e-9, -1e-9]),
+])
+def test_bad_spectra_fail(bad):
+    with pytest.raises(ValueError):
+        noise_post.integrated_rms(*bad)
+
+
+def write_spectra(folder, sampling, reset, read):
+    for name, (frequency, density) in (("noise_sampling.txt", sampling),
+                                       ("noise_reset.txt", reset),
+                                       ("noise_read.txt", read)):
+        np.savetxt(folder / name, np.column_stack([frequency, density]))
+
+
+def test_terms_scale_reset_and_add_in_quadrature(tmp_path):
+    flat = (np.array([1e3, 1e6 + 1e3]), np.array([30e-9, 30e-9]))   # 30 uV rms
+    wide = (np.array([1e3, 4e6 + 1e3]), np.array([20e-9, 20e-9]))   # 40 uV rms
+    write_spectra(tmp_path, flat, wide, flat)
+    values = noise_post.terms(tmp_path)
+    assert values["ktc_uv"] == pytest.approx(30.0, rel=1e-6)
+    assert values["reset_sum_uv"] == pytest.approx(40.0, rel=1e-6)
+    assert values["reset_uv"] == pytest.approx(12.0, rel=1e-6)
+    assert values["total_uv"] == pytest.approx(math.sqrt(30 ** 2 + 12 ** 2 + 30 ** 2), rel=1e-6)
+
+
+def test_missing_or_garbled_file_fails(tmp_path):
+    flat = (np.array([1e3, 2e3]), np.array([1e-9, 1e-9]))
+    write_spectra(tmp_path, flat, flat, flat)
+    (tmp_path / "noise_read.txt").write_text("1e3 abc\n")
+    assert noise_post.main([str(tmp_path)]) == 1
+    (tmp_path / "noise_read.txt").unlink()
+    assert noise_post.main([str(tmp_path)]) == 1
