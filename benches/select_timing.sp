@@ -6,6 +6,7 @@ tyresamplebank select and clock generator timing
 .include cells/tsb_array.spice
 .include cells/tsb_clkgen.spice
 .include cells/tsb_select.spice
+.include cells/tsb_bias.spice
 * A looser reltol stalls the step size on VBN where many nodes switch. The
 * shunt lets the operating point settle the cells' floating plates.
 .options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12 itl4=50
@@ -16,8 +17,7 @@ tyresamplebank select and clock generator timing
 Vdd     vdd   0     {vdd}
 Vload   vddl  0     {vdd}
 Vmid    mid   0     1.2
-Ibias   0     vbn   5u
-XMbias  vbn   vbn   0     0     sg13_hv_nmos w=2u l=2u       ; bias unit, 5 uA
+Xbias   vbp   vbn   vdd   0     tsb_bias                      ; the macro's own bias, so t_bp sees its spread
 
 *---------------------------------------------------------------------
 * logic inputs, 1 ns edges through 100 Ohm

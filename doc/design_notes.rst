@@ -63,10 +63,44 @@ channel-length modulation. The probes now run at a fixed 1 V drain.
 The trim bench's operating point failed at sf. The tolerances were relaxed for that bench, a
 nodeset gives the starting point, and a failed point now prints 999 instead of a number.
 
-3. Whole circuit
+3. Clock generator and select
+=============================
+
+3.1 Net names merged with ports
+-------------------------------
+
+Inner nets named like ports (d1, wr, wb0) merged with them, because SPICE names ignore case. The
+inner nets were renamed (d1q, wbp0).
+
+3.2 Unselected RT lines bumped
+------------------------------
+
+Unselected RT lines in the accessed row rose to 0.12 V. The internal pMOS node of the NOR driver
+coupled into lines that only the current-starved device held low. The column input now pulls down
+directly and the pMOS stack is reordered, which leaves a 0.04 V bump.
+
+3.3 PHL pulsed twice at sf
+--------------------------
+
+PHL was PHE or a delayed PHE, which leaves a gap when the PHE pulse is shorter than the delay.
+The delay now uses stages that PHE sets at once and that release slowly.
+
+3.4 Short non-overlap at tt
+---------------------------
+
+t_no was 2.2 ns at tt because the PHL-to-PHR delay was too short. Larger stage loads give 3.5 ns
+at tt and 3.1 ns at fs.
+
+3.5 Timestep too small on VBN
+-----------------------------
+
+The select bench stopped at ss and ff with reltol 1e-3 and 5e-4, where many nodes switch at once.
+It runs with reltol 1e-4 and itl4=50.
+
+4. Whole circuit
 ================
 
-3.1 Operating point with empty cells
+4.1 Operating point with empty cells
 ------------------------------------
 
 The whole-circuit operating point diverged (NaN on every node, "trouble with node vcm"). With
@@ -74,35 +108,35 @@ every switch open, each cell's T and B have no DC path, and gmin and source step
 A shunt of 1e11 Ohm on every node converged but would add 0.6 mV of droop. The benches now start
 every cell empty (T at 1.2 V, B at 1.5 V) with ``.ic``, which converges in seconds.
 
-3.2 Transient step
+4.2 Transient step
 ------------------
 
 The first function run had not finished after 11 CPU-minutes. ngspice limits the step to the
 print step when no maximum is given, and a 0.2 ns print step forced 130,000 points. The decks now
 use 1 to 5 ns print steps and rely on the sources' breakpoints at every edge.
 
-4. Bench tooling
+5. Bench tooling
 ================
 
-4.1 Measures with raw output
+5.1 Measures with raw output
 ----------------------------
 
 ngspice in batch refuses ``.meas`` together with ``-r``. The tooling runs the measures in a
 second ngspice on the raw file.
 
-4.2 Temperature in a running session
+5.2 Temperature in a running session
 ------------------------------------
 
 A ``.temp`` line in a deck overrides ``.option temp``. The offset bench sets temperature with
 the ``option temp=`` command in its running session.
 
-4.3 Idle BLAS threads
+5.3 Idle BLAS threads
 ---------------------
 
 numpy's idle OpenBLAS threads doubled the CPU time of a sample. The scripts set
 ``OPENBLAS_NUM_THREADS=1``.
 
-4.4 Start-up file of a command bench
+5.4 Start-up file of a command bench
 ------------------------------------
 
 signoff sets ``SPICE_USERINIT_DIR``, which hides a local ``.spiceinit``. The offset bench writes
