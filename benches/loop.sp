@@ -1,3 +1,4 @@
+tyresamplebank loop: phase margin of every amplifier loop
 *=====================================================================
 * loop.sp   phase margin of every amplifier loop
 *=====================================================================

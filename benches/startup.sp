@@ -1,3 +1,4 @@
+tyresamplebank startup: bias start-up from supply ramps
 *=====================================================================
 * startup.sp   bias start-up from 1 us and 100 us supply ramps
 *=====================================================================

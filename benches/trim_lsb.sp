@@ -1,3 +1,4 @@
+tyresamplebank trim_lsb: trim step over temperature
 *=====================================================================
 * trim_lsb.sp   trim step over temperature, input referred
 *=====================================================================

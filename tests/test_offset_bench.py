@@ -32,10 +32,10 @@ def standin(folder, offset_mv):
     return path
 
 
-def bench(folder, top, header_path):
+def bench(folder, top, header_path, *extra):
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "offset.py"), "--top", str(top), "--folder",
                            str(folder / "run"), "--header", str(header_path), "--netlist",
-                           str(CASES / "no_cells.spice")], cwd=ROOT, stdout=subprocess.PIPE,
+                           str(CASES / "no_cells.spice"), *extra], cwd=ROOT, stdout=subprocess.PIPE,
                           stderr=subprocess.PIPE, text=True)
     figures = {}
     for line in done.stdout.splitlines():
@@ -71,3 +71,26 @@ def test_failed_simulation_exits_nonzero(tmp_path):
     done, found = bench(tmp_path, top, header(tmp_path))
     assert done.returncode != 0
     assert "trimmed_mv" not in found
+
+
+def test_reads_of_one_transient_match_their_own(tmp_path):
+    done, found = bench(tmp_path, standin(tmp_path, 2.5), header(tmp_path), "--check-reads", "0,-6,3")
+    assert done.returncode == 0, done.stderr
+    for number, expected in enumerate((2.5, -0.2, 3.85)):
+        assert found[f"shared_{number}_mv"] == pytest.approx(expected, abs=0.01)
+        assert found[f"alone_{number}_mv"] == pytest.approx(found[f"shared_{number}_mv"], abs=0.001)
+
+    # trim pins move only while CLK is low, after ZR has closed
+    edges = {}
+    for line in done.stdout.splitlines():
+        if line.startswith("# ") and " edges at " in line:
+            name, times = line[2:].split(" edges at ")
+            edges[name] = [float(time) for time in times.split()[:-1]]
+    clk = edges.pop("clk")
+    assert len(clk) == 12
+    assert {name: len(times) for name, times in edges.items()} == {"trim4": 2, "trim3": 0, "trim2": 2, "trim1": 1,
+                                                                  "trim0": 1}
+    lows = list(zip(clk[3::4], clk[4::4]))
+    for name, times in edges.items():
+        for time in times:
+            assert any(fall + 30 < time < rise for fall, rise in lows), f"{name} moves at {time} ns"

@@ -2,6 +2,7 @@
 # test_spice.py   ngspice runs, logs and data files
 #=====================================================================
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -111,3 +112,53 @@ def test_run_deck_failed_measure(tmp_path):
 def test_run_deck_needs_saves(tmp_path):
     with pytest.raises(spice.SpiceError):
         spice.run_deck(RC_DECK.replace(".save v(a) v(b)\n", ""), tmp_path, ["tau"])
+
+
+# ---------------------------------------------------------------------
+# shared-library session, in a process of its own
+# ---------------------------------------------------------------------
+HELD = """
+import sys
+sys.path.insert(0, sys.argv[1])
+from tsb import spice
+session = spice.Session(sys.argv[2], max_points=int(sys.argv[3]))
+session.load("* held rc\\nv1 a 0 pwl(0 0)\\nr1 a b 1k\\nc1 b 0 10p\\n.save v(a) v(b)\\n.end\\n")
+try:
+    session.transient("1n 400n 0 1n", pause=100e-9)
+    print(f"held = {session.vector('time')[-1]:.6e}")
+    session.command("alter @v1[pwl] = [ 0 0 1.5e-07 0 1.51e-07 1 ]")
+    session.breakpoints([150e-9, 151e-9])
+    session.resume()
+    times = session.vector("time")
+    print(f"landed = {min(abs(times - 150e-9)):.3e}")
+    print(f"before = {session.value_at('v(b)', 149e-9):.6f}")
+    print(f"after = {session.value_at('v(b)', 161e-9):.6f}")
+    print(f"end = {times[-1]:.6e}")
+except spice.StepLimit:
+    print("limit = 1")
+"""
+
+
+def held_run(tmp_path, max_points):
+    done = subprocess.run([sys.executable, "-c", HELD, str(Path(__file__).resolve().parents[1] / "benches"),
+                           str(tmp_path / "held"), str(max_points)], stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                          text=True)
+    assert done.returncode == 0, done.stderr
+    return spice.parse_values(done.stdout, [line.split("=")[0].strip() for line in done.stdout.splitlines()
+                                            if "=" in line])
+
+
+def test_session_holds_and_resumes(tmp_path):
+    found = held_run(tmp_path, 200_000)
+    assert 100e-9 < found["held"] < 102e-9
+    assert found["landed"] < 1e-15
+    assert found["before"] == pytest.approx(0, abs=1e-6)
+    # 10 ns after a 1 ns edge at 150 ns
+    assert found["after"] == pytest.approx(1 - math.exp(-10.5 / 10), abs=0.01)
+    assert found["end"] == pytest.approx(400e-9)
+
+
+def test_session_step_limit_counts_across_resume(tmp_path):
+    found = held_run(tmp_path, 150)
+    assert 100e-9 < found["held"] < 102e-9
+    assert found["limit"] == 1 and "end" not in found

@@ -244,12 +244,16 @@ class Session:
         os.environ["SPICE_USERINIT_DIR"] = str(self.folder)
         os.chdir(self.folder)
 
+        # libgomp reads this once, when the library loads, and a resumed run ignores num_threads
+        os.environ["OMP_NUM_THREADS"] = "1"
         self.lib = ctypes.CDLL(find_libngspice())
         self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
         self.lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
         self.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
         self.lib.ngSpice_running.restype = ctypes.c_bool
+        self.lib.ngSpice_SetBkpt.argtypes = [ctypes.c_double]
+        self.lib.ngSpice_SetBkpt.restype = ctypes.c_bool
         self._callbacks = (_SEND_CHAR(self._char), _SEND_STAT(lambda *_: 0), _EXIT(self._exit),
                            _SEND_DATA(self._data), _SEND_INIT(lambda *_: 0), _BG_RUNNING(self._running))
         self.lib.ngSpice_Init(*self._callbacks, None)
@@ -307,26 +311,45 @@ class Session:
         path.write_text(deck if deck.rstrip().lower().endswith(".end") else deck.rstrip() + "\n.end\n")
         return self.command(f"source {path}")
 
-    def transient(self, arguments):
-        """Run 'tran arguments' and return the name of its plot."""
-        self.lines, self.points = [], 0
+    def transient(self, arguments, pause=None):
+        """Run 'tran arguments', held at the first step past pause (seconds) when given."""
+        self.points = 0
+        return self._background(f"bg_tran {arguments}", f"tran {arguments}", pause)
+
+    def resume(self, pause=None):
+        """Carry on with the held transient, up to the next pause or its end."""
+        return self._background("bg_resume", "resume", pause)
+
+    def breakpoints(self, times):
+        """Time points that the held transient must land on, for source edges set while it is held."""
+        for when in times:
+            if not self.lib.ngSpice_SetBkpt(when):
+                raise SpiceError(f"breakpoint at {when:g} s refused")
+
+    def _background(self, text, what, pause):
+        self.command("delete all")
+        if pause is not None:
+            self.command(f"stop when time > {pause:.6e}")
+        self.lines = []
         self.finished.clear()
         self.wake.clear()
-        self.log.write(f"> tran {arguments}\n")
-        status = self.lib.ngSpice_Command(f"bg_tran {arguments}".encode())
+        self.log.write(f"> {text}\n")
+        status = self.lib.ngSpice_Command(text.encode())
         if status != 0:
-            raise SpiceError(f"tran {arguments}: ngspice returned {status}")
+            raise SpiceError(f"{what}: ngspice returned {status}")
         self.wake.wait()
         if not self.finished.is_set():
             self.lib.ngSpice_Command(b"bg_halt")
             self.finished.wait()
-            self._check(f"tran {arguments}")
-            raise StepLimit(f"tran {arguments}: more than {self.max_points} time points")
+            self._check(what)
+            raise StepLimit(f"{what}: more than {self.max_points} time points")
         while self.lib.ngSpice_running():
             time.sleep(0.001)
-        self._check(f"tran {arguments}")
+        self._check(what)
         if self.points < 2:
-            raise SpiceError(f"tran {arguments}: no time points")
+            raise SpiceError(f"{what}: no time points")
+        if pause is not None and self.vector("time")[-1] <= pause:
+            raise SpiceError(f"{what}: ended at {self.vector('time')[-1]:g} s, before {pause:g} s")
         return self.lib.ngSpice_CurPlot().decode()
 
     def vector(self, name):
