@@ -97,10 +97,10 @@ Xeinv  phe0    pheb    VDD VSS tsb_clkgen_inv
 Xebuf  pheb    PHE     VDD VSS tsb_clkgen_buf
 
 * bottom-plate phase, down t_bp after PHE
-Xhold1 PHE     PHE     hold1   VDD VSS tsb_clkgen_holdn size=5u  ; RT fall and t_bp, 11.7 ns at tt
-Xhold2 hold1   pheb    hold2   VDD VSS tsb_clkgen_holdp size=5u
-Xhold3 hold2   PHE     hold3   VDD VSS tsb_clkgen_holdn size=5u
-Xhold4 hold3   pheb    phelate VDD VSS tsb_clkgen_holdp size=5u
+Xhold1 PHE     PHE     hold1   VDD VSS tsb_clkgen_holdn size=11.5u ; RT fall and t_bp, 54 ns at tt
+Xhold2 hold1   pheb    hold2   VDD VSS tsb_clkgen_holdp size=11.5u
+Xhold3 hold2   PHE     hold3   VDD VSS tsb_clkgen_holdn size=11.5u
+Xhold4 hold3   pheb    phelate VDD VSS tsb_clkgen_holdp size=11.5u
 Xlnor  PHE     phelate phlb    VDD VSS tsb_clkgen_nor2
 Xlbuf  phlb    PHL     VDD VSS tsb_clkgen_buf
 Xldel  PHL     phllate VDD VSS tsb_clkgen_delay2 size=5u    ; RB fall and t_no, 4.5 ns at tt

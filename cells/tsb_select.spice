@@ -51,16 +51,19 @@ XN     Y  A  VSS VSS sg13_hv_nmos w=3u   l=0.45u         ; 4 cells and 100 fF in
 XP     Y  A  VDD VDD sg13_hv_pmos w=6u   l=0.4u
 .ends tsb_select_drive
 
-* The falls of ZR and RT are limited by the VBN sink, so they take about
-* the same time at every corner and the switch charge returns through
-* the amplifier. B of the NOR must be static during an access: it pulls
-* down unstarved, to hold the unselected lines against the A edges.
-.subckt tsb_select_slownand2 A B Y VBN VDD VSS
+* The falls of ZR and RT are RC discharges of a MIM load through rppd,
+* so their slope through the switch threshold moves only with the MIM and
+* rppd corners and their channel charge returns through the amplifier. A
+* VBN-starved fall varied 2.2 times over the corners, which left up to
+* 0.1 mV on T per read. B of the NOR must be static during an access: it
+* pulls down unstarved, to hold the unselected lines against the A edges.
+.subckt tsb_select_slownand2 A B Y VDD VSS
 XPA    Y  A  VDD VDD sg13_hv_pmos w=4u   l=0.4u          ; fast rise
 XPB    Y  B  VDD VDD sg13_hv_pmos w=4u   l=0.4u
 XNA    Y  A  N   VSS sg13_hv_nmos w=3u   l=0.45u
 XNB    N  B  S   VSS sg13_hv_nmos w=3u   l=0.45u
-XS     S  VBN VSS VSS sg13_hv_nmos w=12u  l=2u           ; 6 x bias unit, about 30 uA
+XR     S  VSS VSS rppd w=0.5u l=41u                       ; 21 kOhm, tau 3 ns
+XC     Y  VSS cap_cmim w=8.2u l=8.2u                      ; 100 fF, 0.7 V/ns at 2 V
 .ends tsb_select_slownand2
 
 .subckt tsb_select_drivenor2 A B Y VDD VSS
@@ -70,12 +73,13 @@ XPA    P  A  VDD VDD sg13_hv_pmos w=8u   l=0.4u
 XPB    Y  B  P   VDD sg13_hv_pmos w=8u   l=0.4u
 .ends tsb_select_drivenor2
 
-.subckt tsb_select_slownor2 A B Y VBN VDD VSS
+.subckt tsb_select_slownor2 A B Y VDD VSS
 XPB    P  B  VDD VDD sg13_hv_pmos w=8u   l=0.4u          ; fast rise
 XPA    Y  A  P   VDD sg13_hv_pmos w=8u   l=0.4u
 XNA    Y  A  S   VSS sg13_hv_nmos w=2u   l=0.45u
-XS     S  VBN VSS VSS sg13_hv_nmos w=12u  l=2u           ; 6 x bias unit, about 30 uA
+XR     S  VSS VSS rppd w=0.5u l=215u                      ; 112 kOhm, tau 19 ns
 XNB    Y  B  VSS VSS sg13_hv_nmos w=2u   l=0.45u         ; holds the unselected
+XC     Y  VSS cap_cmim w=10u  l=10u                       ; 150 fF, 0.1 V/ns at 2 V
 .ends tsb_select_slownor2
 
 *---------------------------------------------------------------------
@@ -87,6 +91,8 @@ XNB    Y  B  VSS VSS sg13_hv_nmos w=2u   l=0.45u         ; holds the unselected
 + RB0 RB1 RB2 RB3 RB4 RB5 RB6 RB7 RB8 RB9 RB10 RB11 RB12 RB13 RB14 RB15
 + RBN0 RBN1 RBN2 RBN3 RBN4 RBN5 RBN6 RBN7 RBN8 RBN9 RBN10 RBN11 RBN12 RBN13 RBN14 RBN15
 + ZR VDD VSS
+
+* VBN stays on the port list but is left unused, see the slow drivers
 
 * latches, held from the start of an access until ZR is closed again
 Xidle  IDLE    idleb   VDD VSS tsb_select_inv
@@ -128,7 +134,7 @@ Xplrn  PHL rsel plrb VDD VSS tsb_select_nand2
 Xplri  plrb plr VDD VSS tsb_select_buf
 
 * amplifier reset, opened by PHR in a read
-Xzr    PHR rsel ZR VBN VDD VSS tsb_select_slownand2
+Xzr    PHR rsel ZR VDD VSS tsb_select_slownand2
 
 * rows, write
 Xwtn0  pew row0 wtq0 VDD VSS tsb_select_nand2
@@ -165,52 +171,52 @@ Xrtr2   per row2 rtrow2 VDD VSS tsb_select_nand2x
 Xrbr2   plr row2 rbrow2 VDD VSS tsb_select_nand2x
 Xrtr3   per row3 rtrow3 VDD VSS tsb_select_nand2x
 Xrbr3   plr row3 rbrow3 VDD VSS tsb_select_nand2x
-Xrt0     rtrow0 col0b RT0 VBN VDD VSS tsb_select_slownor2
+Xrt0     rtrow0 col0b RT0 VDD VSS tsb_select_slownor2
 Xrb0     rbrow0 col0b RB0 VDD VSS tsb_select_drivenor2
 Xrbn0    RB0 RBN0 VDD VSS tsb_select_drive
-Xrt1     rtrow0 col1b RT1 VBN VDD VSS tsb_select_slownor2
+Xrt1     rtrow0 col1b RT1 VDD VSS tsb_select_slownor2
 Xrb1     rbrow0 col1b RB1 VDD VSS tsb_select_drivenor2
 Xrbn1    RB1 RBN1 VDD VSS tsb_select_drive
-Xrt2     rtrow0 col2b RT2 VBN VDD VSS tsb_select_slownor2
+Xrt2     rtrow0 col2b RT2 VDD VSS tsb_select_slownor2
 Xrb2     rbrow0 col2b RB2 VDD VSS tsb_select_drivenor2
 Xrbn2    RB2 RBN2 VDD VSS tsb_select_drive
-Xrt3     rtrow0 col3b RT3 VBN VDD VSS tsb_select_slownor2
+Xrt3     rtrow0 col3b RT3 VDD VSS tsb_select_slownor2
 Xrb3     rbrow0 col3b RB3 VDD VSS tsb_select_drivenor2
 Xrbn3    RB3 RBN3 VDD VSS tsb_select_drive
-Xrt4     rtrow1 col0b RT4 VBN VDD VSS tsb_select_slownor2
+Xrt4     rtrow1 col0b RT4 VDD VSS tsb_select_slownor2
 Xrb4     rbrow1 col0b RB4 VDD VSS tsb_select_drivenor2
 Xrbn4    RB4 RBN4 VDD VSS tsb_select_drive
-Xrt5     rtrow1 col1b RT5 VBN VDD VSS tsb_select_slownor2
+Xrt5     rtrow1 col1b RT5 VDD VSS tsb_select_slownor2
 Xrb5     rbrow1 col1b RB5 VDD VSS tsb_select_drivenor2
 Xrbn5    RB5 RBN5 VDD VSS tsb_select_drive
-Xrt6     rtrow1 col2b RT6 VBN VDD VSS tsb_select_slownor2
+Xrt6     rtrow1 col2b RT6 VDD VSS tsb_select_slownor2
 Xrb6     rbrow1 col2b RB6 VDD VSS tsb_select_drivenor2
 Xrbn6    RB6 RBN6 VDD VSS tsb_select_drive
-Xrt7     rtrow1 col3b RT7 VBN VDD VSS tsb_select_slownor2
+Xrt7     rtrow1 col3b RT7 VDD VSS tsb_select_slownor2
 Xrb7     rbrow1 col3b RB7 VDD VSS tsb_select_drivenor2
 Xrbn7    RB7 RBN7 VDD VSS tsb_select_drive
-Xrt8     rtrow2 col0b RT8 VBN VDD VSS tsb_select_slownor2
+Xrt8     rtrow2 col0b RT8 VDD VSS tsb_select_slownor2
 Xrb8     rbrow2 col0b RB8 VDD VSS tsb_select_drivenor2
 Xrbn8    RB8 RBN8 VDD VSS tsb_select_drive
-Xrt9     rtrow2 col1b RT9 VBN VDD VSS tsb_select_slownor2
+Xrt9     rtrow2 col1b RT9 VDD VSS tsb_select_slownor2
 Xrb9     rbrow2 col1b RB9 VDD VSS tsb_select_drivenor2
 Xrbn9    RB9 RBN9 VDD VSS tsb_select_drive
-Xrt10    rtrow2 col2b RT10 VBN VDD VSS tsb_select_slownor2
+Xrt10    rtrow2 col2b RT10 VDD VSS tsb_select_slownor2
 Xrb10    rbrow2 col2b RB10 VDD VSS tsb_select_drivenor2
 Xrbn10   RB10 RBN10 VDD VSS tsb_select_drive
-Xrt11    rtrow2 col3b RT11 VBN VDD VSS tsb_select_slownor2
+Xrt11    rtrow2 col3b RT11 VDD VSS tsb_select_slownor2
 Xrb11    rbrow2 col3b RB11 VDD VSS tsb_select_drivenor2
 Xrbn11   RB11 RBN11 VDD VSS tsb_select_drive
-Xrt12    rtrow3 col0b RT12 VBN VDD VSS tsb_select_slownor2
+Xrt12    rtrow3 col0b RT12 VDD VSS tsb_select_slownor2
 Xrb12    rbrow3 col0b RB12 VDD VSS tsb_select_drivenor2
 Xrbn12   RB12 RBN12 VDD VSS tsb_select_drive
-Xrt13    rtrow3 col1b RT13 VBN VDD VSS tsb_select_slownor2
+Xrt13    rtrow3 col1b RT13 VDD VSS tsb_select_slownor2
 Xrb13    rbrow3 col1b RB13 VDD VSS tsb_select_drivenor2
 Xrbn13   RB13 RBN13 VDD VSS tsb_select_drive
-Xrt14    rtrow3 col2b RT14 VBN VDD VSS tsb_select_slownor2
+Xrt14    rtrow3 col2b RT14 VDD VSS tsb_select_slownor2
 Xrb14    rbrow3 col2b RB14 VDD VSS tsb_select_drivenor2
 Xrbn14   RB14 RBN14 VDD VSS tsb_select_drive
-Xrt15    rtrow3 col3b RT15 VBN VDD VSS tsb_select_slownor2
+Xrt15    rtrow3 col3b RT15 VDD VSS tsb_select_slownor2
 Xrb15    rbrow3 col3b RB15 VDD VSS tsb_select_drivenor2
 Xrbn15   RB15 RBN15 VDD VSS tsb_select_drive
 .ends tsb_select
