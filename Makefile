@@ -7,7 +7,7 @@ VENV     := .venv
 PYTHON   := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all function check test signoff pending decks bench clean
+.PHONY: all function check test signoff pending decks bench offset clean
 
 # main job: whole circuit at the typical corner
 all: function
@@ -30,6 +30,12 @@ BENCH  ?= function
 CORNER ?= tt
 bench: $(VENV)/.done
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# trim search and temperature-supply sweep on transistors, a few seeds;
+# too long for CI at 20 seeds and five corners, so its runs are recorded
+SAMPLES ?= 2
+offset: $(VENV)/.done
+	signoff sim benches/offset.toml offset --corner $(CORNER) --samples $(SAMPLES)
 
 # test command: own tests, sign-off of every configuration, open items
 check: test signoff pending

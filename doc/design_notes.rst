@@ -97,6 +97,26 @@ at tt and 3.1 ns at fs.
 The select bench stopped at ss and ff with reltol 1e-3 and 5e-4, where many nodes switch at once.
 It runs with reltol 1e-4 and itl4=50.
 
+3.6 Destructive reads
+---------------------
+
+Every read of a 2.5 V cell lowered it by 0.47 mV, 6.3 mV over 16 reads. The "slow" RT and ZR
+drivers were current-starved from VBN but drove only a few fF, so RT fell in 3 ns and ZR in
+1.5 ns. The read loop (5.6 MHz) could not follow, RT's channel charge split between T and SUM,
+and ZR's charge on SUM was shared onto T at the next read. The drivers now discharge each RT line
+through 112 kOhm into 150 fF and ZR through 21 kOhm into 100 fF, which spread less over the
+corners than a starved current. Slower is not better throughout: a slower RT moves the residue
+positive and a slower ZR negative, and a ZR slower than about 20 ns is still on when the ADC
+starts tracking. At tt the shift is now -28 uV a read for a 2.5 V cell and +9 uV for 0.5 V.
+
+3.7 Closing sequence and CLK low time
+-------------------------------------
+
+The slower RT needs a longer bottom-plate delay, so the closing sequence grew from 17 ns to
+62 to 67 ns. The first read after a write then started before IDLE and did nothing, and at ss an
+incomplete reset left charge on SUM that moved onto T (+92 uV a read). CLK low is now 4 cycles
+after a write and 14 cycles after a read, which keeps ZR closed at least 213 ns.
+
 4. Whole circuit
 ================
 
@@ -141,3 +161,16 @@ numpy's idle OpenBLAS threads doubled the CPU time of a sample. The scripts set
 
 signoff sets ``SPICE_USERINIT_DIR``, which hides a local ``.spiceinit``. The offset bench writes
 its own start-up file into its run folder and points that variable there.
+
+5.5 Trim pins through dependent sources
+---------------------------------------
+
+The offset bench drove the trim pins through a behavioural source and 100 Ohm, which made every
+time step of the macro take about 32 Newton iterations instead of 2 to 4. The trim pins now come
+from plain PWL sources.
+
+5.6 Threads after a resumed run
+-------------------------------
+
+A resumed libngspice transient left eight OpenMP threads spinning, 98 CPU-seconds for a check
+that takes 0.9. ``OMP_NUM_THREADS=1`` is set before libngspice loads.

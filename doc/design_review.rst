@@ -37,17 +37,19 @@ The following table holds every finding with its fix and its covering test.
      - serious
      - Address and mode latches are enabled by the clock generator's IDLE, which is high only
        after ZR has closed again. The datasheet hold time is 40 ns.
-     - ``select_timing`` toggles the pins at CLK fall -1, 0 and +1 ns and prints the highest
-       unaddressed gate voltage (limit 0.3 V). ``function`` writes rows 0 to 3 back to back and
-       reads right after a write.
+     - ``select_timing`` in ``signoff/tsb_blocks.toml`` toggles the pins at CLK fall -1, 0 and
+       +1 ns at tt, sf and fs, and holds the highest unaddressed gate voltage to 0.3 V and t_no
+       and t_bp to 2 ns. ``function`` writes rows 0 to 3 back to back and reads right after a
+       write.
    * - R3
      - A trim current copied from the bias scales with the pair's overdrive while the offset does
        not, leaving 1.5 to 2.3 mV at 125 C after a 27 C trim.
      - serious
      - Input pair in strong inversion on the constant-gm bias, and a trim unit current of
        VCM / R_trim from an rppd matched to the bias resistor.
-     - ``trim_lsb`` prints the input-referred LSB at codes +1, -1, +15 and -15 at -40, 27 and
-       125 C as a ratio to its 27 C value. ``offset`` measures at 125 C and 3.0 V.
+     - ``trim_lsb`` in ``signoff/tsb_blocks.toml`` prints the input-referred LSB at codes +1, -1,
+       +15 and -15 at -40, 27 and 125 C as a ratio to its 27 C value, at every corner, and holds
+       the change to 5%. ``offset`` (``make offset``) measures at 125 C and 3.0 V.
    * - R4
      - RT and ZR channel charge left on T makes reads destructive, 0.6 to 1.25 mV a read.
      - serious
@@ -58,7 +60,8 @@ The following table holds every finding with its fix and its covering test.
      - The offset row alone is 1,500 transients, about fifteen times the planned CI time.
      - major
      - Runs are budgeted by count, one ngspice process per sample, planted faults on short rows.
-     - ``doc/cpu_time.rst`` keeps the CPU time of one run of each bench.
+     - ``doc/cpu_time.rst`` keeps the CPU time of one run of each bench. The offset sweep costs
+       6.5 CPU-minutes a sample, so its 100 runs are a make target until a sample is cheaper.
    * - R6
      - The model referenced the gain error to 0 V, off by 0.17 to 0.32 mV at the range ends.
      - major

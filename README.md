@@ -45,11 +45,55 @@ The pins of `tsb_top` are listed below.
 | C1, C0 | input | channel of a read, latched while idle |
 | TRIM4..TRIM0 | input | offset trim, sign in TRIM4, magnitude in TRIM3..TRIM0 |
 
-## 3. Results
+## 3. Timing
 
-RESULTS_TABLE
+An access is framed by CLK and counted in 20 ns cycles of the MCU's sequencer. The minimum
+times are listed below.
 
-## 4. Building and checking
+| Step | Minimum | Cycles |
+|---|---|---|
+| CLK high, write | 220 ns | 11 |
+| CLK high, read | 420 ns | 21 |
+| CLK low after a write | 80 ns | 4 |
+| CLK low after a read (amplifier reset) | 280 ns | 14 |
+| pins stable before CLK rises | 10 ns | 1 |
+| pins held after CLK falls | 40 ns | 2 |
+| ADC tracking starts after CLK rises | 20 ns | 1 |
+| ADC holds before CLK falls | 20 ns | 1 |
+
+The ADC starts tracking one cycle after CLK rises, once the reset switch ZR is open, because a
+kick from its 4 pF while ZR is still closed would be trapped on SUM. Settling is still counted
+from CLK rise. WR and RD high together start no access, and pins that change during an access
+act only at the next one.
+
+## 4. Results
+
+All figures below come from the schematics, with estimated wire loads, simulated in ngspice by
+`signoff sim` at the typical corner unless the corner column names another. None comes from a
+layout or from the model, which are not built yet. The whole set at every corner is in the last
+`signoff run` (`build/signoff/*/report.json`), and the rows not met are listed in
+`signoff/pending`.
+
+| Row | Limit | Figure | Corner | Run |
+|---|---|---|---|---|
+| Pattern errors, 16 cells and one cell read 16 times | 0 | 0 errors | tt | `signoff sim ... function --corner tt` |
+| Shift of one cell over 16 reads | 1 mV | 0.50 mV | tt | same run |
+| Worst read error at trim code 0 | 5 mV | 1.09 mV | tt | same run |
+| Input-referred noise, one write and read (estimate from .noise) | 150 uV | 132 uV; ss 130, ff 136 | tt, ss, ff at 125 C | `noise` |
+| Endpoint INL, 17 points | 1.0 mV | 0.013 mV | tt | `inl` |
+| Read settling to 0.5 mV into 4 pF | 400 ns | 201 ns | tt | `settle` |
+| Droop, 100 us hold | 2 mV | 0.66 mV | ff, 125 C | `droop` |
+| Phase margin, worst loop | 60 deg | 70.1 deg; worst 67.6 at fs | all | `loop` |
+| Bias start-up after the supply reaches 90% | 10 us | 2.8 us | ss, 125 C | `startup` |
+| Read-mode power | 2.4 mW | 1.42 mW | tt, 3.3 V | `power` |
+| Trim LSB at 27 C | 0.4 to 0.5 mV | 0.468 mV | tt | `trim_lsb` (`signoff/tsb_blocks.toml`) |
+| Trim LSB change, -40 and 125 C | 5% | 1.8% | tt | `trim_lsb` |
+
+The trimmed offset is measured by `make offset` on a few seeds, because its 100 runs exceed the
+CI budget (`doc/cpu_time.rst`). The settle and INL rows ran before the last change of the RT and
+ZR drivers and of the CLK low times; the last `signoff run` holds their current figures.
+
+## 5. Building and checking
 
 The project needs the `signoff` command, which is its sign-off tool: only a run whose last line
 is SIGNOFF PASS is signed off. It also needs ngspice, Python 3 with venv, and the IHP SG13G2 kit
@@ -64,7 +108,7 @@ under `$PDK_ROOT`.
 
 The test command is `make check`. Open items, with their best figures, are in `signoff/pending`.
 
-## 5. Layout of the repository
+## 6. Layout of the repository
 
 | Path | Contents |
 |---|---|
