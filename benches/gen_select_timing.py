@@ -51,10 +51,9 @@ w('''*=====================================================================
 .include cells/tsb_array.spice
 .include cells/tsb_clkgen.spice
 .include cells/tsb_select.spice
-.include cells/tsb_bias.spice
 * A looser reltol stalls the step size on VBN where many nodes switch. The
-* shunt lets the operating point settle the cells' floating plates.
-.options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12 itl4=50
+* operating point needs both the shunt and the cells' initial values.
+.options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 itl4=50 rshunt=1e12
 
 *---------------------------------------------------------------------
 * supplies and bias
@@ -62,7 +61,10 @@ w('''*=====================================================================
 Vdd     vdd   0     {vdd}
 Vload   vddl  0     {vdd}
 Vmid    mid   0     1.2
-Xbias   vbp   vbn   vdd   0     tsb_bias
+* The macro's own bias failed the operating point at sf and fs, so VBN
+* comes from its 5.4 uA reference current instead.
+Ibias   0     vbn   5.4u
+XMbias  vbn   vbn   0     0     sg13_hv_nmos w=2u l=2u       ; bias unit
 
 *---------------------------------------------------------------------
 * logic inputs, 1 ns edges through 100 Ohm
@@ -107,7 +109,9 @@ Rl2     l2    mid   1k
 Rl3     l3    mid   1k
 XMzr    out   zr    sum   0     sg13_hv_nmos w=2u l=0.45u    ; reset switch
 Czr     zr    0     50f
-''')
+
+* cells start empty, because their plates have no DC path
+''' + ''.join(f'.ic v(xarray.xcell{n}.t)=1.2 v(xarray.xcell{n}.b)=1.5\n' for n in range(16)))
 for d in range(4):
     for s in ('wt', 'wb', 'wbn'):
         w(f'C{s}{d:<4} {s}{d:<5} 0     100f\n')
