@@ -16,9 +16,9 @@ from pathlib import Path
 # ---------------------------------------------------------------------
 CYCLE_NS = 20
 WRITE_HIGH = 11
-WRITE_LOW = 4
+WRITE_LOW = 6
 READ_HIGH = 21
-READ_LOW = 14
+READ_LOW = 15
 SETUP = 1
 HOLD = 2
 ADC_START = 1          # ADC tracks one cycle after CLK rises, when ZR is open

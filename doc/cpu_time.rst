@@ -12,26 +12,35 @@ decks use ``method=gear reltol=1e-4 trtol=20 klu``.
 
 The following table lists one run of each bench.
 
-=================  ======  =================  ==========  ====================
-Bench              Corner  CPU of one run, s  Runs in CI  CPU in CI, min
-=================  ======  =================  ==========  ====================
-function           tt        596 (file times)     5               50
-inl                tt        517                  5               43
-settle             tt        142 (file times)     5               12
-droop              ff        231                  1                4
-power              tt        118 (file times)     1                2
-noise              tt          2                  2                0.1
-loop               tt          2                  5                0.2
-startup            tt          8                 10                1.3
-offset             tt        OFFSET_CPU         100          OFFSET_CI
-select_timing      fs        376                  3               19
-trim_lsb           tt          4                  5                0.3
-=================  ======  =================  ==========  ====================
+=================  ======  ===================  ================  ==============
+Bench              Corner  CPU of one run, s    Runs in CI        CPU in CI, min
+=================  ======  ===================  ================  ==============
+function           tt      535                  5                 45
+function           ff      575                  (in the above)
+inl                tt      517                  5                 43
+settle             tt      142 (file times)     5                 12
+droop              ff      231                  1                 4
+power              tt      118 (file times)     1                 2
+noise              tt      2                    2                 0.1
+loop               tt      2                    5                 0.2
+startup            tt      8                    10                1.3
+select_timing      tt      313                  3                 16
+select_timing      fs      423                  (in the above)
+trim_lsb           tt      4                    5                 0.3
+offset, a sample   tt      390                  0 (make offset)   650 at 100
+=================  ======  ===================  ================  ==============
+
+The settle, power, inl and select_timing figures were measured before the RT and ZR drivers were
+slowed and the CLK low times and the select bench's period were lengthened, so they are
+somewhat low for the current decks.
 
 2. Budget
 =========
 
-The whole run is the sum of the last column, spread over the cores by ``signoff run``. The longest
-single run (function at one corner) sets a floor of about ten minutes of wall time. Planted faults
+The whole run is the sum of the last column, about 125 CPU-minutes, spread over the cores by
+``signoff run``. The longest single run (function at one corner) sets a floor of about ten
+minutes of wall time. The offset sweep is 15 write-read cycles of the whole macro a sample, at
+about 20 CPU-seconds each, and its 100 runs would add 650 CPU-minutes. It stays a make target
+until a cycle is cheaper. Planted faults
 are to go on the short rows (loop, startup, trim_lsb), because each fault reruns its row at every
 corner.

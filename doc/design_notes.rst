@@ -113,9 +113,12 @@ starts tracking. At tt the shift is now -28 uV a read for a 2.5 V cell and +9 uV
 -------------------------------------
 
 The slower RT needs a longer bottom-plate delay, so the closing sequence grew from 17 ns to
-62 to 67 ns. The first read after a write then started before IDLE and did nothing, and at ss an
-incomplete reset left charge on SUM that moved onto T (+92 uV a read). CLK low is now 4 cycles
-after a write and 14 cycles after a read, which keeps ZR closed at least 213 ns.
+53 ns at fs, 62 ns at tt and 80 ns at sf. The first read after a write then started before IDLE
+and did nothing, and at ss an incomplete reset left charge on SUM that moved onto T (+92 uV a
+read). With 4 cycles of CLK low after a write, IDLE never rose between accesses at sf (3.0 V,
+125 C), so the address latches kept row 0, every write went there, and the function bench counted
+17 errors. CLK low is now 6 cycles after a write and 15 after a read, which keeps ZR closed at
+least 220 ns at sf.
 
 4. Whole circuit
 ================
