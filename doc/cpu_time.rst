@@ -44,3 +44,6 @@ about 20 CPU-seconds each, and its 100 runs would add 650 CPU-minutes. It stays 
 until a cycle is cheaper. Planted faults
 are to go on the short rows (loop, startup, trim_lsb), because each fault reruns its row at every
 corner.
+
+The clean-clone CI run of the commit that set CLK low to 6 and 15 cycles took 23 minutes of wall
+time and 115 CPU-minutes on 8 cores, unit tests included.

@@ -29,7 +29,8 @@ The following table holds every finding with its fix and its covering test.
      - Back-to-back reads with one 20 ns low cycle leave ZR closed for at most 16 ns, so SUM keeps
        0.3 to 1.1 V of the previous read and the next read is off by 0.15 to 0.5 V.
      - serious
-     - CLK stays low at least 260 ns after a read (13 cycles), so ZR is closed at least 200 ns.
+     - CLK stays low at least 300 ns after a read (15 cycles), so ZR is closed at least 220 ns
+       with the slower closing sequence of the RT and ZR edges.
      - ``function`` reads 16 cells alternating 0.5 V and 2.5 V at that timing.
    * - R2
      - Latches that are transparent while CLK is low pass a new address during the closing
@@ -106,6 +107,6 @@ The following table holds every finding with its fix and its covering test.
      - A sequencer reset in the middle of a read returns CLK low for only a few cycles, so ZR is
        closed for about 30 ns instead of 200 ns and the next read is off by up to 90 mV.
      - serious
-     - Reset must enter the busy state with CLK low for the full 13 cycles before a command is
-       accepted.
+     - Reset must enter the busy state with CLK low for the full read low time (15 cycles)
+       before a command is accepted.
      - Not built yet: the sequencer and its bench with a reset in mid-read are pending.

@@ -69,29 +69,28 @@ act only at the next one.
 ## 4. Results
 
 All figures below come from the schematics, with estimated wire loads, simulated in ngspice by
-`signoff sim` at the typical corner unless the corner column names another. None comes from a
-layout or from the model, which are not built yet. The whole set at every corner is in the last
-`signoff run` (`build/signoff/*/report.json`), and the rows not met are listed in
-`signoff/pending`.
+the clean-clone CI run of commit 48a39e4 (`.ci/run`, which calls `signoff run` on every configuration).
+None comes from a layout or from the model, which are not built yet. The rows not met are listed
+in `signoff/pending`.
 
-| Row | Limit | Figure | Corner | Run |
-|---|---|---|---|---|
-| Pattern errors, 16 cells and one cell read 16 times | 0 | 0 errors | tt | `signoff sim ... function --corner tt` |
-| Shift of one cell over 16 reads | 1 mV | 0.50 mV | tt | same run |
-| Worst read error at trim code 0 | 5 mV | 1.09 mV | tt | same run |
-| Input-referred noise, one write and read (estimate from .noise) | 150 uV | 132 uV; ss 130, ff 136 | tt, ss, ff at 125 C | `noise` |
-| Endpoint INL, 17 points | 1.0 mV | 0.013 mV | tt | `inl` |
-| Read settling to 0.5 mV into 4 pF | 400 ns | 201 ns | tt | `settle` |
-| Droop, 100 us hold | 2 mV | 0.66 mV | ff, 125 C | `droop` |
-| Phase margin, worst loop | 60 deg | 70.1 deg; worst 67.6 at fs | all | `loop` |
-| Bias start-up after the supply reaches 90% | 10 us | 2.8 us | ss, 125 C | `startup` |
-| Read-mode power | 2.4 mW | 1.42 mW | tt, 3.3 V | `power` |
-| Trim LSB at 27 C | 0.4 to 0.5 mV | 0.468 mV | tt | `trim_lsb` (`signoff/tsb_blocks.toml`) |
-| Trim LSB change, -40 and 125 C | 5% | 1.8% | tt | `trim_lsb` |
+| Row | Limit | Figure, worst corner | Corners run |
+|---|---|---|---|
+| Pattern errors at tt, 16 cells and one cell read 16 times | 0 | 0 errors (0.55 mV over 16 reads) | tt |
+| Pattern errors at every corner | 0 | 1 error at sf (1.33 mV over 16 reads); ss did not finish | all |
+| Input-referred noise of one write and read (estimate from .noise) | 150 uV | 136.1 uV at ff | ss, ff at 125 C |
+| Endpoint INL, 17 points | 1.0 mV | 0.027 mV at ss | all |
+| Read settling to 0.5 mV into 4 pF | 400 ns | 263 ns at ss | all |
+| Droop, 100 us hold | 2 mV | 0.048 mV | ff, 125 C |
+| Phase margin, worst loop | 60 deg | 67.6 deg at fs | all |
+| Bias start-up after the supply reaches 90% | 10 us | 2.81 us at sf, 125 C | all, -40 and 125 C |
+| Read-mode power | 2.4 mW | 1.48 mW | tt, 3.3 V |
+| Trim LSB at 27 C (`signoff/tsb_blocks.toml`) | 0.4 to 0.5 mV | 0.464 to 0.472 mV | all |
+| Trim LSB change at -40 and 125 C | 5% | 2.1% at ff | all |
+| Trim range | 6 mV each way | 6.94 mV at fs | all |
+| Unaddressed switch gate, pins toggled at CLK fall | 0.3 V | 0.113 V at sf | tt, sf, fs |
 
-The trimmed offset is measured by `make offset` on a few seeds, because its 100 runs exceed the
-CI budget (`doc/cpu_time.rst`). The settle and INL rows ran before the last change of the RT and
-ZR drivers and of the CLK low times; the last `signoff run` holds their current figures.
+The trimmed offset is measured by `make offset` on two seeds at tt (`doc/offset_runs.rst`),
+because its 100 runs exceed the CI budget (`doc/cpu_time.rst`).
 
 ## 5. Building and checking
 
