@@ -31,7 +31,7 @@ XLDB   TB    TA   VSS   VSS  sg13_hv_nmos w=48u  l=6u ng=2
 * second stage
 * XDRV runs at the loads' gate voltage over temperature, so the first
 * stage sees equal drain voltages and the offset hardly drifts.
-XDRV   OUT   TB   VSS   VSS  sg13_hv_nmos w=64u  l=1.5u ng=8    ; 1.4 mS
+XDRV   OUT   TB   VSS   VSS  sg13_hv_nmos w=128u l=2u ng=16   ; low overdrive, gain holds at OUT = 0.5 V, ff
 XSRC   OUT   VBPL VDD   VDD  sg13_hv_pmos w=160u l=2u ng=16   ; 8 x XLD, 230 uA
 
 * Miller compensation, bottom plate on OUT
