@@ -7,7 +7,7 @@ VENV     := .venv
 PYTHON   := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all function check test signoff pending decks bench offset clean
+.PHONY: all function check test signoff pending decks bench offset layout clean
 
 # main job: whole circuit at the typical corner
 all: function
@@ -37,13 +37,23 @@ SAMPLES ?= 2
 offset: $(VENV)/.done
 	signoff sim benches/offset.toml offset --corner $(CORNER) --samples $(SAMPLES)
 
+# drawn blocks, one KLayout script each, GDS in build/gds
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/tsb_*.py))
+
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	$(KLAYOUT_PYTHON) $< $@
+
 # test command: own tests, sign-off of every configuration, open items
 check: test signoff pending
 
 test: $(VENV)/.done
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VENV)/.done
+signoff: $(VENV)/.done layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

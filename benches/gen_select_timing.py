@@ -51,20 +51,16 @@ w('''*=====================================================================
 .include cells/tsb_array.spice
 .include cells/tsb_clkgen.spice
 .include cells/tsb_select.spice
-* A looser reltol stalls the step size on VBN where many nodes switch. The
+* A looser reltol stalls the step size where many nodes switch. The
 * operating point needs both the shunt and the cells' initial values.
 .options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 itl4=50 rshunt=1e12
 
 *---------------------------------------------------------------------
-* supplies and bias
+* supplies
 *---------------------------------------------------------------------
 Vdd     vdd   0     {vdd}
 Vload   vddl  0     {vdd}
 Vmid    mid   0     1.2
-* The macro's own bias failed the operating point at sf and fs, so VBN
-* comes from its 5.4 uA reference current instead.
-Ibias   0     vbn   5.4u
-XMbias  vbn   vbn   0     0     sg13_hv_nmos w=2u l=2u       ; bias unit
 
 *---------------------------------------------------------------------
 * logic inputs, 1 ns edges through 100 Ohm
@@ -84,7 +80,7 @@ w('''
 * blocks
 *---------------------------------------------------------------------
 Xclkgen clk phe phl phr idle vdd 0 tsb_clkgen
-Xselect d1 d0 c1 c0 wr rd phe phl phr idle vbn
+Xselect d1 d0 c1 c0 wr rd phe phl phr idle
 + wt0 wt1 wt2 wt3 wb0 wb1 wb2 wb3 wbn0 wbn1 wbn2 wbn3
 + ''' + rt + '''
 + ''' + rb + '''

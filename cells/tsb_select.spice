@@ -85,14 +85,12 @@ XC     Y  VSS cap_cmim w=10u  l=10u                       ; 150 fF, 0.1 V/ns at 
 *---------------------------------------------------------------------
 * select
 *---------------------------------------------------------------------
-.subckt tsb_select D1 D0 C1 C0 WR RD PHE PHL PHR IDLE VBN
+.subckt tsb_select D1 D0 C1 C0 WR RD PHE PHL PHR IDLE
 + WT0 WT1 WT2 WT3 WB0 WB1 WB2 WB3 WBN0 WBN1 WBN2 WBN3
 + RT0 RT1 RT2 RT3 RT4 RT5 RT6 RT7 RT8 RT9 RT10 RT11 RT12 RT13 RT14 RT15
 + RB0 RB1 RB2 RB3 RB4 RB5 RB6 RB7 RB8 RB9 RB10 RB11 RB12 RB13 RB14 RB15
 + RBN0 RBN1 RBN2 RBN3 RBN4 RBN5 RBN6 RBN7 RBN8 RBN9 RBN10 RBN11 RBN12 RBN13 RBN14 RBN15
 + ZR VDD VSS
-
-* VBN stays on the port list but is left unused, see the slow drivers
 
 * latches, held from the start of an access until ZR is closed again
 Xidle  IDLE    idleb   VDD VSS tsb_select_inv

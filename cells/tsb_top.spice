@@ -10,7 +10,7 @@ Xtrim     VCM TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBP VBN TA TB VDD VSS tsb_trimdac
 
 * timing and decode
 Xclkgen   CLK PHE PHL PHR IDLE VDD VSS tsb_clkgen
-Xselect   D1 D0 C1 C0 WR RD PHE PHL PHR IDLE VBN
+Xselect   D1 D0 C1 C0 WR RD PHE PHL PHR IDLE
 + WT0 WT1 WT2 WT3 WB0 WB1 WB2 WB3 WBN0 WBN1 WBN2 WBN3
 + RT0 RT1 RT2 RT3 RT4 RT5 RT6 RT7 RT8 RT9 RT10 RT11 RT12 RT13 RT14 RT15
 + RB0 RB1 RB2 RB3 RB4 RB5 RB6 RB7 RB8 RB9 RB10 RB11 RB12 RB13 RB14 RB15
