@@ -5,8 +5,8 @@
 """Reads function_reads.txt written by benches/function.sp.
 
 Each line is `label kind written_v read_v`, kind `pattern` (a cell read
-once against the value written) or `repeat` (one cell read again and
-again). Prints the figure `errors` and its parts.
+once against the value written) or `repeat` (a cell read again and
+again, told apart by its written value). Prints the figure `errors` and its parts.
 """
 
 import os
@@ -40,24 +40,30 @@ def parse(text):
 
 
 def count_errors(reads):
+    """Pattern reads more than 5 mV off, plus one for each repeated cell
+    (one written value) whose reads spread by more than 1 mV."""
     pattern = [r for r in reads if r[1] == "pattern"]
     repeat = [r for r in reads if r[1] == "repeat"]
     if not pattern:
         raise ValueError("no pattern reads")
-    if len(repeat) < 2:
-        raise ValueError("fewer than two repeated reads")
-    if len({r[2] for r in repeat}) != 1:
-        raise ValueError("repeated reads name different written values")
+    cells = {}
+    for _, _, written_v, read_v in repeat:
+        cells.setdefault(written_v, []).append(read_v)
+    if not cells or min(len(values) for values in cells.values()) < 2:
+        raise ValueError("fewer than two repeated reads of a cell")
 
     deviations = [abs(read_v - written_v) for _, _, written_v, read_v in pattern]
     errors = sum(1 for d in deviations if d > READ_TOLERANCE_V)
-    values = [read_v for _, _, _, read_v in repeat]
-    shift = max(values) - min(values)
-    if shift > REPEAT_TOLERANCE_V:
-        errors += 1
-    return {"errors": errors,
-            "worst_read_mv": max(deviations) * 1e3,
-            "read_shift_mv": shift * 1e3}
+    result = {"worst_read_mv": max(deviations) * 1e3}
+    shifts = []
+    for written_v, values in sorted(cells.items()):
+        shift = max(values) - min(values)
+        shifts.append(shift)
+        if shift > REPEAT_TOLERANCE_V:
+            errors += 1
+        result[f"read_shift_{written_v * 1e3:.0f}mv_mv"] = shift * 1e3
+    result["read_shift_mv"] = max(shifts) * 1e3
+    return {"errors": errors, **result}
 
 
 def main(argv):

@@ -133,6 +133,14 @@ tran 1n {stop}n
 let vh = vsupply / 2
 let vlo = 0.4
 let vhi = vsupply - 0.4
+
+* Switch thresholds for the phase order: each switch is taken to conduct
+* 0.5 V past its source, the lowest source it can see. nMOS switches at
+* VCM (WT, RT, ZR) turn at VCM + 0.5 V. The gates' nMOS halves turn at
+* 1.0 V (a 0.5 V channel), their pMOS halves at 2.0 V (a 2.5 V channel).
+let vsw = 1.7
+let vtgn = 1.0
+let vtgp = 2.0
 let failures = 0
 
 * switches that are never addressed
@@ -246,16 +254,16 @@ while k <= 4
     let t15 = -1
     let t16 = -1
     let t17 = -1
-    meas tran t1 when v(zr)=$&vlo fall=$&nz
-    meas tran t2 when v(rt$c)=$&vlo rise=$&k
-    meas tran t3 when v(rb$c)=$&vlo rise=$&k
-    meas tran t4 when v(rbn$c)=$&vhi fall=$&k
-    meas tran t5 when v(rt$c)=$&vlo fall=$&k
-    meas tran t6 when v(rb$c)=$&vhi fall=$&k
-    meas tran t7 when v(rbn$c)=$&vlo rise=$&k
-    meas tran t8 when v(rb$c)=$&vlo fall=$&k
-    meas tran t9 when v(rbn$c)=$&vhi rise=$&k
-    meas tran t10 when v(zr)=$&vlo rise=$&nz
+    meas tran t1 when v(zr)=$&vsw fall=$&nz
+    meas tran t2 when v(rt$c)=$&vsw rise=$&k
+    meas tran t3 when v(rb$c)=$&vtgn rise=$&k
+    meas tran t4 when v(rbn$c)=$&vtgp fall=$&k
+    meas tran t5 when v(rt$c)=$&vsw fall=$&k
+    meas tran t6 when v(rb$c)=$&vtgn fall=$&k
+    meas tran t7 when v(rbn$c)=$&vtgp rise=$&k
+    meas tran t8 when v(rb$c)=$&vtgn fall=$&k
+    meas tran t9 when v(rbn$c)=$&vtgp rise=$&k
+    meas tran t10 when v(zr)=$&vsw rise=$&nz
     meas tran t11 when v(clk)=$&vh fall=$&na
     meas tran t12 when v(zr)=$&vh rise=$&nz
     meas tran t13 when v(rt$c)=$&vhi fall=$&k
@@ -313,9 +321,9 @@ while k <= 4
     let t1 = -1
     let t2 = -1
     let t3 = -1
-    meas tran t1 when v(wt$d)=$&vlo fall=$&k
-    meas tran t2 when v(wb$d)=$&vhi fall=$&k
-    meas tran t3 when v(wbn$d)=$&vlo rise=$&k
+    meas tran t1 when v(wt$d)=$&vsw fall=$&k
+    meas tran t2 when v(wb$d)=$&vtgn fall=$&k
+    meas tran t3 when v(wbn$d)=$&vtgp rise=$&k
     compose tall values $&t1 $&t2 $&t3
     if vecmin(tall) < 0
       echo select_timing: FAILED measure in write of row $d, sequence $&k

@@ -14,23 +14,31 @@ VDD       vdd   0     {vdd}
 VCMSRC    vcms  0     dc {vcm} ac 1
 RVCM      vcms  vcm   200
 
-* channel input through the sensor source resistance
+* channel inputs through the sensor source resistance
 VINSRC    vins  0     dc 1.5 ac 1
-RVIN      vins  l     1k
+RVIN0     vins  l0    1k
+VLINE     vline 0     dc 1.5
+RVIN1     vline l1    1k
+RVIN2     vline l2    1k
+RVIN3     vline l3    1k
 
 * bias and read amplifier, trim at code 0
 Xbias     vbp vbn vdd 0 tsb_bias
 Xtrim     vcm 0 0 0 0 0 vbp vbn ta tb vdd 0 tsb_trimdac
 Xamp      vcm sum out zr vbp ta tb vdd 0 tsb_readamp
 
-* one cell between the line, SUM and OUT
-Xcell     vcm sum l out wt wb wbn rt rb rbn vdd 0 tsb_cell
+* the array, cell 0 written and read, every other switch open
+Xarray    vcm sum out l0 l1 l2 l3
++ wt 0 0 0 wb 0 0 0 wbn vdd vdd vdd
++ rt 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ rb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ rbn vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd 0 tsb_array
 
-* SUM and OUT loads, as in the array, and the ADC
-Csum      sum   0     250f
-Cout      out   0     500f
+* ADC, and the test current for the capacitances
 Cadc      out   0     4p
 Rdc       out   sum   1e12 noisy=0
+ISUM      0     sum   dc 0 ac 0
 
 * switch gates, set per phase
 .param write=0 reset=0 read=0
@@ -46,7 +54,7 @@ VZR       zr    0     {reset*vdd}
 * sampling: WT and WB on, noise across the cell frozen when WT opens
 alterparam write=1
 reset
-noise v(xcell.t, xcell.b) VINSRC dec 20 1e3 1e11
+noise v(xarray.xcell0.t, xarray.xcell0.b) VINSRC dec 20 1e3 1e11
 
 * reset: amplifier in unity gain through ZR, noise frozen on SUM
 alterparam write=0
@@ -67,5 +75,27 @@ setplot noise3
 wrdata noise_reset.txt onoise_spectrum
 setplot noise5
 wrdata noise_read.txt onoise_spectrum
+
+* C_SUM with every switch open, and C as the read loop's feedback, each
+* from 1 A at 100 kHz into SUM. OUT is held for C_SUM, because the open
+* loop's gain would multiply the ZR and RT overlaps. A reset restores the
+* sources, so they are altered after it.
+alterparam read=0
+reset
+alter @vcmsrc[acmag] = 0
+alter @vinsrc[acmag] = 0
+alter @isum[acmag] = 1
+alter cadc = 1
+ac lin 1 100k 100k
+let c_sum = 1/(2*pi*100e3*mag(v(sum)))
+echo "c_sum_f $&c_sum" > noise_caps.txt
+alterparam read=1
+reset
+alter @vcmsrc[acmag] = 0
+alter @vinsrc[acmag] = 0
+alter @isum[acmag] = 1
+ac lin 1 100k 100k
+let c_cell = 1/(2*pi*100e3*mag(v(out)))
+echo "c_cell_f $&c_cell" >> noise_caps.txt
 .endc
 .end

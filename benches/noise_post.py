@@ -7,7 +7,8 @@
 Each file holds `frequency spectrum` lines (Hz, V/sqrt(Hz)) as ngspice's
 wrdata writes them. The sampling term is the noise across the cell, the
 reset term is the noise on SUM scaled by C_SUM / C, and the read term is
-the noise at OUT of the flip-around loop.
+the noise at OUT of the flip-around loop. C_SUM and C come from
+noise_caps.txt, measured by the deck on the netlist it simulates.
 """
 
 import os
@@ -16,9 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-C_SUM = 0.6e-12        # SUM total, wire and pair gates included
-C_CELL = 2.0e-12
-
+CAPS = ("c_sum_f", "c_cell_f")
 FILES = {"ktc_uv": "noise_sampling.txt",
          "reset_sum_uv": "noise_reset.txt",
          "read_uv": "noise_read.txt"}
@@ -53,10 +52,37 @@ def read_spectrum(path):
     return data[:, 0], data[:, 1]
 
 
+def read_caps(path):
+    """C_SUM and C in farads from `name value` lines."""
+    if not path.is_file():
+        raise ValueError(f"{path.name} is missing")
+    caps = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 or fields[0] not in CAPS:
+            raise ValueError(f"{path.name}: cannot read {line!r}")
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise ValueError(f"{path.name}: {fields[1]!r} is not a number") from None
+        if not np.isfinite(value) or not 1e-15 < value < 1e-9:
+            raise ValueError(f"{path.name}: {fields[0]} = {value} F is not a capacitance here")
+        caps[fields[0]] = value
+    missing = [name for name in CAPS if name not in caps]
+    if missing:
+        raise ValueError(f"{path.name}: no {', '.join(missing)}")
+    return caps
+
+
 def terms(folder):
     values = {name: integrated_rms(*read_spectrum(folder / file)) * 1e6
               for name, file in FILES.items()}
-    values["reset_uv"] = values["reset_sum_uv"] * C_SUM / C_CELL
+    caps = read_caps(folder / "noise_caps.txt")
+    values["c_sum_pf"] = caps["c_sum_f"] * 1e12
+    values["c_cell_pf"] = caps["c_cell_f"] * 1e12
+    values["reset_uv"] = values["reset_sum_uv"] * caps["c_sum_f"] / caps["c_cell_f"]
     values["total_uv"] = float(np.sqrt(values["ktc_uv"] ** 2 + values["reset_uv"] ** 2
                                        + values["read_uv"] ** 2))
     return values
@@ -69,7 +95,7 @@ def main(argv):
     except ValueError as error:
         print(f"noise_post: {error}", file=sys.stderr)
         return 1
-    for name in ("ktc_uv", "reset_sum_uv", "reset_uv", "read_uv", "total_uv"):
+    for name in ("c_sum_pf", "c_cell_pf", "ktc_uv", "reset_sum_uv", "reset_uv", "read_uv", "total_uv"):
         print(f"{name} = {values[name]:.4g}")
     print("# total_uv is an estimate from .noise")
     return 0

@@ -21,6 +21,7 @@ READ_HIGH = 21
 READ_LOW = 15
 SETUP = 1
 HOLD = 2
+CHANNEL_HOLD = 2       # channel inputs held after a write's CLK fall
 ADC_START = 1          # ADC tracks one cycle after CLK rises, when ZR is open
 ADC_STOP = 1           # and holds one cycle before CLK falls
 EDGE_NS = 1.0
@@ -63,8 +64,12 @@ class Sequence:
         self._set("C0", t, channel & 1)
 
     # accesses
-    def write(self, row, values):
-        """All four channels into row; pins and inputs change one setup before CLK."""
+    def write(self, row, values, release=None):
+        """All four channels into row; pins and inputs change one setup before CLK.
+
+        With release, the channels move to those levels once the channel hold
+        after CLK falls has passed, as a sensor switched off after its sample.
+        """
         start = self.t
         self._pins(start, 1, 0, row, 0)
         for channel, value in enumerate(values):
@@ -73,6 +78,8 @@ class Sequence:
         fall = rise + WRITE_HIGH * CYCLE_NS
         self._set("CLK", rise, 1)
         self._set("CLK", fall, 0)
+        for channel, value in enumerate(release or []):
+            self._set_vin(channel, fall + CHANNEL_HOLD * CYCLE_NS, value)
         self.writes.append((row, list(values), rise, fall))
         self.t = fall + WRITE_LOW * CYCLE_NS - SETUP * CYCLE_NS
 
@@ -188,15 +195,18 @@ def function_deck():
     # cell n = 4 d + c is read n-th, so value n goes to row n // 4, channel n % 4
     seq = Sequence(adc_start=2.5)
     for row in range(4):
-        seq.write(row, [values[4 * row + c] for c in range(4)])
+        written = [values[4 * row + c] for c in range(4)]
+        # every channel steps to the opposite full scale at the channel hold time
+        seq.write(row, written, release=[2.5 if value < 1.5 else 0.5 for value in written])
     for n in range(16):
         seq.read(n // 4, n % 4, label=f"r{n}")
-    repeat_cell = 5
+    # cells 0 (0.5 V) and 1 (2.5 V) in turn, so the ADC holds the opposite value
     for k in range(16):
-        seq.read(repeat_cell // 4, repeat_cell % 4, label=f"q{k}")
+        seq.read(0, 0, label=f"q{k}")
+        seq.read(0, 1, label=f"p{k}")
     stop = seq.end()
 
-    lines = header("tyresamplebank function: 16 writes, 16 reads, one cell read 16 times",
+    lines = header("tyresamplebank function: 16 writes, 16 reads, two cells read 16 times",
                    "function.sp", "whole-circuit pattern test")
     lines += seq.sources() + [""] + trim_sources(0) + [""] + dut() + [""] + seq.adc()
     lines += ["", f".tran 2n {stop:g}n", "", ".control",

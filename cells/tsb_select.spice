@@ -66,6 +66,22 @@ XR     S  VSS VSS rppd w=0.5u l=41u                       ; 21 kOhm, tau 3 ns
 XC     Y  VSS cap_cmim w=8.2u l=8.2u                      ; 100 fF, 0.7 V/ns at 2 V
 .ends tsb_select_slownand2
 
+.subckt tsb_select_nor2 A B Y VDD VSS
+XNA    Y  A  VSS VSS sg13_hv_nmos w=1u   l=0.45u
+XNB    Y  B  VSS VSS sg13_hv_nmos w=1u   l=0.45u
+XPA    P  A  VDD VDD sg13_hv_pmos w=4u   l=0.4u
+XPB    Y  B  P   VDD sg13_hv_pmos w=4u   l=0.4u
+.ends tsb_select_nor2
+
+* Weak inverters into MOS gate loads, about 2.5 ns each at tt and no
+* less than 1.2 ns at fs.
+.subckt tsb_select_slowinv A Y VDD VSS
+XN     Y  A  VSS VSS sg13_hv_nmos w=0.45u l=0.45u       ; weak drive
+XP     Y  A  VDD VDD sg13_hv_pmos w=0.9u  l=0.4u
+XCN    VSS Y VSS VSS sg13_hv_nmos w=6u    l=6u          ; load, upper half of the swing
+XCP    VDD Y VDD VDD sg13_hv_pmos w=6u    l=6u          ; load, lower half of the swing
+.ends tsb_select_slowinv
+
 .subckt tsb_select_drivenor2 A B Y VDD VSS
 XNA    Y  A  VSS VSS sg13_hv_nmos w=2u   l=0.45u         ; one cell and 50 fF in 1 ns
 XNB    Y  B  VSS VSS sg13_hv_nmos w=2u   l=0.45u
@@ -124,7 +140,14 @@ Xcoln3 c1q c0q col3b VDD VSS tsb_select_nand2x
 * phases gated by mode
 Xpewn  PHE wsel pewb VDD VSS tsb_select_nand2
 Xpewi  pewb pew VDD VSS tsb_select_buf
-Xplwn  PHL wsel plwb VDD VSS tsb_select_nand2
+* A write's bottom plate opens a few ns after its top plate, not t_bp
+* after as in a read. WT falls fast, and a channel that steps while WB
+* is still closed drags the floating T below ground.
+Xwd1   PHE  phed1 VDD VSS tsb_select_slowinv
+Xwd2   phed1 phed VDD VSS tsb_select_slowinv
+Xwnor  PHE  phed  phwb VDD VSS tsb_select_nor2
+Xwinv  phwb phw  VDD VSS tsb_select_inv
+Xplwn  phw wsel plwb VDD VSS tsb_select_nand2
 Xplwi  plwb plw VDD VSS tsb_select_buf
 Xpern  PHE rsel perb VDD VSS tsb_select_nand2
 Xperi  perb per VDD VSS tsb_select_buf

@@ -10,12 +10,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import function_post  # noqa: E402
 
 
-def reads_text(pattern, repeat):
+def reads_text(pattern, repeat, other=()):
     lines = ["# label kind written_v read_v"]
     for k, (written, measured) in enumerate(pattern):
         lines.append(f"r{k} pattern {written} {measured}")
     for k, measured in enumerate(repeat):
         lines.append(f"q{k} repeat 1.5 {measured}")
+    for k, measured in enumerate(other):
+        lines.append(f"p{k} repeat 0.5 {measured}")
     return "\n".join(lines) + "\n"
 
 
@@ -46,6 +48,26 @@ def test_repeat_shift_counted_once_in_both_orders(repeat):
     result = function_post.count_errors(function_post.parse(text))
     assert result["errors"] == 1
     assert result["read_shift_mv"] == pytest.approx(1.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [([1.5, 1.5013], [0.5, 0.5004]), ([1.5, 1.5004], [0.5, 0.5013])])
+def test_each_repeated_cell_counts_and_worst_is_taken_in_both_orders(first, second):
+    result = function_post.count_errors(function_post.parse(reads_text([(1.0, 1.0)], first, second)))
+    assert result["errors"] == 1
+    assert result["read_shift_mv"] == pytest.approx(1.3, abs=1e-6)
+
+
+def test_two_repeated_cells_over_1_mv_count_twice():
+    text = reads_text([(1.0, 1.0)], [1.5, 1.4985], [0.5, 0.5012])
+    result = function_post.count_errors(function_post.parse(text))
+    assert result["errors"] == 2
+    assert result["read_shift_500mv_mv"] == pytest.approx(1.2, abs=1e-6)
+    assert result["read_shift_1500mv_mv"] == pytest.approx(1.5, abs=1e-6)
+
+
+def test_a_cell_read_once_is_no_repeat_test():
+    with pytest.raises(ValueError):
+        function_post.count_errors(function_post.parse(reads_text([(1.0, 1.0)], [1.5, 1.5], [0.5])))
 
 
 def test_repeat_shift_under_1_mv_passes():

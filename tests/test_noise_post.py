@@ -46,7 +46,8 @@ def test_bad_spectra_fail(bad):
         noise_post.integrated_rms(*bad)
 
 
-def write_spectra(folder, sampling, reset, read):
+def write_spectra(folder, sampling, reset, read, c_sum=0.6e-12, c_cell=2e-12):
+    (folder / "noise_caps.txt").write_text(f"c_sum_f {c_sum:g}\nc_cell_f {c_cell:g}\n")
     for name, (frequency, density) in (("noise_sampling.txt", sampling),
                                        ("noise_reset.txt", reset),
                                        ("noise_read.txt", read)):
@@ -70,4 +71,31 @@ def test_missing_or_garbled_file_fails(tmp_path):
     (tmp_path / "noise_read.txt").write_text("1e3 abc\n")
     assert noise_post.main([str(tmp_path)]) == 1
     (tmp_path / "noise_read.txt").unlink()
+    assert noise_post.main([str(tmp_path)]) == 1
+
+
+def test_doubled_c_sum_doubles_the_reset_term(tmp_path):
+    flat = (np.array([1e3, 1e6 + 1e3]), np.array([30e-9, 30e-9]))
+    write_spectra(tmp_path, flat, flat, flat, c_sum=0.6e-12)
+    single = noise_post.terms(tmp_path)
+    write_spectra(tmp_path, flat, flat, flat, c_sum=1.2e-12)
+    double = noise_post.terms(tmp_path)
+    assert single["reset_uv"] == pytest.approx(9.0, rel=1e-6)
+    assert double["reset_uv"] == pytest.approx(18.0, rel=1e-6)
+    assert double["total_uv"] > single["total_uv"]
+
+
+def test_larger_cell_lowers_the_reset_term(tmp_path):
+    flat = (np.array([1e3, 1e6 + 1e3]), np.array([30e-9, 30e-9]))
+    write_spectra(tmp_path, flat, flat, flat, c_sum=0.6e-12, c_cell=4e-12)
+    assert noise_post.terms(tmp_path)["reset_uv"] == pytest.approx(4.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("text", ["", "c_sum_f 6e-13\n", "c_sum_f 6e-13\nc_cell_f abc\n",
+                                  "c_sum_f 6e-13\nc_cell_f 2e-12 x\n", "c_sum_f 0\nc_cell_f 2e-12\n",
+                                  "c_sum_f 6e-13\nc_cell_f nan\n"])
+def test_missing_or_garbled_capacitances_fail(tmp_path, text):
+    flat = (np.array([1e3, 2e3]), np.array([1e-9, 1e-9]))
+    write_spectra(tmp_path, flat, flat, flat)
+    (tmp_path / "noise_caps.txt").write_text(text)
     assert noise_post.main([str(tmp_path)]) == 1
