@@ -7,7 +7,7 @@ VENV     := .venv
 PYTHON   := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all function check test signoff pending decks bench offset layout clean
+.PHONY: all function check test signoff pending decks bench offset crossings layout clean
 
 # main job: whole circuit at the typical corner
 all: function
@@ -46,6 +46,13 @@ layout: $(LAYOUTS)
 build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
 	$(KLAYOUT_PYTHON) $< $@
+
+# block benches at the corner crossings the five corners miss, outside
+# CI; results are recorded in doc/crossings.rst
+CROSSINGS := ss_high,ff_low,ff_wcs,ss_bcs
+crossings: $(VENV)/.done
+	signoff sim benches/crossings.toml loop gain startup noise trim_lsb select_timing \
+	  --corner $(CROSSINGS) -j 2 --out build/crossings
 
 # test command: own tests, sign-off of every configuration, open items
 check: test signoff pending
