@@ -1,5 +1,5 @@
 *=====================================================================
-* tsb_array.spice   4 x 4 cells, dummy ring, bus loads
+* tsb_array.spice   4 x 4 cells in a dummy ring
 *=====================================================================
 * Cell n = 4 d + c holds channel c, row d. Rows share WT, WB and WBN,
 * every cell has its own RT, RB and RBN.
@@ -51,12 +51,4 @@ Xdummy17 VSS VSS cap_cmim w=36.5u l=36.5u
 Xdummy18 VSS VSS cap_cmim w=36.5u l=36.5u
 Xdummy19 VSS VSS cap_cmim w=36.5u l=36.5u
 
-* wire loads, estimates until drawn
-Cwire_l0  L0  VSS 250f
-Cwire_l1  L1  VSS 250f
-Cwire_l2  L2  VSS 250f
-Cwire_l3  L3  VSS 250f
-Cwire_sum SUM  VSS 250f                                    ; SUM total budget 0.6 pF
-Cwire_out OUT  VSS 500f                                    ; OUT bus budget 1.5 pF
-Cwire_vcm VCM  VSS 300f
 .ends tsb_array

@@ -1,0 +1,288 @@
+# =====================================================================
+# tsb_array.py   4 x 4 sample cells in a dummy ring
+# =====================================================================
+import os
+import sys
+
+import klayout.db as db
+
+TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
+sys.path[:0] = [os.path.join(TECH, "python"),
+                os.path.join(TECH, "python/pycell4klayout-api/source/python")]
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+# ---------------------------------------------------------------------
+# Layers
+# ---------------------------------------------------------------------
+ACTIV, GATPOLY, CONT, METAL1, PSD = (1, 0), (5, 0), (6, 0), (8, 0), (14, 0)
+METAL2, METAL3, NWELL, THICKOX = (10, 0), (30, 0), (31, 0), (44, 0)
+METAL4 = (50, 0)
+METAL5, TOPMETAL1 = (67, 0), (126, 0)
+TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
+
+# ---------------------------------------------------------------------
+# Floorplan, um
+# ---------------------------------------------------------------------
+PITCH_X, PITCH_Y = 48.0, 64.0
+COLUMNS, ROWS     = 4, 4                 # cells; the dummy ring adds one on each side
+STRIP_Y           = 12.8                 # transistor strip above the row's track band
+DEVICE_Y          = STRIP_Y + 2.5        # bottom of every active area
+GATE_Y            = DEVICE_Y - 0.67      # gate contacts, below the devices
+NODE_Y            = STRIP_Y + 11.0       # T and B bars and their stacks
+CAP_X, CAP_Y      = 0.6, 26.4            # MIM origin, Metal5 plate 0.6 beyond
+CAP_SIDE          = 36.5
+TRACK_TOP, TRACK_PITCH = 12.0, 0.8
+LEFT_EDGE         = -3.0
+
+# channel lines on Metal2, x in the pitch cell and width
+CHANNEL = {
+    "VDD":    (39.0, 0.6),
+    "L":      (40.4, 0.3),
+    "OUT":    (41.6, 0.3),
+    "VCM":    (42.8, 0.3),
+    "VSS":    (44.2, 0.6),
+    "SUM":    (45.6, 0.3),
+    "SHIELD": (47.0, 0.6),               # VSS, second side of SUM
+}
+
+# strip runs on Metal3, y above STRIP_Y; SUM on Metal4 over a VSS shield
+RUN_Y = {"L": 7.3, "OUT": 8.1, "VCM": 8.9, "SUM": 9.9}
+
+# devices: name, kind, w, l, active x, left and right terminals
+DEVICES = [
+    ("WT",  "nmosHV", "0.6u", "0.45u", 3.0,  "VCM", "T"),
+    ("RT",  "nmosHV", "1.2u", "0.45u", 5.5,  "T",   "SUM"),
+    ("WB",  "nmosHV", "2u",   "0.45u", 9.0,  "L",   "B"),
+    ("RB",  "nmosHV", "2u",   "0.45u", 11.5, "B",   "OUT"),
+    ("WBN", "pmosHV", "4u",   "0.4u",  19.5, "L",   "B"),
+    ("RBN", "pmosHV", "4u",   "0.4u",  22.5, "B",   "OUT"),
+]
+
+# gate lines of a row, top track first
+ROW_LINES = ["WT", "WB", "WBN"]
+CELL_LINES = ["RT", "RB", "RBN"]
+
+
+def track_y(gate, column):
+    if gate in ROW_LINES:
+        index = ROW_LINES.index(gate)
+    else:
+        index = 3 + 3 * column + CELL_LINES.index(gate)
+    return TRACK_TOP - TRACK_PITCH * index
+
+
+# ---------------------------------------------------------------------
+# Drawing helpers
+# ---------------------------------------------------------------------
+layout = db.Layout()
+layout.dbu = 0.001
+pcells = {}
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in pcells:
+        pcells[key] = layout.create_cell(name, "SG13_dev", params)
+    return pcells[key]
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    cell.shapes(layout.layer(*layer)).insert(db.DBox(x1, y1, x2, y2))
+
+
+def place(cell, child, x, y):
+    cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(x, y)))
+
+
+def via(cell, bottom, top, x, y):
+    place(cell, pcell("via_stack", b_layer=bottom, t_layer=top), x, y)
+
+
+def label(cell, layer, name, x1, y1, x2, y2):
+    box(cell, PIN[layer], x1, y1, x2, y2)
+    cell.shapes(layout.layer(*TEXT[layer])).insert(db.DText(name, db.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
+
+
+def hline(cell, layer, x1, x2, y, width):
+    box(cell, layer, min(x1, x2), y - width / 2, max(x1, x2), y + width / 2)
+
+
+def vline(cell, layer, x, y1, y2, width):
+    box(cell, layer, x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))
+
+
+def tap_ring(cell, kind, x1, y1, x2, y2, bar, inset):
+    # The bars abut at the corners, so no contacts overlap. One Metal1 ring
+    # over them closes the notches that the bars' own Metal1 leaves there.
+    ring = db.Region(db.DBox(x1 + inset, y1 + inset, x2 - inset, y2 - inset).to_itype(layout.dbu))
+    ring -= db.Region(db.DBox(x1 + bar - inset, y1 + bar - inset, x2 - bar + inset, y2 - bar + inset).to_itype(layout.dbu))
+    cell.shapes(layout.layer(*METAL1)).insert(ring)
+    width = f"{bar:.2f}u"
+    place(cell, pcell(kind, w=f"{x2 - x1:.2f}u", l=width), x1, y1)
+    place(cell, pcell(kind, w=f"{x2 - x1:.2f}u", l=width), x1, y2 - bar)
+    side = f"{y2 - y1 - 2 * bar:.2f}u"
+    place(cell, pcell(kind, w=width, l=side), x1, y1 + bar)
+    place(cell, pcell(kind, w=width, l=side), x2 - bar, y1 + bar)
+
+
+def gate_x(kind, x):
+    return x + (0.565 if kind == "nmosHV" else 0.54)
+
+
+def terminal_x(kind, x, side):
+    return x + (0.15 if side == 0 else (0.98 if kind == "nmosHV" else 0.93))
+
+
+# ---------------------------------------------------------------------
+# Sample cell
+# ---------------------------------------------------------------------
+def draw_cell():
+    cell = layout.create_cell("tsb_cell")
+    capacitor = pcell("cmim", w=f"{CAP_SIDE}u", l=f"{CAP_SIDE}u")
+    place(cell, capacitor, CAP_X, CAP_Y)
+
+    # guard rings and thick oxide
+    tap_ring(cell, "ptap1", 1.0, STRIP_Y + 0.3, 14.5, STRIP_Y + 12.7, 0.78, 0.14)
+    tap_ring(cell, "ntap1", 17.0, STRIP_Y + 0.2, 26.0, STRIP_Y + 12.9, 1.0, 0.08)
+    box(cell, NWELL, 16.3, STRIP_Y - 0.45, 26.7, STRIP_Y + 13.55)
+    box(cell, THICKOX, 0.5, STRIP_Y - 0.6, 27.0, STRIP_Y + 13.7)
+
+    # devices with their gate contacts
+    ends = {}
+    for name, kind, width, length, x, left, right in DEVICES:
+        place(cell, pcell(kind, w=width, l=length, ng="1"), x, DEVICE_Y)
+        poly_right = 0.79 if kind == "nmosHV" else 0.74
+        box(cell, GATPOLY, x + 0.34, GATE_Y - 0.28, x + poly_right, DEVICE_Y)
+        xg = gate_x(kind, x)
+        box(cell, CONT, xg - 0.08, GATE_Y - 0.08, xg + 0.08, GATE_Y + 0.08)
+        via(cell, "Metal1", "Metal2", xg, GATE_Y)
+        top = DEVICE_Y + float(width[:-1])
+        for side, net in ((0, left), (1, right)):
+            xt = terminal_x(kind, x, side)
+            ends.setdefault(net, []).append(xt)
+            y_end = STRIP_Y + RUN_Y[net] if net in RUN_Y else NODE_Y + 0.15
+            box(cell, METAL1, xt - 0.08, top - 0.1, xt + 0.08, y_end)
+
+    # runs to the channel lines
+    for net, level in RUN_Y.items():
+        y = STRIP_Y + level
+        metal, name = (METAL4, "Metal4") if net == "SUM" else (METAL3, "Metal3")
+        for xt in ends[net]:
+            via(cell, "Metal1", name, xt, y)
+        x_line = CHANNEL[net][0]
+        hline(cell, metal, min(ends[net]), x_line, y, 0.3)
+        via(cell, "Metal2", name, x_line, y)
+
+    # VSS under the SUM run, which would otherwise couple to the VCM run
+    y_sum = STRIP_Y + RUN_Y["SUM"]
+    hline(cell, METAL3, ends["SUM"][0] + 0.7, CHANNEL["VSS"][0], y_sum, 0.6)
+    via(cell, "Metal2", "Metal3", CHANNEL["VSS"][0], y_sum)
+
+    # top plate T down to WT and RT
+    t_left, t_right = ends["T"]
+    hline(cell, METAL1, t_left - 0.08, t_right + 0.08, NODE_Y, 0.3)
+    x_t = (t_left + t_right) / 2
+    via(cell, "Metal1", "TopMetal1", x_t, NODE_Y)
+    box(cell, TOPMETAL1, x_t - 0.82, NODE_Y, x_t + 0.82, CAP_Y + 0.6)
+
+    # bottom plate B, one stack for each pair of switches
+    b_ends = sorted(ends["B"])
+    for left, right in (b_ends[0:2], b_ends[2:4]):
+        hline(cell, METAL1, left - 0.08, right + 0.08, NODE_Y, 0.3)
+        x_b = (left + right) / 2
+        via(cell, "Metal1", "Metal5", x_b, NODE_Y)
+        box(cell, METAL5, x_b - 0.35, NODE_Y - 0.3, x_b + 0.35, CAP_Y - 0.5)
+
+    # ring taps to the supply lines
+    x_vss, y_vss = 14.11, STRIP_Y + 12.31
+    via(cell, "Metal1", "Metal3", x_vss, y_vss)
+    hline(cell, METAL3, x_vss, CHANNEL["VSS"][0], y_vss, 0.3)
+    via(cell, "Metal2", "Metal3", CHANNEL["VSS"][0], y_vss)
+    hline(cell, METAL1, 25.5, CHANNEL["VDD"][0], STRIP_Y + 5.0, 0.4)
+    via(cell, "Metal1", "Metal2", CHANNEL["VDD"][0], STRIP_Y + 5.0)
+    return cell
+
+
+# ---------------------------------------------------------------------
+# Dummy cell, both plates on VSS
+# ---------------------------------------------------------------------
+def draw_dummy():
+    cell = layout.create_cell("tsb_dummy")
+    place(cell, pcell("cmim", w=f"{CAP_SIDE}u", l=f"{CAP_SIDE}u"), CAP_X, CAP_Y)
+    x_vss, y_tab = CHANNEL["VSS"][0], CAP_Y + CAP_SIDE / 2
+    box(cell, METAL5, CAP_X + CAP_SIDE, y_tab - 0.8, x_vss + 0.35, y_tab + 0.8)
+    box(cell, TOPMETAL1, CAP_X + CAP_SIDE - 0.1, y_tab - 0.82, x_vss + 0.82, y_tab + 0.82)
+    via(cell, "Metal2", "TopMetal1", x_vss, y_tab)
+    return cell
+
+
+# ---------------------------------------------------------------------
+# Array
+# ---------------------------------------------------------------------
+def draw_array():
+    top = layout.create_cell("tsb_array")
+    cell, dummy = draw_cell(), draw_dummy()
+    height = (ROWS + 2) * PITCH_Y
+
+    def line_x(i, net):
+        return i * PITCH_X + CHANNEL[net][0]
+
+    # cells and dummy ring
+    for j in range(ROWS + 2):
+        for i in range(COLUMNS + 2):
+            inside = 1 <= i <= COLUMNS and 1 <= j <= ROWS
+            place(top, cell if inside else dummy, i * PITCH_X, j * PITCH_Y)
+
+    # VSS and shield lines in every column, joined below the array
+    for i in range(COLUMNS + 2):
+        for net in ("VSS", "SHIELD"):
+            vline(top, METAL2, line_x(i, net), -4.5, height, CHANNEL[net][1])
+            for y in (-1.8, -4.2):
+                via(top, "Metal2", "Metal3", line_x(i, net), y)
+    for y in (-1.8, -4.2):
+        hline(top, METAL3, line_x(0, "VSS") - 0.35, line_x(COLUMNS + 1, "SHIELD") + 0.35, y, 0.6)
+    label(top, METAL3, "VSS", line_x(0, "VSS") - 0.35, -4.5, line_x(0, "VSS") + 0.35, -3.9)
+
+    # SUM runs down between its shields to a joiner below the array
+    for i in range(1, COLUMNS + 1):
+        vline(top, METAL2, line_x(i, "SUM"), -3.15, (ROWS + 1) * PITCH_Y, 0.3)
+        via(top, "Metal2", "Metal3", line_x(i, "SUM"), -3.0)
+    hline(top, METAL3, line_x(1, "SUM") - 0.35, line_x(COLUMNS, "SUM") + 0.35, -3.0, 0.3)
+    label(top, METAL3, "SUM", line_x(1, "SUM") - 0.35, -3.15, line_x(1, "SUM") + 0.35, -2.85)
+
+    # OUT, VCM and VDD joined above the array, L lines to the top edge
+    joins = {"OUT": height + 2.0, "VCM": height + 4.0, "VDD": height + 6.0}
+    for i in range(1, COLUMNS + 1):
+        for net, y in joins.items():
+            vline(top, METAL2, line_x(i, net), PITCH_Y, y + 0.3, CHANNEL[net][1])
+            via(top, "Metal2", "Metal3", line_x(i, net), y)
+        vline(top, METAL2, line_x(i, "L"), PITCH_Y, height + 8.0, 0.3)
+        label(top, METAL2, f"L{i - 1}", line_x(i, "L") - 0.15, height + 7.4, line_x(i, "L") + 0.15, height + 8.0)
+    for net, y in joins.items():
+        hline(top, METAL3, line_x(1, net) - 0.35, line_x(COLUMNS, net) + 0.35, y, 0.6)
+        label(top, METAL3, net, line_x(1, net) - 0.35, y - 0.3, line_x(1, net) + 0.35, y + 0.3)
+
+    # gate lines of each row, from the stubs to the left edge
+    for d in range(ROWS):
+        base = (d + 1) * PITCH_Y
+        reach = {}
+        for c in range(COLUMNS):
+            x_cell = (c + 1) * PITCH_X
+            for name, kind, _, _, x, _, _ in DEVICES:
+                xg = x_cell + gate_x(kind, x)
+                y = base + track_y(name, c)
+                vline(top, METAL2, xg, y - 0.3, base + GATE_Y, 0.3)
+                via(top, "Metal2", "Metal3", xg, y)
+                net = f"{name}{d}" if name in ROW_LINES else f"{name}{4 * d + c}"
+                reach[net] = (max(reach.get(net, (0, 0))[0], xg + 0.35), y)
+        for net, (x_end, y) in reach.items():
+            hline(top, METAL3, LEFT_EDGE, x_end, y, 0.24)
+            label(top, METAL3, net, LEFT_EDGE, y - 0.12, LEFT_EDGE + 0.5, y + 0.12)
+    return top
+
+
+if __name__ == "__main__":
+    draw_array()
+    os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
+    layout.write(sys.argv[1])
