@@ -1,0 +1,530 @@
+# =====================================================================
+# tsb_readamp.py   read amplifier layout from the kit's PCells
+# =====================================================================
+import os
+import sys
+
+import klayout.db as db
+
+TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
+sys.path[:0] = [os.path.join(TECH, "python"),
+                os.path.join(TECH, "python/pycell4klayout-api/source/python")]
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+# ---------------------------------------------------------------------
+# Devices of cells/tsb_readamp.spice
+# ---------------------------------------------------------------------
+# MOS: PCell, w, l, ng, units drawn in parallel
+MOS = {
+    "XLP":   ("pmosHV",  10.0,  2.0,   1, 1),
+    "XLN":   ("nmosHV",   2.6,  4.0,   1, 1),
+    "XLM":   ("nmosHV",  10.4,  4.0,   1, 1),
+    "XLD":   ("pmosHV",  20.0,  2.0,   2, 1),
+    "XLB":   ("pmosHV", 200.0, 20.0,  10, 2),
+    "XTAIL": ("pmosHV", 160.0,  2.0,  16, 1),
+    "XTB":   ("pmosHV", 200.0, 20.0,  10, 2),
+    "XINM":  ("pmosHV",  80.0,  2.0,   8, 4),
+    "XINP":  ("pmosHV",  80.0,  2.0,   8, 4),
+    "XLDA":  ("nmosHV",  48.0,  6.0,   2, 2),
+    "XLDB":  ("nmosHV",  48.0,  6.0,   2, 2),
+    "XDRV":  ("nmosHV", 128.0,  2.0,  16, 1),
+    "XSRC":  ("pmosHV", 160.0,  2.0,  16, 1),
+    "XZR":   ("nmosHV",   1.0,  0.45,  1, 1),
+}
+
+# resistors: PCell, w, l, straight segments in series
+RES = {
+    "XLR": ("rppd", 0.5, 300.0, 6),
+    "XRZ": ("rsil", 1.0, 120.0, 4),
+}
+
+# MIM capacitors: w, l
+CAP = {
+    "XLC": (36.0, 36.0),
+    "XCC": (68.0, 68.0),
+}
+
+# ---------------------------------------------------------------------
+# Layers and drawing rules
+# ---------------------------------------------------------------------
+LAYER = {
+    "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "pSD": 14,
+    "Metal3": 30, "NWell": 31, "ThickGateOx": 44, "Metal4": 50, "Metal5": 67,
+    "TopMetal1": 126,
+}
+SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21}
+LABEL = 25
+
+BUS_GAP = 0.7            # active edge to first bus
+BUS_PITCH = 0.9
+BUS = 0.4
+RISER = 0.4
+TRUNK = 0.6
+UNIT_GAP = 1.2
+TAP = 1.0                # an ntap1 needs 1 um (NBL.a)
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("tsb_readamp")
+kit_cells = {}
+drawn = []               # (layer, net, box) in the top cell, for the short check
+
+
+def layer(name, purpose=0):
+    return layout.layer(LAYER[name], purpose)
+
+
+def kit(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in kit_cells:
+        kit_cells[key] = layout.create_cell(name, "SG13_dev", params)
+    return kit_cells[key]
+
+
+def rect(cell, name, x0, y0, x1, y1, net=None):
+    shape = db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+    cell.shapes(layer(name)).insert(shape)
+    if net is not None and cell is top and name in SPACE:
+        drawn.append((name, net, shape))
+    return shape
+
+
+def put(cell, child, x=0.0, y=0.0, mirror=False):
+    trans = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(x, y))
+    cell.insert(db.DCellInstArray(child.cell_index(), trans))
+    return trans
+
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+
+
+def via(cell, x, y, bottom, upper, columns=1, rows=1, net=None):
+    params = {"b_layer": bottom, "t_layer": upper, "vn_columns": columns, "vn_rows": rows}
+    put(cell, kit("via_stack", **params), x, y)
+    for name in METALS[METALS.index(bottom) + 1:min(METALS.index(upper) + 1, 5)]:
+        rect(cell, name, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    if net is not None and cell is top:
+        for name in METALS[METALS.index(bottom):METALS.index(upper) + 1]:
+            if name in SPACE:
+                drawn.append((name, net, db.DBox(x - 0.2, y - 0.2, x + 0.2, y + 0.2)))
+
+
+# ---------------------------------------------------------------------
+# Parts: a cell and its pins (layer, net, box)
+# ---------------------------------------------------------------------
+class Part:
+    def __init__(self, cell, pins):
+        self.cell, self.pins = cell, pins
+
+    def place(self, x, y, mirror=False):
+        trans = put(top, self.cell, x, y, mirror)
+        placed = [(name, net, shape.transformed(trans)) for name, net, shape in self.pins]
+        drawn.extend(pin for pin in placed if pin[0] in SPACE)
+        return Placed(placed, self.cell.dbbox().transformed(trans))
+
+
+class Placed:
+    def __init__(self, pins, bbox):
+        self.pins, self.bbox = pins, bbox
+
+    def pin(self, net, name=None, index=0):
+        found = [p for p in self.pins if p[1] == net and (name is None or p[0] == name)]
+        return sorted(found, key=lambda p: p[2].left)[index]
+
+
+def mos(cell, kind, w, l, ng, x, gate, source, drain, base, order, pmos):
+    """One unit at x: gate bar below, source and drain strips up to M2 buses."""
+    device = kit(kind, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
+    put(cell, device, x, 0)
+    strips = sorted((s.dbbox() for s in device.shapes(layer("Metal1")).each()), key=lambda b: b.left)
+    polys = [s.dbbox() for s in device.shapes(layer("GatPoly")).each()]
+    left, right = x + min(p.left for p in polys), x + max(p.right for p in polys)
+    height = w / ng
+
+    # gate bar
+    rect(cell, "GatPoly", left, -0.95, right, -0.18)
+    count = max(1, int((right - left - 0.3) / 0.5) + 1)
+    start = (left + right) / 2 - (count - 1) * 0.25
+    for k in range(count):
+        xc = start + 0.5 * k
+        rect(cell, "Cont", xc - 0.08, -0.76, xc + 0.08, -0.60)
+    gate_bar = rect(cell, "Metal1", left - 0.05, -0.86, right + 0.05, -0.50)
+    if pmos:
+        rect(cell, "pSD", x - 0.18, -1.15, x + strips[-1].right + 0.25, 0)
+
+    # strips to buses
+    ybus = {net: base + BUS_PITCH * k for k, net in enumerate(order)}
+    spans = {}
+    for index, strip in enumerate(strips):
+        net = source if index % 2 == 0 else drain
+        xc = x + strip.center().x
+        rect(cell, "Metal1", xc - 0.13, height - 0.3, xc + 0.13, ybus[net] + 0.2)
+        put(cell, kit("via_stack", b_layer="Metal1", t_layer="Metal2", vn_columns=1, vn_rows=1), xc, ybus[net])
+        spans.setdefault(net, []).append(xc)
+
+    # dummy: gate tied to its first strip
+    if gate == source:
+        xc = x + strips[0].center().x
+        rect(cell, "Metal1", xc - 0.08, -0.6, left + 0.2, 0.2)
+    return gate_bar, spans, ybus, x + strips[-1].right + 0.07
+
+
+def row(name, units, base=None, full=False, pmos=False):
+    """Units side by side, buses joined by net, adjacent gate bars of one net joined."""
+    cell = layout.create_cell(name)
+    base = base if base is not None else max(u[1] / u[3] for u in units) + BUS_GAP
+    x, bars, spans, ybus = 0.0, [], {}, {}
+    for kind, w, l, ng, gate, source, drain, order in units:
+        bar, unit_spans, unit_ybus, x_end = mos(cell, kind, w, l, ng, x, gate, source, drain, base, order, pmos)
+        bars.append((gate, bar, gate == source))
+        for net, xs in unit_spans.items():
+            spans.setdefault(net, []).extend(xs)
+        ybus.update(unit_ybus)
+        x = x_end + UNIT_GAP
+    width = x - UNIT_GAP
+    pins = []
+    for net, xs in spans.items():
+        x0, x1 = (0, width) if full else (min(xs) - 0.2, max(xs) + 0.2)
+        pins.append(("Metal2", net, rect(cell, "Metal2", x0, ybus[net] - BUS / 2, x1, ybus[net] + BUS / 2)))
+
+    # join gate bars of one net
+    merged = []
+    for gate, bar, tied in bars:
+        if merged and not tied and merged[-1][0] == gate and not merged[-1][2]:
+            merged[-1][1] = rect(cell, "Metal1", merged[-1][1].left, bar.bottom, bar.right, bar.top)
+        else:
+            merged.append([gate, bar, tied])
+    pins += [("Metal1", gate, bar) for gate, bar, tied in merged if not tied]
+    return Part(cell, pins), width, merged
+
+
+def tap(cell, kind, x0, y0, x1, y1):
+    put(cell, kit(kind, w=f"{x1 - x0:g}u", l=f"{y1 - y0:g}u"), x0, y0)
+    return db.DBox(x0 + 0.16, y0 + 0.08, x1 - 0.16, y1 - 0.08)
+
+
+def ring(cell, kind, x0, y0, x1, y1):
+    """Four tap strips, TAP wide, outer edge on the box."""
+    strips = [tap(cell, kind, x0, y0, x1, y0 + TAP), tap(cell, kind, x0, y1 - TAP, x1, y1)]
+    for left in (x0, x1 - TAP):
+        strips.append(tap(cell, kind, left, y0 + TAP + 0.3, left + TAP, y1 - TAP - 0.3))
+        rect(cell, "Metal1", left + 0.2, y0 + 0.2, left + TAP - 0.2, y1 - 0.2)
+        if kind == "ptap1":
+            rect(cell, "pSD", left - 0.03, y0, left + TAP + 0.03, y1)
+    return strips
+
+
+def unit(name, gate, source, drain, order, split=None):
+    kind, w, l, ng, units = MOS[name]
+    return (kind, w / units, l, ng // units, gate, source, drain, order)
+
+
+def dummy(name, net, order):
+    kind, w, l, ng, units = MOS[name]
+    return (kind, w / units, l, ng // units, net, net, net, order)
+
+
+def resistor(name, pitch):
+    """Straight segments in series, both ends at the bottom."""
+    kind, w, l, segments = RES[name]
+    cell = layout.create_cell(name)
+    device = kit(kind, w=f"{w:g}u", l=f"{l / segments:g}u")
+    pads = sorted((s.dbbox() for s in device.shapes(layer("Metal1")).each()), key=lambda b: b.bottom)
+    for k in range(segments):
+        put(cell, device, k * pitch, 0)
+    for k in range(segments - 1):
+        pad = pads[1] if k % 2 == 0 else pads[0]
+        rect(cell, "Metal1", k * pitch + pad.left, pad.bottom, (k + 1) * pitch + pad.right, pad.top)
+    low = pads[0]
+    ends = [db.DBox(low.left, low.bottom, low.right, low.top),
+            db.DBox(low.left + (segments - 1) * pitch, low.bottom, low.right + (segments - 1) * pitch, low.top)]
+    return cell, ends
+
+
+def capacitor(name):
+    w, l = CAP[name]
+    cell = layout.create_cell(name)
+    put(cell, kit("cmim", w=f"{w:g}u", l=f"{l:g}u"), 0, 0)
+    return cell
+
+
+# ---------------------------------------------------------------------
+# Routing: M3 risers from pins to M4 trunks
+# ---------------------------------------------------------------------
+trunks = {}
+
+
+def riser(net, x, y0, y1, width=RISER):
+    rect(top, "Metal3", x - width / 2, min(y0, y1) - 0.2, x + width / 2, max(y0, y1) + 0.2, net)
+
+
+def land(pin, x, upper="Metal3", columns=1):
+    """Via stack from a pin's layer to upper at x; returns the pin's y."""
+    name, net, shape = pin
+    y = shape.center().y
+    if name != upper:
+        low, high = sorted((name, upper), key=METALS.index)
+        via(top, x, y, low, high, columns, 1, net)
+    return y
+
+
+def link(pin_a, pin_b, x):
+    riser(pin_a[1], x, land(pin_a, x), land(pin_b, x))
+
+
+def trunk(net, y, *drops):
+    """Each drop is (pin, x): a riser from the pin to an M4 trunk at y."""
+    xs = []
+    for pin, x in drops:
+        riser(net, x, land(pin, x), y)
+        via(top, x, y, "Metal3", "Metal4", 1, 1, net)
+        xs.append(x)
+    rect(top, "Metal4", min(xs) - 0.3, y - TRUNK / 2, max(xs) + 0.3, y + TRUNK / 2, net)
+
+
+def label(net, name, x, y):
+    top.shapes(layer(name, LABEL)).insert(db.DText(net, db.DTrans(x, y)))
+
+
+def check():
+    """Different nets that touch on one metal layer."""
+    found = []
+    for i, (name, net, shape) in enumerate(drawn):
+        grown = shape.enlarged(SPACE[name] - 0.001, SPACE[name] - 0.001)
+        for other_name, other_net, other in drawn[i + 1:]:
+            if other_name == name and other_net != net and grown.overlaps(other):
+                found.append(f"{name}: {net} {shape} and {other_net} {other}")
+    return found
+
+
+# ---------------------------------------------------------------------
+# Mirror loads in a substrate ring
+# ---------------------------------------------------------------------
+order = ["VSS", "TA", "TB"]
+loads, loads_width, _ = row("loads", [
+    dummy("XLDA", "VSS", order),
+    unit("XLDA", "TA", "VSS", "TA", order), unit("XLDB", "TA", "VSS", "TB", order),
+    unit("XLDB", "TA", "VSS", "TB", order), unit("XLDA", "TA", "VSS", "TA", order),
+    dummy("XLDA", "VSS", order)], full=True)
+loads_top = 24.0 + BUS_GAP + 2 * BUS_PITCH + BUS / 2
+strips = ring(loads.cell, "ptap1", -2.5, -3.0, loads_width + 2.5, loads_top + 1.5)
+rect(loads.cell, "ThickGateOx", -0.8, -1.3, loads_width + 0.8, 24.8)
+vss_y = 24.0 + BUS_GAP
+rect(loads.cell, "Metal2", -2.5, vss_y - BUS / 2, 0, vss_y + BUS / 2)
+put(loads.cell, kit("via_stack", b_layer="Metal1", t_layer="Metal2", vn_columns=1, vn_rows=2), -2.0, vss_y)
+loads.pins.append(("Metal1", "VSS", strips[0]))
+
+# ---------------------------------------------------------------------
+# Input pair, common centroid with dummies, in a TAIL well ring
+# ---------------------------------------------------------------------
+order = ["TAIL", "TA", "TB"]
+minus = unit("XINM", "SUM", "TAIL", "TA", order)
+plus = unit("XINP", "VCM", "TAIL", "TB", order)
+edge = dummy("XINM", "TAIL", order)
+pair, pair_width, pair_bars = row("pair", [edge, minus, plus, plus, minus, minus, plus, plus, minus, edge],
+                                  full=True, pmos=True)
+gate_y = {"SUM": -1.7, "VCM": -2.6}
+for net, y in gate_y.items():
+    pair.pins.append(("Metal2", net, rect(pair.cell, "Metal2", 0, y - BUS / 2, pair_width, y + BUS / 2)))
+for net, bar, tied in pair_bars:
+    if not tied:
+        xc = bar.center().x
+        rect(pair.cell, "Metal1", xc - 0.13, gate_y[net] - 0.2, xc + 0.13, bar.top)
+        put(pair.cell, kit("via_stack", b_layer="Metal1", t_layer="Metal2", vn_columns=1, vn_rows=1), xc, gate_y[net])
+pair.pins = [pin for pin in pair.pins if not (pin[0] == "Metal1" and pin[1] in gate_y)]
+pair_top = 10.0 + BUS_GAP + 2 * BUS_PITCH + BUS / 2
+ring(pair.cell, "ntap1", -2.5, -4.5, pair_width + 2.5, pair_top + 1.8)
+rect(pair.cell, "NWell", -3.0, -5.0, pair_width + 3.0, pair_top + 2.3)
+rect(pair.cell, "ThickGateOx", -0.8, -1.3, pair_width + 0.8, 10.8)
+tail_y = 10.0 + BUS_GAP
+rect(pair.cell, "Metal2", -2.5, tail_y - BUS / 2, 0, tail_y + BUS / 2)
+put(pair.cell, kit("via_stack", b_layer="Metal1", t_layer="Metal2", vn_columns=1, vn_rows=2), -2.0, tail_y)
+
+# ---------------------------------------------------------------------
+# Second stage and local bias, nMOS
+# ---------------------------------------------------------------------
+stage, stage_width, _ = row("stage", [
+    unit("XDRV", "TB", "VSS", "OUT", ["VSS", "OUT"]),
+    unit("XLN", "LN", "VSS", "LN", ["VSS", "LN"]),
+    unit("XLM", "LNF", "VSS", "VBPL", ["VSS", "VBPL"])], base=vss_y)
+rect(stage.cell, "ThickGateOx", -0.8, -1.3, stage_width + 0.8, 11.2)
+
+switch, switch_width, _ = row("switch", [unit("XZR", "ZR", "SUM", "OUT", ["SUM", "OUT"])])
+rect(switch.cell, "ThickGateOx", -0.8, -1.3, switch_width + 0.8, 1.8)
+
+# ---------------------------------------------------------------------
+# pMOS sources and bypass devices
+# ---------------------------------------------------------------------
+sources, sources_width, _ = row("sources", [
+    unit("XTAIL", "VBP", "VDD", "TAIL", ["VDD", "TAIL"]),
+    unit("XSRC", "VBPL", "VDD", "OUT", ["VDD", "OUT"]),
+    unit("XLD", "VBPL", "VDD", "VBPL", ["VDD", "VBPL"]),
+    unit("XLP", "VBP", "VDD", "LN", ["VDD", "LN"])], pmos=True)
+rect(sources.cell, "ThickGateOx", -0.8, -1.3, sources_width + 0.8, 10.8)
+
+bypass = {}
+for name, gate in (("XTB", "VBP"), ("XLB", "VBPL")):
+    units = [unit(name, gate, "VDD", "VDD", ["VDD"])] * MOS[name][4]
+    bypass[name], bypass_width, _ = row(name.lower(), units, pmos=True)
+    rect(bypass[name].cell, "ThickGateOx", -0.8, -1.3, bypass_width + 0.8, 20.8)
+
+rz, rz_ends = resistor("XRZ", 2.5)
+lr, lr_ends = resistor("XLR", 2.0)
+cc = capacitor("XCC")
+lc = capacitor("XLC")
+
+# ---------------------------------------------------------------------
+# Placement
+# ---------------------------------------------------------------------
+PAIR_X, PAIR_Y = 9.5, 46.0                      # pair mirrored, gates up
+centre = PAIR_X + pair_width / 2
+LOADS_X = centre - loads_width / 2
+STAGE_X = LOADS_X + loads_width + 5.5
+SOURCES_Y = 65.0                                # mirrored, gates up
+STRIPS_Y = [67.0, 91.7, 116.4]
+BYPASS_Y = [70.0, 94.7]
+CHIP_RIGHT = 2.0 + bypass_width + 2.0
+
+p_loads = loads.place(LOADS_X, 0)
+p_pair = pair.place(PAIR_X, PAIR_Y, mirror=True)
+p_stage = stage.place(STAGE_X, 0)
+p_switch = switch.place(2.0, PAIR_Y + 1.7 - (1.0 + BUS_GAP))
+p_sources = sources.place(3.0, SOURCES_Y, mirror=True)
+p_tb = bypass["XTB"].place(2.0, BYPASS_Y[0])
+p_lb = bypass["XLB"].place(2.0, BYPASS_Y[1])
+
+RZ_X = STAGE_X + stage_width + 4.0
+LR_X = RZ_X + 4 * 2.5 + 2.0
+CC_X, CC_Y = LR_X + 6 * 2.0 + 6.0, -15.0
+LC_X, LC_Y = CC_X + CAP["XCC"][0] + 6.0, -15.0
+put(top, rz, RZ_X, 0)
+put(top, lr, LR_X, 0)
+put(top, cc, CC_X, CC_Y)
+put(top, lc, LC_X, LC_Y)
+rz_pins = [("Metal1", net, end.moved(db.DVector(RZ_X, 0))) for net, end in zip(("TB", "CZ"), rz_ends)]
+lr_pins = [("Metal1", net, end.moved(db.DVector(LR_X, 0))) for net, end in zip(("LN", "LNF"), lr_ends)]
+
+# VDD well, its taps and the spine on the left
+vdd_taps = [("Metal1", "VDD", tap(top, "ntap1", 0, y, CHIP_RIGHT, y + TAP)) for y in STRIPS_Y]
+rect(top, "NWell", -0.5, SOURCES_Y - 11.0, CHIP_RIGHT + 0.5, STRIPS_Y[-1] + TAP + 0.5)
+
+# ---------------------------------------------------------------------
+# Supplies
+# ---------------------------------------------------------------------
+SPINE = 0.6
+for placed in (p_sources, p_tb, p_lb):
+    bus = placed.pin("VDD", "Metal2")
+    rect(top, "Metal2", SPINE - 0.4, bus[2].bottom, bus[2].left + 0.5, bus[2].top, "VDD")
+    land(bus, SPINE)
+for pin in vdd_taps:
+    land(pin, SPINE)
+riser("VDD", SPINE, p_sources.pin("VDD", "Metal2")[2].center().y, STRIPS_Y[-1] + 0.5, 0.8)
+label("VDD", "Metal3", SPINE, STRIPS_Y[-1] + 0.5)
+
+vss_loads, vss_stage = p_loads.pin("VSS", "Metal2"), p_stage.pin("VSS", "Metal2")
+rect(top, "Metal2", vss_loads[2].right - 0.5, vss_loads[2].bottom, vss_stage[2].left + 0.5, vss_loads[2].top, "VSS")
+ring_bottom = p_loads.pin("VSS", "Metal1")[2]
+STRAP_Y = ring_bottom.center().y
+STRAP_END = CC_X - 2.5
+rect(top, "Metal2", ring_bottom.left, STRAP_Y - 0.3, STRAP_END + 0.3, STRAP_Y + 0.3, "VSS")
+x = ring_bottom.left + 1.0
+while x < ring_bottom.right - 1.0:
+    via(top, x, STRAP_Y, "Metal1", "Metal2", 2, 1, "VSS")
+    x += 5.0
+stage_tap = tap(top, "ptap1", STAGE_X - 1.0, STRAP_Y - TAP / 2, STAGE_X + stage_width + 1.0, STRAP_Y + TAP / 2)
+for x in (STAGE_X + 1.0, STAGE_X + stage_width - 1.0):
+    via(top, x, STRAP_Y, "Metal1", "Metal2", 2, 1, "VSS")
+
+# The switch is over 20 um from the rings (LU.b), so it gets its own tie.
+switch_tap = ("Metal1", "VSS", tap(top, "ptap1", 4.3, PAIR_Y - 1.5, 5.3, PAIR_Y + 1.5))
+SWITCH_TIE = 4.8
+rect(top, "Metal2", SWITCH_TIE - 0.3, STRAP_Y - 0.3, ring_bottom.left + 0.5, STRAP_Y + 0.3, "VSS")
+link(switch_tap, ("Metal2", "VSS", db.DBox(SWITCH_TIE - 0.3, STRAP_Y - 0.3, SWITCH_TIE + 0.3, STRAP_Y + 0.3)), SWITCH_TIE)
+label("VSS", "Metal2", ring_bottom.left + 0.5, STRAP_Y)
+strap = ("Metal2", "VSS", db.DBox(STRAP_END - 0.3, STRAP_Y - 0.3, STRAP_END + 0.3, STRAP_Y + 0.3))
+lc_vss = ("Metal5", "VSS", rect(top, "Metal5", LC_X + 30.0, LC_Y - 4.0, LC_X + 34.0, LC_Y, "VSS"))
+trunk("VSS", LC_Y - 3.5, (strap, STRAP_END), (lc_vss, LC_X + 32.0))
+
+# ---------------------------------------------------------------------
+# First stage
+# ---------------------------------------------------------------------
+link(p_loads.pin("TA", "Metal2"), p_pair.pin("TA", "Metal2"), centre - 6.0)
+link(p_loads.pin("TB", "Metal2"), p_pair.pin("TB", "Metal2"), centre + 6.0)
+link(p_loads.pin("TA", "Metal1"), p_loads.pin("TA", "Metal2"), centre - 12.0)
+link(p_pair.pin("TAIL", "Metal2"), p_sources.pin("TAIL", "Metal2"), 25.0)
+
+sum_bus = p_pair.pin("SUM", "Metal2")[2]
+switch_sum = p_switch.pin("SUM", "Metal2")[2]
+rect(top, "Metal2", switch_sum.left, sum_bus.bottom, sum_bus.left + 0.5, sum_bus.top, "SUM")
+label("SUM", "Metal2", switch_sum.left + 0.2, sum_bus.center().y)
+vcm_bus = p_pair.pin("VCM", "Metal2")[2]
+rect(top, "Metal2", vcm_bus.right - 0.5, vcm_bus.bottom, vcm_bus.right + 4.0, vcm_bus.top, "VCM")
+label("VCM", "Metal2", vcm_bus.right + 3.5, vcm_bus.center().y)
+zr_bar = p_switch.pin("ZR", "Metal1")[2]
+rect(top, "Metal1", 0, zr_bar.bottom, zr_bar.left + 0.2, zr_bar.top, "ZR")
+label("ZR", "Metal1", 0.2, zr_bar.center().y)
+for net in ("TA", "TB"):
+    bus = p_loads.pin(net, "Metal2")[2]
+    label(net, "Metal2", bus.left + 0.2, bus.center().y)
+
+# ---------------------------------------------------------------------
+# Second stage, compensation and output
+# ---------------------------------------------------------------------
+tb_bus = p_loads.pin("TB", "Metal2")[2]
+drive_gate = p_stage.pin("TB", "Metal1")
+tb_x = drive_gate[2].left + 1.5
+tb_extension = ("Metal2", "TB", rect(top, "Metal2", tb_bus.right - 0.5, tb_bus.bottom, tb_x + 0.5, tb_bus.top, "TB"))
+link(drive_gate, tb_extension, tb_x)
+trunk("TB", 10.0, (drive_gate, tb_x), (rz_pins[0], rz_pins[0][2].center().x))
+
+cz_tab = rect(top, "TopMetal1", CC_X - 6.0, CC_Y + 3.0, CC_X + 1.5, CC_Y + 7.0)
+cz_pin = ("TopMetal1", "CZ", db.DBox(CC_X - 5.0, CC_Y + 4.2, CC_X - 4.0, CC_Y + 5.8))
+trunk("CZ", CC_Y + 5.0, (rz_pins[1], rz_pins[1][2].center().x), (cz_pin, CC_X - 4.5))
+
+out_tab = ("Metal5", "OUT", rect(top, "Metal5", CC_X - 4.5, CC_Y + 64.0, CC_X + 1.0, CC_Y + 68.0))
+OUT_Y = CC_Y + 66.0
+drain_out = p_stage.pin("OUT", "Metal2")
+source_out = p_sources.pin("OUT", "Metal2")
+switch_out = p_switch.pin("OUT", "Metal2")
+trunk("OUT", OUT_Y, (switch_out, switch_out[2].center().x), (source_out, source_out[2].center().x),
+      (drain_out, drain_out[2].center().x), (out_tab, CC_X - 2.5))
+label("OUT", "Metal4", CC_X - 2.5, OUT_Y)
+
+# ---------------------------------------------------------------------
+# Bias
+# ---------------------------------------------------------------------
+tail_gate, load_gate = p_sources.pin("VBP", "Metal1", 0), p_sources.pin("VBP", "Metal1", 1)
+link(tail_gate, p_tb.pin("VBP", "Metal1"), 20.0)
+link(load_gate, p_tb.pin("VBP", "Metal1"), load_gate[2].center().x)
+label("VBP", "Metal3", 20.0, (tail_gate[2].center().y + p_tb.pin("VBP", "Metal1")[2].center().y) / 2)
+
+source_gate = p_sources.pin("VBPL", "Metal1")
+diode = p_sources.pin("VBPL", "Metal2")
+diode_x = diode[2].center().x
+link(source_gate, p_lb.pin("VBPL", "Metal1"), 60.0)
+link(diode, source_gate, diode_x)
+mirror_out = p_stage.pin("VBPL", "Metal2")
+trunk("VBPL", 58.0, (mirror_out, mirror_out[2].center().x), (diode, diode_x))
+
+ln_gate = p_stage.pin("LN", "Metal1")
+ln_bus = p_stage.pin("LN", "Metal2")
+ln_x = ln_gate[2].center().x
+ln_extension = ("Metal2", "LN", rect(top, "Metal2", ln_x - 0.3, ln_bus[2].bottom, ln_bus[2].right, ln_bus[2].top, "LN"))
+link(ln_gate, ln_extension, ln_x)
+ln_source = p_sources.pin("LN", "Metal2")
+trunk("LN", 15.0, (ln_gate, ln_x), (ln_source, ln_source[2].center().x), (lr_pins[0], lr_pins[0][2].center().x))
+
+lnf_tab = rect(top, "TopMetal1", LC_X + 4.0, LC_Y - 7.0, LC_X + 8.0, LC_Y + 1.0)
+lnf_pin = ("TopMetal1", "LNF", db.DBox(LC_X + 5.0, LC_Y - 6.8, LC_X + 7.0, LC_Y - 5.2))
+mirror_gate = p_stage.pin("LNF", "Metal1")
+trunk("LNF", LC_Y - 6.0, (mirror_gate, mirror_gate[2].center().x), (lr_pins[1], lr_pins[1][2].center().x),
+      (lnf_pin, LC_X + 6.0))
+
+# ---------------------------------------------------------------------
+# Output
+# ---------------------------------------------------------------------
+shorts = check()
+if shorts:
+    sys.exit("overlapping nets:\n" + "\n".join(shorts[:20]))
+os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
+layout.write(sys.argv[1])
