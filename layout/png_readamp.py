@@ -16,6 +16,11 @@ view.set_config("text-visible", "true")
 view.load_layout(gds, True)
 if os.path.exists(props):
     view.load_layer_props(props)
+
+# kit annotations off, port labels kept
+for props_node in view.each_layer():
+    if props_node.source_layer in (51, 52, 63):
+        props_node.visible = False
 view.max_hier()
 view.zoom_fit()
 view.save_image(png, 1200, 700)

@@ -52,6 +52,7 @@ LAYER = {
     "Metal3": 30, "NWell": 31, "ThickGateOx": 44, "Metal4": 50, "Metal5": 67,
     "TopMetal1": 126,
 }
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21}
 LABEL = 25
 
@@ -95,13 +96,12 @@ def put(cell, child, x=0.0, y=0.0, mirror=False):
     return trans
 
 
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-
-
 def via(cell, x, y, bottom, upper, columns=1, rows=1, net=None):
     params = {"b_layer": bottom, "t_layer": upper, "vn_columns": columns, "vn_rows": rows}
     put(cell, kit("via_stack", **params), x, y)
-    for name in METALS[METALS.index(bottom) + 1:min(METALS.index(upper) + 1, 5)]:
+
+    # The stack's own landings are below the minimum metal area (M2.d).
+    for name in METALS[METALS.index(bottom) + 1:min(METALS.index(upper) + 1, METALS.index("TopMetal1"))]:
         rect(cell, name, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
     if net is not None and cell is top:
         for name in METALS[METALS.index(bottom):METALS.index(upper) + 1]:
@@ -115,25 +115,29 @@ def via(cell, x, y, bottom, upper, columns=1, rows=1, net=None):
 class Part:
     def __init__(self, cell, pins):
         self.cell, self.pins = cell, pins
+        self.width = self.top = 0.0
+        self.bars = []
 
     def place(self, x, y, mirror=False):
         trans = put(top, self.cell, x, y, mirror)
         placed = [(name, net, shape.transformed(trans)) for name, net, shape in self.pins]
         drawn.extend(pin for pin in placed if pin[0] in SPACE)
-        return Placed(placed, self.cell.dbbox().transformed(trans))
+        return Placed(placed)
 
 
 class Placed:
-    def __init__(self, pins, bbox):
-        self.pins, self.bbox = pins, bbox
+    def __init__(self, pins):
+        self.pins = pins
 
     def pin(self, net, name=None, index=0):
         found = [p for p in self.pins if p[1] == net and (name is None or p[0] == name)]
         return sorted(found, key=lambda p: p[2].left)[index]
 
 
+# ---------------------------------------------------------------------
+# Transistor rows
+# ---------------------------------------------------------------------
 def mos(cell, kind, w, l, ng, x, gate, source, drain, base, order, pmos):
-    """One unit at x: gate bar below, source and drain strips up to M2 buses."""
     device = kit(kind, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
     put(cell, device, x, 0)
     strips = sorted((s.dbbox() for s in device.shapes(layer("Metal1")).each()), key=lambda b: b.left)
@@ -141,7 +145,8 @@ def mos(cell, kind, w, l, ng, x, gate, source, drain, base, order, pmos):
     left, right = x + min(p.left for p in polys), x + max(p.right for p in polys)
     height = w / ng
 
-    # gate bar
+    # The kit's MOS PCells draw no gate contact, so every unit gets a
+    # poly bar under its fingers with a row of contacts.
     rect(cell, "GatPoly", left, -0.95, right, -0.18)
     count = max(1, int((right - left - 0.3) / 0.5) + 1)
     start = (left + right) / 2 - (count - 1) * 0.25
@@ -170,7 +175,6 @@ def mos(cell, kind, w, l, ng, x, gate, source, drain, base, order, pmos):
 
 
 def row(name, units, base=None, full=False, pmos=False):
-    """Units side by side, buses joined by net, adjacent gate bars of one net joined."""
     cell = layout.create_cell(name)
     base = base if base is not None else max(u[1] / u[3] for u in units) + BUS_GAP
     x, bars, spans, ybus = 0.0, [], {}, {}
@@ -195,7 +199,11 @@ def row(name, units, base=None, full=False, pmos=False):
         else:
             merged.append([gate, bar, tied])
     pins += [("Metal1", gate, bar) for gate, bar, tied in merged if not tied]
-    return Part(cell, pins), width, merged
+    rect(cell, "ThickGateOx", -0.8, -1.3, width + 0.8, max(u[1] / u[3] for u in units) + 0.8)
+    part = Part(cell, pins)
+    part.width, part.bars = width, merged
+    part.top = max(ybus.values()) + BUS / 2
+    return part
 
 
 def tap(cell, kind, x0, y0, x1, y1):
@@ -204,7 +212,8 @@ def tap(cell, kind, x0, y0, x1, y1):
 
 
 def ring(cell, kind, x0, y0, x1, y1):
-    """Four tap strips, TAP wide, outer edge on the box."""
+    # Side strips stop short of the corners, where abutting PCells put
+    # contacts too close (Cnt.b). Metal1 and pSD close the ring.
     strips = [tap(cell, kind, x0, y0, x1, y0 + TAP), tap(cell, kind, x0, y1 - TAP, x1, y1)]
     for left in (x0, x1 - TAP):
         strips.append(tap(cell, kind, left, y0 + TAP + 0.3, left + TAP, y1 - TAP - 0.3))
@@ -214,7 +223,12 @@ def ring(cell, kind, x0, y0, x1, y1):
     return strips
 
 
-def unit(name, gate, source, drain, order, split=None):
+def finger(name):
+    kind, w, l, ng, units = MOS[name]
+    return w / ng
+
+
+def unit(name, gate, source, drain, order):
     kind, w, l, ng, units = MOS[name]
     return (kind, w / units, l, ng // units, gate, source, drain, order)
 
@@ -224,8 +238,12 @@ def dummy(name, net, order):
     return (kind, w / units, l, ng // units, net, net, net, order)
 
 
+# ---------------------------------------------------------------------
+# Passives
+# ---------------------------------------------------------------------
+# Resistors are straight segments strapped on Metal1, because
+# extraction reads a bent resistor as longer than drawn.
 def resistor(name, pitch):
-    """Straight segments in series, both ends at the bottom."""
     kind, w, l, segments = RES[name]
     cell = layout.create_cell(name)
     device = kit(kind, w=f"{w:g}u", l=f"{l / segments:g}u")
@@ -251,20 +269,16 @@ def capacitor(name):
 # ---------------------------------------------------------------------
 # Routing: M3 risers from pins to M4 trunks
 # ---------------------------------------------------------------------
-trunks = {}
-
-
 def riser(net, x, y0, y1, width=RISER):
     rect(top, "Metal3", x - width / 2, min(y0, y1) - 0.2, x + width / 2, max(y0, y1) + 0.2, net)
 
 
-def land(pin, x, upper="Metal3", columns=1):
-    """Via stack from a pin's layer to upper at x; returns the pin's y."""
+def land(pin, x):
     name, net, shape = pin
     y = shape.center().y
-    if name != upper:
-        low, high = sorted((name, upper), key=METALS.index)
-        via(top, x, y, low, high, columns, 1, net)
+    if name != "Metal3":
+        low, high = sorted((name, "Metal3"), key=METALS.index)
+        via(top, x, y, low, high, 1, 1, net)
     return y
 
 
@@ -273,7 +287,6 @@ def link(pin_a, pin_b, x):
 
 
 def trunk(net, y, *drops):
-    """Each drop is (pin, x): a riser from the pin to an M4 trunk at y."""
     xs = []
     for pin, x in drops:
         riser(net, x, land(pin, x), y)
@@ -286,8 +299,8 @@ def label(net, name, x, y):
     top.shapes(layer(name, LABEL)).insert(db.DText(net, db.DTrans(x, y)))
 
 
+# short check on the top cell's metal
 def check():
-    """Different nets that touch on one metal layer."""
     found = []
     for i, (name, net, shape) in enumerate(drawn):
         grown = shape.enlarged(SPACE[name] - 0.001, SPACE[name] - 0.001)
@@ -298,21 +311,19 @@ def check():
 
 
 # ---------------------------------------------------------------------
-# Mirror loads in a substrate ring
+# Mirror loads, interdigitated, in a substrate ring
 # ---------------------------------------------------------------------
 order = ["VSS", "TA", "TB"]
-loads, loads_width, _ = row("loads", [
+loads = row("loads", [
     dummy("XLDA", "VSS", order),
     unit("XLDA", "TA", "VSS", "TA", order), unit("XLDB", "TA", "VSS", "TB", order),
     unit("XLDB", "TA", "VSS", "TB", order), unit("XLDA", "TA", "VSS", "TA", order),
     dummy("XLDA", "VSS", order)], full=True)
-loads_top = 24.0 + BUS_GAP + 2 * BUS_PITCH + BUS / 2
-strips = ring(loads.cell, "ptap1", -2.5, -3.0, loads_width + 2.5, loads_top + 1.5)
-rect(loads.cell, "ThickGateOx", -0.8, -1.3, loads_width + 0.8, 24.8)
-vss_y = 24.0 + BUS_GAP
+loads_ring = ring(loads.cell, "ptap1", -2.5, -3.0, loads.width + 2.5, loads.top + 1.5)
+loads.pins.append(("Metal1", "VSS", loads_ring[0]))
+vss_y = finger("XLDA") + BUS_GAP
 rect(loads.cell, "Metal2", -2.5, vss_y - BUS / 2, 0, vss_y + BUS / 2)
 put(loads.cell, kit("via_stack", b_layer="Metal1", t_layer="Metal2", vn_columns=1, vn_rows=2), -2.0, vss_y)
-loads.pins.append(("Metal1", "VSS", strips[0]))
 
 # ---------------------------------------------------------------------
 # Input pair, common centroid with dummies, in a TAIL well ring
@@ -321,52 +332,46 @@ order = ["TAIL", "TA", "TB"]
 minus = unit("XINM", "SUM", "TAIL", "TA", order)
 plus = unit("XINP", "VCM", "TAIL", "TB", order)
 edge = dummy("XINM", "TAIL", order)
-pair, pair_width, pair_bars = row("pair", [edge, minus, plus, plus, minus, minus, plus, plus, minus, edge],
-                                  full=True, pmos=True)
+pair = row("pair", [edge, minus, plus, plus, minus, minus, plus, plus, minus, edge], full=True, pmos=True)
+
+# gate buses under the gate bars
 gate_y = {"SUM": -1.7, "VCM": -2.6}
 for net, y in gate_y.items():
-    pair.pins.append(("Metal2", net, rect(pair.cell, "Metal2", 0, y - BUS / 2, pair_width, y + BUS / 2)))
-for net, bar, tied in pair_bars:
+    pair.pins.append(("Metal2", net, rect(pair.cell, "Metal2", 0, y - BUS / 2, pair.width, y + BUS / 2)))
+for net, bar, tied in pair.bars:
     if not tied:
         xc = bar.center().x
         rect(pair.cell, "Metal1", xc - 0.13, gate_y[net] - 0.2, xc + 0.13, bar.top)
         put(pair.cell, kit("via_stack", b_layer="Metal1", t_layer="Metal2", vn_columns=1, vn_rows=1), xc, gate_y[net])
 pair.pins = [pin for pin in pair.pins if not (pin[0] == "Metal1" and pin[1] in gate_y)]
-pair_top = 10.0 + BUS_GAP + 2 * BUS_PITCH + BUS / 2
-ring(pair.cell, "ntap1", -2.5, -4.5, pair_width + 2.5, pair_top + 1.8)
-rect(pair.cell, "NWell", -3.0, -5.0, pair_width + 3.0, pair_top + 2.3)
-rect(pair.cell, "ThickGateOx", -0.8, -1.3, pair_width + 0.8, 10.8)
-tail_y = 10.0 + BUS_GAP
+
+# ring and well
+well_bottom, well_top = -5.0, pair.top + 2.3
+ring(pair.cell, "ntap1", -2.5, well_bottom + 0.5, pair.width + 2.5, well_top - 0.5)
+rect(pair.cell, "NWell", -3.0, well_bottom, pair.width + 3.0, well_top)
+tail_y = finger("XINM") + BUS_GAP
 rect(pair.cell, "Metal2", -2.5, tail_y - BUS / 2, 0, tail_y + BUS / 2)
 put(pair.cell, kit("via_stack", b_layer="Metal1", t_layer="Metal2", vn_columns=1, vn_rows=2), -2.0, tail_y)
 
 # ---------------------------------------------------------------------
-# Second stage and local bias, nMOS
+# Second stage, local bias and reset switch
 # ---------------------------------------------------------------------
-stage, stage_width, _ = row("stage", [
+stage = row("stage", [
     unit("XDRV", "TB", "VSS", "OUT", ["VSS", "OUT"]),
     unit("XLN", "LN", "VSS", "LN", ["VSS", "LN"]),
     unit("XLM", "LNF", "VSS", "VBPL", ["VSS", "VBPL"])], base=vss_y)
-rect(stage.cell, "ThickGateOx", -0.8, -1.3, stage_width + 0.8, 11.2)
-
-switch, switch_width, _ = row("switch", [unit("XZR", "ZR", "SUM", "OUT", ["SUM", "OUT"])])
-rect(switch.cell, "ThickGateOx", -0.8, -1.3, switch_width + 0.8, 1.8)
+switch = row("switch", [unit("XZR", "ZR", "SUM", "OUT", ["SUM", "OUT"])])
 
 # ---------------------------------------------------------------------
 # pMOS sources and bypass devices
 # ---------------------------------------------------------------------
-sources, sources_width, _ = row("sources", [
+sources = row("sources", [
     unit("XTAIL", "VBP", "VDD", "TAIL", ["VDD", "TAIL"]),
     unit("XSRC", "VBPL", "VDD", "OUT", ["VDD", "OUT"]),
     unit("XLD", "VBPL", "VDD", "VBPL", ["VDD", "VBPL"]),
     unit("XLP", "VBP", "VDD", "LN", ["VDD", "LN"])], pmos=True)
-rect(sources.cell, "ThickGateOx", -0.8, -1.3, sources_width + 0.8, 10.8)
-
-bypass = {}
-for name, gate in (("XTB", "VBP"), ("XLB", "VBPL")):
-    units = [unit(name, gate, "VDD", "VDD", ["VDD"])] * MOS[name][4]
-    bypass[name], bypass_width, _ = row(name.lower(), units, pmos=True)
-    rect(bypass[name].cell, "ThickGateOx", -0.8, -1.3, bypass_width + 0.8, 20.8)
+bypass = {name: row(name.lower(), [unit(name, gate, "VDD", "VDD", ["VDD"])] * MOS[name][4], pmos=True)
+          for name, gate in (("XTB", "VBP"), ("XLB", "VBPL"))}
 
 rz, rz_ends = resistor("XRZ", 2.5)
 lr, lr_ends = resistor("XLR", 2.0)
@@ -376,27 +381,33 @@ lc = capacitor("XLC")
 # ---------------------------------------------------------------------
 # Placement
 # ---------------------------------------------------------------------
-PAIR_X, PAIR_Y = 9.5, 46.0                      # pair mirrored, gates up
-centre = PAIR_X + pair_width / 2
-LOADS_X = centre - loads_width / 2
-STAGE_X = LOADS_X + loads_width + 5.5
-SOURCES_Y = 65.0                                # mirrored, gates up
-STRIPS_Y = [67.0, 91.7, 116.4]
-BYPASS_Y = [70.0, 94.7]
-CHIP_RIGHT = 2.0 + bypass_width + 2.0
+# Rows from the bottom: loads and second stage, the pair turned over so
+# its drains face the loads, the pMOS sources turned over, two bypass rows.
+# Wells of different nets are kept 3 um apart.
+PAIR_X = 9.5
+PAIR_Y = loads.top + 1.5 + 2.5 + well_top
+centre = PAIR_X + pair.width / 2
+LOADS_X = centre - loads.width / 2
+STAGE_X = LOADS_X + loads.width + 5.5
+SOURCES_Y = PAIR_Y - well_bottom + 3.0 + finger("XTAIL") + 1.0
+STRIPS_Y, BYPASS_Y = [SOURCES_Y + 2.0], []
+for name in bypass:
+    BYPASS_Y.append(STRIPS_Y[-1] + 3.0)
+    STRIPS_Y.append(BYPASS_Y[-1] + finger(name) + 1.7)
+RIGHT = 2.0 + max(part.width for part in bypass.values()) + 2.0
 
 p_loads = loads.place(LOADS_X, 0)
 p_pair = pair.place(PAIR_X, PAIR_Y, mirror=True)
 p_stage = stage.place(STAGE_X, 0)
-p_switch = switch.place(2.0, PAIR_Y + 1.7 - (1.0 + BUS_GAP))
+p_switch = switch.place(2.0, PAIR_Y - gate_y["SUM"] - finger("XZR") - BUS_GAP)
 p_sources = sources.place(3.0, SOURCES_Y, mirror=True)
-p_tb = bypass["XTB"].place(2.0, BYPASS_Y[0])
-p_lb = bypass["XLB"].place(2.0, BYPASS_Y[1])
+p_tb, p_lb = (part.place(2.0, y) for part, y in zip(bypass.values(), BYPASS_Y))
 
-RZ_X = STAGE_X + stage_width + 4.0
-LR_X = RZ_X + 4 * 2.5 + 2.0
-CC_X, CC_Y = LR_X + 6 * 2.0 + 6.0, -15.0
-LC_X, LC_Y = CC_X + CAP["XCC"][0] + 6.0, -15.0
+OUT_Y = PAIR_Y - well_bottom
+RZ_X = STAGE_X + stage.width + 4.0
+LR_X = RZ_X + RES["XRZ"][3] * 2.5 + 2.0
+CC_X, CC_Y = LR_X + RES["XLR"][3] * 2.0 + 6.0, OUT_Y + 2.0 - CAP["XCC"][1]
+LC_X, LC_Y = CC_X + CAP["XCC"][0] + 6.0, CC_Y
 put(top, rz, RZ_X, 0)
 put(top, lr, LR_X, 0)
 put(top, cc, CC_X, CC_Y)
@@ -404,13 +415,11 @@ put(top, lc, LC_X, LC_Y)
 rz_pins = [("Metal1", net, end.moved(db.DVector(RZ_X, 0))) for net, end in zip(("TB", "CZ"), rz_ends)]
 lr_pins = [("Metal1", net, end.moved(db.DVector(LR_X, 0))) for net, end in zip(("LN", "LNF"), lr_ends)]
 
-# VDD well, its taps and the spine on the left
-vdd_taps = [("Metal1", "VDD", tap(top, "ntap1", 0, y, CHIP_RIGHT, y + TAP)) for y in STRIPS_Y]
-rect(top, "NWell", -0.5, SOURCES_Y - 11.0, CHIP_RIGHT + 0.5, STRIPS_Y[-1] + TAP + 0.5)
-
 # ---------------------------------------------------------------------
 # Supplies
 # ---------------------------------------------------------------------
+vdd_taps = [("Metal1", "VDD", tap(top, "ntap1", 0, y, RIGHT, y + TAP)) for y in STRIPS_Y]
+rect(top, "NWell", -0.5, SOURCES_Y - finger("XTAIL") - 1.0, RIGHT + 0.5, STRIPS_Y[-1] + TAP + 0.5)
 SPINE = 0.6
 for placed in (p_sources, p_tb, p_lb):
     bus = placed.pin("VDD", "Metal2")
@@ -431,8 +440,8 @@ x = ring_bottom.left + 1.0
 while x < ring_bottom.right - 1.0:
     via(top, x, STRAP_Y, "Metal1", "Metal2", 2, 1, "VSS")
     x += 5.0
-stage_tap = tap(top, "ptap1", STAGE_X - 1.0, STRAP_Y - TAP / 2, STAGE_X + stage_width + 1.0, STRAP_Y + TAP / 2)
-for x in (STAGE_X + 1.0, STAGE_X + stage_width - 1.0):
+tap(top, "ptap1", STAGE_X - 1.0, STRAP_Y - TAP / 2, STAGE_X + stage.width + 1.0, STRAP_Y + TAP / 2)
+for x in (STAGE_X + 1.0, STAGE_X + stage.width - 1.0):
     via(top, x, STRAP_Y, "Metal1", "Metal2", 2, 1, "VSS")
 
 # The switch is over 20 um from the rings (LU.b), so it gets its own tie.
@@ -441,6 +450,7 @@ SWITCH_TIE = 4.8
 rect(top, "Metal2", SWITCH_TIE - 0.3, STRAP_Y - 0.3, ring_bottom.left + 0.5, STRAP_Y + 0.3, "VSS")
 link(switch_tap, ("Metal2", "VSS", db.DBox(SWITCH_TIE - 0.3, STRAP_Y - 0.3, SWITCH_TIE + 0.3, STRAP_Y + 0.3)), SWITCH_TIE)
 label("VSS", "Metal2", ring_bottom.left + 0.5, STRAP_Y)
+
 strap = ("Metal2", "VSS", db.DBox(STRAP_END - 0.3, STRAP_Y - 0.3, STRAP_END + 0.3, STRAP_Y + 0.3))
 lc_vss = ("Metal5", "VSS", rect(top, "Metal5", LC_X + 30.0, LC_Y - 4.0, LC_X + 34.0, LC_Y, "VSS"))
 trunk("VSS", LC_Y - 3.5, (strap, STRAP_END), (lc_vss, LC_X + 32.0))
@@ -448,10 +458,12 @@ trunk("VSS", LC_Y - 3.5, (strap, STRAP_END), (lc_vss, LC_X + 32.0))
 # ---------------------------------------------------------------------
 # First stage
 # ---------------------------------------------------------------------
+# TA and TB rise symmetrically about the pair's centre.
 link(p_loads.pin("TA", "Metal2"), p_pair.pin("TA", "Metal2"), centre - 6.0)
 link(p_loads.pin("TB", "Metal2"), p_pair.pin("TB", "Metal2"), centre + 6.0)
 link(p_loads.pin("TA", "Metal1"), p_loads.pin("TA", "Metal2"), centre - 12.0)
-link(p_pair.pin("TAIL", "Metal2"), p_sources.pin("TAIL", "Metal2"), 25.0)
+tail_bus, tail_drain = p_pair.pin("TAIL", "Metal2"), p_sources.pin("TAIL", "Metal2")
+link(tail_bus, tail_drain, (max(tail_bus[2].left, tail_drain[2].left) + min(tail_bus[2].right, tail_drain[2].right)) / 2)
 
 sum_bus = p_pair.pin("SUM", "Metal2")[2]
 switch_sum = p_switch.pin("SUM", "Metal2")[2]
@@ -475,14 +487,14 @@ drive_gate = p_stage.pin("TB", "Metal1")
 tb_x = drive_gate[2].left + 1.5
 tb_extension = ("Metal2", "TB", rect(top, "Metal2", tb_bus.right - 0.5, tb_bus.bottom, tb_x + 0.5, tb_bus.top, "TB"))
 link(drive_gate, tb_extension, tb_x)
-trunk("TB", 10.0, (drive_gate, tb_x), (rz_pins[0], rz_pins[0][2].center().x))
+trunk("TB", 0.4 * vss_y, (drive_gate, tb_x), (rz_pins[0], rz_pins[0][2].center().x))
 
-cz_tab = rect(top, "TopMetal1", CC_X - 6.0, CC_Y + 3.0, CC_X + 1.5, CC_Y + 7.0)
+rect(top, "TopMetal1", CC_X - 6.0, CC_Y + 3.0, CC_X + 1.5, CC_Y + 7.0)
 cz_pin = ("TopMetal1", "CZ", db.DBox(CC_X - 5.0, CC_Y + 4.2, CC_X - 4.0, CC_Y + 5.8))
 trunk("CZ", CC_Y + 5.0, (rz_pins[1], rz_pins[1][2].center().x), (cz_pin, CC_X - 4.5))
 
-out_tab = ("Metal5", "OUT", rect(top, "Metal5", CC_X - 4.5, CC_Y + 64.0, CC_X + 1.0, CC_Y + 68.0))
-OUT_Y = CC_Y + 66.0
+cc_top = CC_Y + CAP["XCC"][1]
+out_tab = ("Metal5", "OUT", rect(top, "Metal5", CC_X - 4.5, cc_top - 4.0, CC_X + 1.0, cc_top))
 drain_out = p_stage.pin("OUT", "Metal2")
 source_out = p_sources.pin("OUT", "Metal2")
 switch_out = p_switch.pin("OUT", "Metal2")
@@ -494,17 +506,19 @@ label("OUT", "Metal4", CC_X - 2.5, OUT_Y)
 # Bias
 # ---------------------------------------------------------------------
 tail_gate, load_gate = p_sources.pin("VBP", "Metal1", 0), p_sources.pin("VBP", "Metal1", 1)
-link(tail_gate, p_tb.pin("VBP", "Metal1"), 20.0)
-link(load_gate, p_tb.pin("VBP", "Metal1"), load_gate[2].center().x)
-label("VBP", "Metal3", 20.0, (tail_gate[2].center().y + p_tb.pin("VBP", "Metal1")[2].center().y) / 2)
+bypass_gate = p_tb.pin("VBP", "Metal1")
+vbp_x = tail_gate[2].center().x
+link(tail_gate, bypass_gate, vbp_x)
+link(load_gate, bypass_gate, load_gate[2].center().x)
+label("VBP", "Metal3", vbp_x, (tail_gate[2].center().y + bypass_gate[2].center().y) / 2)
 
 source_gate = p_sources.pin("VBPL", "Metal1")
 diode = p_sources.pin("VBPL", "Metal2")
 diode_x = diode[2].center().x
-link(source_gate, p_lb.pin("VBPL", "Metal1"), 60.0)
+link(source_gate, p_lb.pin("VBPL", "Metal1"), source_gate[2].center().x - 5.0)
 link(diode, source_gate, diode_x)
 mirror_out = p_stage.pin("VBPL", "Metal2")
-trunk("VBPL", 58.0, (mirror_out, mirror_out[2].center().x), (diode, diode_x))
+trunk("VBPL", SOURCES_Y - 7.0, (mirror_out, mirror_out[2].center().x), (diode, diode_x))
 
 ln_gate = p_stage.pin("LN", "Metal1")
 ln_bus = p_stage.pin("LN", "Metal2")
@@ -512,9 +526,10 @@ ln_x = ln_gate[2].center().x
 ln_extension = ("Metal2", "LN", rect(top, "Metal2", ln_x - 0.3, ln_bus[2].bottom, ln_bus[2].right, ln_bus[2].top, "LN"))
 link(ln_gate, ln_extension, ln_x)
 ln_source = p_sources.pin("LN", "Metal2")
-trunk("LN", 15.0, (ln_gate, ln_x), (ln_source, ln_source[2].center().x), (lr_pins[0], lr_pins[0][2].center().x))
+trunk("LN", 0.6 * vss_y, (ln_gate, ln_x), (ln_source, ln_source[2].center().x),
+      (lr_pins[0], lr_pins[0][2].center().x))
 
-lnf_tab = rect(top, "TopMetal1", LC_X + 4.0, LC_Y - 7.0, LC_X + 8.0, LC_Y + 1.0)
+rect(top, "TopMetal1", LC_X + 4.0, LC_Y - 7.0, LC_X + 8.0, LC_Y + 1.0)
 lnf_pin = ("TopMetal1", "LNF", db.DBox(LC_X + 5.0, LC_Y - 6.8, LC_X + 7.0, LC_Y - 5.2))
 mirror_gate = p_stage.pin("LNF", "Metal1")
 trunk("LNF", LC_Y - 6.0, (mirror_gate, mirror_gate[2].center().x), (lr_pins[1], lr_pins[1][2].center().x),
@@ -525,6 +540,6 @@ trunk("LNF", LC_Y - 6.0, (mirror_gate, mirror_gate[2].center().x), (lr_pins[1], 
 # ---------------------------------------------------------------------
 shorts = check()
 if shorts:
-    sys.exit("overlapping nets:\n" + "\n".join(shorts[:20]))
+    sys.exit("nets too close:\n" + "\n".join(shorts[:20]))
 os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
 layout.write(sys.argv[1])
