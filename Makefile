@@ -31,11 +31,10 @@ CORNER ?= tt
 bench: $(VENV)/.done
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# trim search and temperature-supply sweep on transistors, a few seeds;
-# too long for CI at 20 seeds and five corners, so its runs are recorded
+# trim search and temperature-supply sweep, a few seeds at one corner
 SAMPLES ?= 2
 offset: $(VENV)/.done
-	signoff sim benches/offset.toml offset --corner $(CORNER) --samples $(SAMPLES)
+	signoff sim $(CONFIG) offset --corner $(CORNER) --samples $(SAMPLES) -j 2
 
 # drawn blocks, one KLayout script each, GDS in build/gds
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)

@@ -11,6 +11,9 @@ timing or the patterns; the decks it writes say that they are generated.
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from tsb import trim  # noqa: E402
+
 # ---------------------------------------------------------------------
 # Datasheet timing, in 20 ns sequencer cycles
 # ---------------------------------------------------------------------
@@ -25,6 +28,7 @@ ADC_START = 1          # ADC tracks one cycle after CLK rises, when ZR is open
 ADC_STOP = 1           # and holds one cycle before CLK falls
 EDGE_NS = 1.0
 STARTUP_NS = 3000      # bias start-up and first amplifier reset
+TRIM_AFTER = 5         # trim pins move this long after a read's CLK fall
 
 LOGIC_PINS = ["CLK", "WR", "RD", "D1", "D0", "C1", "C0"]
 TRIM_PINS = ["TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"]
@@ -33,9 +37,11 @@ TRIM_PINS = ["TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"]
 class Sequence:
     """Piecewise-linear pin waveforms built from access commands."""
 
-    def __init__(self, vin_start=(1.5, 1.5, 1.5, 1.5), adc_start=2.5):
-        self.t = float(STARTUP_NS)
+    def __init__(self, vin_start=(1.5, 1.5, 1.5, 1.5), adc_start=2.5, start_ns=STARTUP_NS, trim_code=0):
+        self.t = float(start_ns)
         self.levels = {pin: [(0.0, 0.0)] for pin in LOGIC_PINS + ["ADC"]}
+        for pin, level in zip(TRIM_PINS, trim.pin_levels(trim_code)):
+            self.levels[pin] = [(0.0, level)]
         self.vin = [[(0.0, v)] for v in vin_start]
         self.adc_start = adc_start
         self.reads = []
@@ -89,6 +95,17 @@ class Sequence:
         self.reads.append((row, channel, rise, fall, strobe, label))
         self.t = fall + READ_LOW * CYCLE_NS - SETUP * CYCLE_NS
 
+    def trim(self, code):
+        """New trim code while the amplifier sits in reset after the last read."""
+        if not self.reads:
+            raise ValueError("the trim code moves only after a read")
+        change = self.reads[-1][3] + TRIM_AFTER * CYCLE_NS
+        if change + EDGE_NS > self.t:
+            raise ValueError("no room for a trim change before the next access")
+        for pin, level in zip(TRIM_PINS, trim.pin_levels(code)):
+            self._set(pin, change, level)
+        return change
+
     def idle(self, cycles):
         self.t += cycles * CYCLE_NS
 
@@ -134,9 +151,7 @@ class Sequence:
 
 
 def trim_sources(code=0):
-    sign = 1 if code < 0 else 0
-    magnitude = abs(code)
-    bits = [sign] + [(magnitude >> k) & 1 for k in (3, 2, 1, 0)]
+    bits = trim.pin_levels(code)
     lines = ["* trim code, static"]
     for pin, bit in zip(TRIM_PINS, bits):
         lines.append(f"V{pin}  {pin.lower()} 0 {{{bit}*vdd}}")

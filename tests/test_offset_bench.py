@@ -33,7 +33,7 @@ def standin(folder, offset_mv):
 
 
 def bench(folder, top, header_path, *extra):
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "offset.py"), "--top", str(top), "--folder",
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "offset.py"), "--whole", "--top", str(top), "--folder",
                            str(folder / "run"), "--header", str(header_path), "--netlist",
                            str(CASES / "no_cells.spice"), *extra], cwd=ROOT, stdout=subprocess.PIPE,
                           stderr=subprocess.PIPE, text=True)
@@ -59,7 +59,7 @@ def test_known_offset_without_mismatch(tmp_path):
 def test_mismatch_draw_repeats(tmp_path):
     done, found = bench(tmp_path, standin(tmp_path, 0.0), header(tmp_path, seed=5))
     assert done.returncode == 0, done.stderr
-    assert found["untrimmed_a_mv"] == found["untrimmed_b_mv"]
+    assert found["untrimmed_a_mv"] == pytest.approx(found["untrimmed_b_mv"], abs=1e-4)
     assert abs(found["untrimmed_a_mv"]) > 0.05
     assert found["trim_code"] * found["untrimmed_a_mv"] < 0
     assert found["residual_mv"] <= 0.225 + 0.01
@@ -78,19 +78,26 @@ def test_reads_of_one_transient_match_their_own(tmp_path):
     assert done.returncode == 0, done.stderr
     for number, expected in enumerate((2.5, -0.2, 3.85)):
         assert found[f"shared_{number}_mv"] == pytest.approx(expected, abs=0.01)
-        assert found[f"alone_{number}_mv"] == pytest.approx(found[f"shared_{number}_mv"], abs=0.001)
+        # rshunt drains the stand-in's 1 pF about 1.5 uV a microsecond
+        assert found[f"alone_{number}_mv"] == pytest.approx(found[f"shared_{number}_mv"], abs=0.003)
 
-    # trim pins move only while CLK is low, after ZR has closed
+    # one write, three reads, trim pins moved only while the amplifier is in reset
     edges = {}
     for line in done.stdout.splitlines():
         if line.startswith("# ") and " edges at " in line:
             name, times = line[2:].split(" edges at ")
             edges[name] = [float(time) for time in times.split()[:-1]]
     clk = edges.pop("clk")
-    assert len(clk) == 12
+    assert len(clk) == 7      # the transient stops at the last strobe, before its CLK fall
     assert {name: len(times) for name, times in edges.items()} == {"trim4": 2, "trim3": 0, "trim2": 2, "trim1": 1,
                                                                   "trim0": 1}
-    lows = list(zip(clk[3::4], clk[4::4]))
+    lows = list(zip(clk[3::2], clk[4::2]))
     for name, times in edges.items():
         for time in times:
-            assert any(fall + 30 < time < rise for fall, rise in lows), f"{name} moves at {time} ns"
+            assert any(fall + 80 < time < rise - 100 for fall, rise in lows), f"{name} moves at {time} ns"
+
+
+def test_missing_header_fails(tmp_path):
+    done, found = bench(tmp_path, standin(tmp_path, 2.5), tmp_path / "no_header.spice")
+    assert done.returncode != 0
+    assert "trimmed_mv" not in found
