@@ -30,7 +30,10 @@ LEAD_NS      = 40         # first access after the operating point
 TRACK_MV     = 5.0        # ADC cap against VOUT at the strobe
 DRAW_MV      = 0.02       # untrimmed offset of the first and the last simulation
 TEMP_C       = 0.01       # simulated temperature against the one asked for
+RSHUNTS      = ("1e14", "1e13", "1e12")   # Ohm, next one after a failed transient
 TSTEP, TMAX  = 1, 20      # ns
+RAMP_CYCLES  = 10         # supply ramp between a write and its read, split runs
+SETTLE_CYCLES = 50
 
 CYCLE        = seqgen.CYCLE_NS
 EDGE         = seqgen.EDGE_NS
@@ -46,7 +49,19 @@ def cpu_seconds():
 
 
 def vector(points, scale=1.0):
-    return "[ " + " ".join(f"{time * ns:.6e} {level * scale:.6g}" for time, level in points) + " ]"
+    """PWL vector in seconds; scale is a number or the supply as a function of time in ns."""
+    supply = scale if callable(scale) else (lambda time: scale)
+    return "[ " + " ".join(f"{time * ns:.6e} {level * supply(time):.6g}" for time, level in points) + " ]"
+
+
+def supply_wave(points):
+    """Supply in V at a time in ns, linear between the points."""
+    def supply(time):
+        for (start, low), (stop, high) in zip(points, points[1:]):
+            if start <= time <= stop:
+                return low + (high - low) * (time - start) / (stop - start) if stop > start else high
+        return points[-1][1] if time > points[-1][0] else points[0][1]
+    return supply
 
 
 def access_sequence(reads, codes=(0,)):
@@ -92,11 +107,12 @@ def testbench(header, netlist, root, dut_file, dut):
         *blocks,
         f".include {root}/cells/tsb_array.spice",
         f".include {dut_file}",
-        "* rshunt: without it the operating point fails at 27 C and 3.6 V, even for tsb_top",
-        ".options method=gear reltol=1e-4 trtol=20 klu rshunt=1e12",
+        "* Without rshunt the operating point fails at 27 C and 3.6 V (tsb_top too), because the",
+        "* unused cells' plates float.",
+        f".options method=gear reltol=1e-4 trtol=20 klu rshunt={RSHUNTS[0]}",
         "",
         "* supply and common mode",
-        f"vsup vdd 0 dc {TRIM_VDD}",
+        f"vsup vdd 0 pwl(0 {TRIM_VDD})",
         "vvcm vcm_source 0 dc {vcm}",
         "rvcm vcm_source vcm 200",
         "btemper temper 0 v = temper",
@@ -138,17 +154,43 @@ class Part:
         self.session = session
         self.trim_waves = {}
         self.transients = []
+        self.rshunt = 0
+        self.retries = []
 
-    def _load(self, sequence, temp, vdd):
+    def retry(self, run, *arguments):
+        """Run again with the next rshunt when the operating point or a time step fails.
+
+        Which point fails moves with the seed and the rshunt value, and the next value
+        has passed wherever one failed. It moves an offset by about 1 uV.
+        """
+        while True:
+            try:
+                return run(*arguments)
+            except spice.StepLimit:
+                raise
+            except spice.SpiceError as problem:
+                if not re.search(r"timestep too small|operating point", str(problem), re.I):
+                    raise
+                if self.rshunt + 1 >= len(RSHUNTS):
+                    raise
+                self.rshunt += 1
+                self.session.command(f"option rshunt={RSHUNTS[self.rshunt]}")
+                self.retries.append(f"{self.transients[-1][0] if self.transients else 'first'}: {problem}")
+
+    def _load(self, sequence, temp, vdd, ramp=None):
+        """Pins, supply and temperature; ramp (ns) moves the supply from TRIM_VDD to vdd there."""
+        points = [(0, vdd)] if ramp is None else [(0, TRIM_VDD), (ramp, TRIM_VDD),
+                                                   (ramp + RAMP_CYCLES * CYCLE, vdd)]
+        supply = supply_wave(points)
         for pin in seqgen.LOGIC_PINS + seqgen.TRIM_PINS:
-            self.session.command(f"alter @v{pin.lower()}[pwl] = {vector(sequence.levels[pin], vdd)}")
+            self.session.command(f"alter @v{pin.lower()}[pwl] = {vector(sequence.levels[pin], supply)}")
             self.trim_waves[pin] = list(sequence.levels[pin])
-        self.session.command(f"alter @vadcg[pwl] = {vector(sequence.levels['ADC'], vdd)}")
+        self.session.command(f"alter @vadcg[pwl] = {vector(sequence.levels['ADC'], supply)}")
         inverse = [(time, 1 - level) for time, level in sequence.levels["ADC"]]
-        self.session.command(f"alter @vadcgn[pwl] = {vector(inverse, vdd)}")
-        self.session.command(f"alter vsup dc = {vdd}")
+        self.session.command(f"alter @vadcgn[pwl] = {vector(inverse, supply)}")
+        self.session.command(f"alter @vsup[pwl] = {vector([(time, 1) for time, level in points], supply)}")
         self.session.command(f"option temp={temp}")
-        self.condition = (temp, vdd)
+        self.condition = (temp, supply)
 
     def _move_trim(self, code, change, vdd):
         """Trim pins stepped at change (ns) in the held transient."""
@@ -160,7 +202,8 @@ class Part:
         self.session.breakpoints([change * ns, (change + EDGE) * ns])
 
     def _check_condition(self, when):
-        temp, vdd = self.condition
+        temp, supply_at = self.condition
+        vdd = supply_at(when)
         simulated = self.session.value_at("v(temper)", when * ns)
         supply = self.session.value_at("v(vdd)", when * ns)
         if abs(simulated - temp) > TEMP_C or abs(supply - vdd) > 1e-6:
@@ -222,11 +265,31 @@ class Part:
         """A write and one read for each code, one transient from the operating point."""
         sequence = access_sequence(len(codes), codes)
         self._start()
-        self._load(sequence, temp, vdd)
-        self.session.transient(f"{TSTEP}n {sequence.end():g}n 0 {TMAX}n")
-        found = [(self._offset_mv(read), self._reset_mv(read)) for read in sequence.reads]
-        self.session.command("destroy all")
-        self._stop(f"{temp} C, {vdd} V")
+        try:
+            self._load(sequence, temp, vdd)
+            self.session.transient(f"{TSTEP}n {sequence.end():g}n 0 {TMAX}n")
+            found = [(self._offset_mv(read), self._reset_mv(read)) for read in sequence.reads]
+        finally:
+            self.session.command("destroy all")
+            self._stop(f"{temp} C, {vdd} V")
+        return found
+
+
+    def split_point(self, temp, vdd, code):
+        """Write at TRIM_VDD, ramp the supply to vdd while the cell holds, read there."""
+        sequence = seqgen.Sequence(adc_start=VPREVIOUS, start_ns=LEAD_NS, trim_code=code)
+        sequence.write(0, [VIN] * 4)
+        ramp = sequence.t
+        sequence.idle(RAMP_CYCLES + SETTLE_CYCLES)
+        sequence.read(0, 0)
+        self._start()
+        try:
+            self._load(sequence, temp, vdd, ramp=ramp)
+            self.session.transient(f"{TSTEP}n {sequence.end():g}n 0 {TMAX}n")
+            found = self._offset_mv(sequence.reads[0]), self._reset_mv(sequence.reads[0])
+        finally:
+            self.session.command("destroy all")
+            self._stop(f"{temp} C, written at {TRIM_VDD} V, read at {vdd} V")
         return found
 
 
@@ -249,7 +312,7 @@ def measure(args, root):
     part = open_part(args.folder, args.header, args.netlist, root, args.top, args.whole, args.max_points)
 
     # production trim at 27 C, 3.3 V
-    found = part.search()
+    found = part.retry(part.search)
     untrimmed = found.tried[0][1]
     for code, offset in found.tried:
         print(f"# search: code {code:+d} gives {offset:+.4f} mV")
@@ -259,7 +322,7 @@ def measure(args, root):
     for temp in TEMPS:
         for vdd in SUPPLIES:
             last = (temp, vdd) == (TRIM_TEMP, TRIM_VDD)
-            reads = part.point(temp, vdd, [0, found.code] if last else [found.code])
+            reads = part.retry(part.point, temp, vdd, [0, found.code] if last else [found.code])
             if last:
                 (second, reset_untrimmed), reads = reads[0], reads[1:]
             offset, reset = reads[0]
@@ -281,11 +344,47 @@ def measure(args, root):
     print(f"untrimmed_a_mv = {untrimmed:.4f}")
     print(f"untrimmed_b_mv = {second:.4f}")
     print(f"# worst trimmed point {where[0]} C, {where[1]} V; amplifier at code 0 {reset_untrimmed:+.4f} mV")
+    print(f"# untrimmed offset of the first and the last simulation differ by {(second - untrimmed) * 1e3:+.2f} uV "
+          f"(at most {DRAW_MV * 1e3:g} uV)")
     print(f"# search read and own write-read at code {found.code} differ by "
           f"{points[TRIM_TEMP, TRIM_VDD] - found.residual_mv:+.4f} mV")
+    for problem in part.retries:
+        print(f"# run again with the next rshunt after {problem}")
+    print(f"# rshunt {RSHUNTS[part.rshunt]} Ohm at the end")
     for what, seconds in part.transients:
         print(f"# cpu {seconds:6.1f} s  {what}")
     print(f"# cpu {cpu_seconds() - start:6.1f} s  sample, {len(part.transients)} transients")
+
+
+def split(args, root):
+    """Amplifier, write and read parts of the offset against the supply at one code."""
+    part = open_part(args.folder, args.header, args.netlist, root, args.top, args.whole, args.max_points)
+    temp, code = args.split, args.code
+    rows = {}
+    for vdd in sorted(SUPPLIES):
+        (total, amplifier), = part.retry(part.point, temp, vdd, [code])
+        held, amplifier_read = part.retry(part.split_point, temp, vdd, code)
+        rows[vdd] = (total, amplifier, held, amplifier_read)
+    write_base = rows[TRIM_VDD][2] - rows[TRIM_VDD][3]
+    print(f"# {temp} C, code {code:+d}, mV: supply, offset, amplifier, pedestal, write part change, read part change")
+    for vdd, (total, amplifier, held, amplifier_read) in rows.items():
+        write_change = total - held
+        read_part = held - amplifier_read - write_base
+        print(f"# {vdd:.1f} V  {total:+.4f}  {amplifier:+.4f}  {total - amplifier:+.4f}  {write_change:+.4f}  "
+              f"{read_part:+.4f}")
+    low, high = min(SUPPLIES), max(SUPPLIES)
+    span = high - low
+    slopes = {
+        "offset": (rows[high][0] - rows[low][0]) / span,
+        "amplifier": (rows[high][1] - rows[low][1]) / span,
+        "pedestal": ((rows[high][0] - rows[high][1]) - (rows[low][0] - rows[low][1])) / span,
+        "write": ((rows[high][0] - rows[high][2]) - (rows[low][0] - rows[low][2])) / span,
+        "read": ((rows[high][2] - rows[high][3]) - (rows[low][2] - rows[low][3])) / span,
+    }
+    for name, slope in slopes.items():
+        print(f"{name}_mv_per_v = {slope:.4f}")
+    for what, seconds in part.transients:
+        print(f"# cpu {seconds:6.1f} s  {what}")
 
 
 def check_reads(args, root):
@@ -319,6 +418,8 @@ def main():
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="the cells")
     parser.add_argument("--max-points", type=int, default=200_000, help="time points a transient may take")
     parser.add_argument("--check-reads", metavar="CODES", help="reads of one write against their own, e.g. 0,-6,3")
+    parser.add_argument("--split", type=int, metavar="TEMP", help="supply terms of the offset at one temperature")
+    parser.add_argument("--code", type=int, default=0, help="trim code of --split")
     args = parser.parse_args()
     for name in ("folder", "header", "netlist"):
         if not getattr(args, name):
@@ -332,7 +433,12 @@ def main():
             parser.error(f"{path} does not exist")
 
     try:
-        (check_reads if args.check_reads else measure)(args, root)
+        if args.check_reads:
+            check_reads(args, root)
+        elif args.split is not None:
+            split(args, root)
+        else:
+            measure(args, root)
     except (spice.SpiceError, ValueError) as problem:
         print(f"offset bench failed: {problem}", file=sys.stderr)
         sys.stdout.flush()

@@ -78,8 +78,7 @@ def test_reads_of_one_transient_match_their_own(tmp_path):
     assert done.returncode == 0, done.stderr
     for number, expected in enumerate((2.5, -0.2, 3.85)):
         assert found[f"shared_{number}_mv"] == pytest.approx(expected, abs=0.01)
-        # rshunt drains the stand-in's 1 pF about 1.5 uV a microsecond
-        assert found[f"alone_{number}_mv"] == pytest.approx(found[f"shared_{number}_mv"], abs=0.003)
+        assert found[f"alone_{number}_mv"] == pytest.approx(found[f"shared_{number}_mv"], abs=0.001)
 
     # one write, three reads, trim pins moved only while the amplifier is in reset
     edges = {}
@@ -101,3 +100,19 @@ def test_missing_header_fails(tmp_path):
     done, found = bench(tmp_path, standin(tmp_path, 2.5), tmp_path / "no_header.spice")
     assert done.returncode != 0
     assert "trimmed_mv" not in found
+
+
+def test_supply_split_known(tmp_path):
+    # the stand-in's supply term acts at the read, 0.3 mV/V, and its reset sits at VCM
+    done, found = bench(tmp_path, standin(tmp_path, 2.5), header(tmp_path), "--split", "125", "--code", "-6")
+    assert done.returncode == 0, done.stderr
+    assert found["offset_mv_per_v"] == pytest.approx(0.3, abs=0.01)
+    assert found["read_mv_per_v"] == pytest.approx(0.3, abs=0.01)
+    assert found["write_mv_per_v"] == pytest.approx(0.0, abs=0.01)
+    assert found["amplifier_mv_per_v"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_supply_split_rejects_bad_code(tmp_path):
+    done, found = bench(tmp_path, standin(tmp_path, 2.5), header(tmp_path), "--split", "125", "--code", "16")
+    assert done.returncode != 0
+    assert "offset_mv_per_v" not in found
