@@ -30,7 +30,7 @@ LEAD_NS      = 40         # first access after the operating point
 TRACK_MV     = 5.0        # ADC cap against VOUT at the strobe
 DRAW_MV      = 0.02       # untrimmed offset of the first and the last simulation
 TEMP_C       = 0.01       # simulated temperature against the one asked for
-RSHUNTS      = ("1e14", "1e13", "1e12")   # Ohm, next one after a failed transient
+RSHUNTS      = ("1e14", "1e13", "1e12", "3e13", "3e12")   # Ohm, next one after a failed transient
 TSTEP, TMAX  = 1, 20      # ns
 RAMP_CYCLES  = 10         # supply ramp between a write and its read, split runs
 SETTLE_CYCLES = 50
@@ -161,9 +161,10 @@ class Part:
         """Run again with the next rshunt when the operating point or a time step fails.
 
         Which point fails moves with the seed and the rshunt value, and the next value
-        has passed wherever one failed. It moves an offset by about 1 uV.
+        has passed wherever one failed. It moves an offset by about 1 uV. The failed
+        attempt stays in ngspice.log.
         """
-        while True:
+        for attempt in range(len(RSHUNTS)):
             try:
                 return run(*arguments)
             except spice.StepLimit:
@@ -171,11 +172,13 @@ class Part:
             except spice.SpiceError as problem:
                 if not re.search(r"timestep too small|operating point", str(problem), re.I):
                     raise
-                if self.rshunt + 1 >= len(RSHUNTS):
+                if attempt + 1 == len(RSHUNTS):
                     raise
-                self.rshunt += 1
+                failed = RSHUNTS[self.rshunt]
+                self.rshunt = (self.rshunt + 1) % len(RSHUNTS)
                 self.session.command(f"option rshunt={RSHUNTS[self.rshunt]}")
-                self.retries.append(f"{self.transients[-1][0] if self.transients else 'first'}: {problem}")
+                self.retries.append(f"{self.transients[-1][0]} did not converge with rshunt {failed}, "
+                                    f"run again with {RSHUNTS[self.rshunt]} Ohm")
 
     def _load(self, sequence, temp, vdd, ramp=None):
         """Pins, supply and temperature; ramp (ns) moves the supply from TRIM_VDD to vdd there."""
@@ -348,8 +351,8 @@ def measure(args, root):
           f"(at most {DRAW_MV * 1e3:g} uV)")
     print(f"# search read and own write-read at code {found.code} differ by "
           f"{points[TRIM_TEMP, TRIM_VDD] - found.residual_mv:+.4f} mV")
-    for problem in part.retries:
-        print(f"# run again with the next rshunt after {problem}")
+    for retry in part.retries:
+        print(f"# {retry}")
     print(f"# rshunt {RSHUNTS[part.rshunt]} Ohm at the end")
     for what, seconds in part.transients:
         print(f"# cpu {seconds:6.1f} s  {what}")
