@@ -33,7 +33,7 @@ TEMP_C       = 0.01       # simulated temperature against the one asked for
 RSHUNTS      = ("1e14", "1e13", "1e12", "3e13", "3e12")   # Ohm, next one after a failed transient
 TSTEP, TMAX  = 1, 20      # ns
 RAMP_CYCLES  = 10         # supply ramp between a write and its read, split runs
-SETTLE_CYCLES = 50
+SETTLE_CYCLES = 100
 
 CYCLE        = seqgen.CYCLE_NS
 EDGE         = seqgen.EDGE_NS
@@ -369,19 +369,21 @@ def split(args, root):
         held, amplifier_read = part.retry(part.split_point, temp, vdd, code)
         rows[vdd] = (total, amplifier, held, amplifier_read)
     write_base = rows[TRIM_VDD][2] - rows[TRIM_VDD][3]
-    print(f"# {temp} C, code {code:+d}, mV: supply, offset, amplifier, pedestal, write part change, read part change")
+    print(f"# {temp} C, code {code:+d}, mV: supply, offset, amplifier, pedestal, held read, its amplifier, "
+          f"write part change, read part change")
     for vdd, (total, amplifier, held, amplifier_read) in rows.items():
-        write_change = total - held
+        write_change = (total - amplifier) - (held - amplifier_read)
         read_part = held - amplifier_read - write_base
-        print(f"# {vdd:.1f} V  {total:+.4f}  {amplifier:+.4f}  {total - amplifier:+.4f}  {write_change:+.4f}  "
-              f"{read_part:+.4f}")
+        print(f"# {vdd:.1f} V  {total:+.4f}  {amplifier:+.4f}  {total - amplifier:+.4f}  {held:+.4f}  "
+              f"{amplifier_read:+.4f}  {write_change:+.4f}  {read_part:+.4f}")
     low, high = min(SUPPLIES), max(SUPPLIES)
     span = high - low
     slopes = {
         "offset": (rows[high][0] - rows[low][0]) / span,
         "amplifier": (rows[high][1] - rows[low][1]) / span,
         "pedestal": ((rows[high][0] - rows[high][1]) - (rows[low][0] - rows[low][1])) / span,
-        "write": ((rows[high][0] - rows[high][2]) - (rows[low][0] - rows[low][2])) / span,
+        "write": ((rows[high][0] - rows[high][1] - rows[high][2] + rows[high][3])
+                  - (rows[low][0] - rows[low][1] - rows[low][2] + rows[low][3])) / span,
         "read": ((rows[high][2] - rows[high][3]) - (rows[low][2] - rows[low][3])) / span,
     }
     for name, slope in slopes.items():
