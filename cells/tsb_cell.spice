@@ -9,7 +9,7 @@
 XC     T    B     cap_cmim w=36.5u l=36.5u                   ; 2.0 pF
 
 * top plate, both sides near VCM
-XWT    T    WT  VCM  VSS sg13_hv_nmos w=0.6u l=0.45u         ; about 1 fC, small pedestal
+XWT    T    WT  VCM  VSS sg13_hv_nmos w=1.7u l=0.45u         ; its VDD term offsets that of RT and ZR
 XRT    T    RT  SUM  VSS sg13_hv_nmos w=1.2u l=0.45u         ; keeps the read-loop pole high
 
 * bottom plate, full signal range
