@@ -18,26 +18,26 @@ import seqgen  # noqa: E402
 # ---------------------------------------------------------------------
 # conditions
 # ---------------------------------------------------------------------
-VIN          = 1.5        # V, mid-scale
-VPREVIOUS    = 0.5        # V, ADC hold cap before the first read
-TRIM_TEMP    = 27
-TRIM_VDD     = 3.3
-TEMPS        = (-40, 125, 27)
-SUPPLIES     = (3.0, 3.6, 3.3)
-BLOCKS       = ("tsb_cell", "tsb_readamp", "tsb_trimdac", "tsb_bias", "tsb_clkgen", "tsb_select")
-SEARCH_READS = 6
-LEAD_NS      = 40         # first access after the operating point
-TRACK_MV     = 5.0        # ADC cap against VOUT at the strobe
-DRAW_MV      = 0.02       # untrimmed offset of the first and the last simulation
-TEMP_C       = 0.01       # simulated temperature against the one asked for
-RSHUNTS      = ("1e14", "1e13", "1e12", "3e13", "3e12")   # Ohm, next one after a failed transient
-TSTEP, TMAX  = 1, 20      # ns
-RAMP_CYCLES  = 10         # supply ramp between a write and its read, split runs
+VIN           = 1.5        # V, mid-scale
+VPREVIOUS     = 0.5        # V, ADC hold cap before the first read
+TRIM_TEMP     = 27
+TRIM_VDD      = 3.3
+TEMPS         = (-40, 125, 27)
+SUPPLIES      = (3.0, 3.6, 3.3)
+BLOCKS        = ("tsb_cell", "tsb_readamp", "tsb_trimdac", "tsb_bias", "tsb_clkgen", "tsb_select")
+SEARCH_READS  = 6
+LEAD_NS       = 40         # first access after the operating point
+TRACK_MV      = 5.0        # ADC cap against VOUT at the strobe
+DRAW_MV       = 0.02       # untrimmed offset of the first and the last simulation
+TEMP_C        = 0.01       # simulated temperature against the one asked for
+RSHUNTS       = ("1e14", "1e13", "1e12", "3e13", "3e12")   # Ohm, next one after a failed transient
+TSTEP, TMAX   = 1, 20      # ns
+RAMP_CYCLES   = 10         # supply ramp between a write and its read, split runs
 SETTLE_CYCLES = 100
 
-CYCLE        = seqgen.CYCLE_NS
-EDGE         = seqgen.EDGE_NS
-TRIM_AFTER   = seqgen.TRIM_AFTER * CYCLE
+CYCLE         = seqgen.CYCLE_NS
+EDGE          = seqgen.EDGE_NS
+TRIM_AFTER    = seqgen.TRIM_AFTER * CYCLE
 
 ns = 1e-9
 
@@ -160,9 +160,8 @@ class Part:
     def retry(self, run, *arguments):
         """Run again with the next rshunt when the operating point or a time step fails.
 
-        Which point fails moves with the seed and the rshunt value, and the next value
-        has passed wherever one failed. It moves an offset by about 1 uV. The failed
-        attempt stays in ngspice.log.
+        Which point fails moves with the seed and with rshunt. A change of rshunt moves
+        an offset by about 1 uV, and the failed attempt stays in ngspice.log.
         """
         for attempt in range(len(RSHUNTS)):
             try:
@@ -276,7 +275,6 @@ class Part:
             self.session.command("destroy all")
             self._stop(f"{temp} C, {vdd} V")
         return found
-
 
     def split_point(self, temp, vdd, code):
         """Write at TRIM_VDD, ramp the supply to vdd while the cell holds, read there."""

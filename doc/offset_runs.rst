@@ -177,3 +177,44 @@ ff      1     +1    -0.775  -0.036     +0.403      -1.143     99
 The read switches take -1.0 to -1.14 mV/V and the write switch returns +0.36 to +0.40 mV/V,
 close to the design review's estimate of -1.3 and +0.36 mV/V. Over 3.0 to 3.6 V the pedestal moves
 0.37 to 0.44 mV, above its 0.25 mV share of the offset budget, although the trimmed row holds.
+
+5. Wider write switch
+=====================
+
+The write switch WT of ``cells/tsb_cell.spice`` (line 12) was widened from 0.6 to 1.7 um, so
+that its channel charge, which rises with VDD, returns what RT and ZR take. The split of section
+1.3 then reads +0.910 mV/V for the write part and -1.005 mV/V for the read part (tt, seed 1,
+125 C, code 0), and the pedestal slope falls from -0.644 to -0.094 mV/V. The constant pedestal
+at 27 C and 3.3 V moves from about -1.0 mV to about +0.05 mV, so the untrimmed offsets now
+center on zero. The following table compares the runs before and after, each
+``signoff sim signoff/tyresamplebank.toml offset --corner C --samples 2`` (seeds 1 and 2).
+
+======  ====  =================  =================  ==========================  ======
+Corner  Seed  Untrimmed, mV      Code               Worst trimmed, mV           CPU, s
+              (0.6 / 1.7 um)     (0.6 / 1.7 um)     (0.6 / 1.7 um)              (1.7)
+======  ====  =================  =================  ==========================  ======
+tt      1     +0.107 / +1.171    0 / -2             0.399 / 0.289 (-40 C, 3.0)  219
+tt      2     -2.565 / -1.509    +6 / +3            0.421 / 0.346 (125 C, 3.6)  213
+ff      1     -0.104 / +1.154    0 / -2             0.655 / 0.288 (-40 C, 3.0)  225
+ff      2     -2.783 / -1.527    +6 / +4            0.468 / 0.418 (-40 C, 3.0)  212
+======  ====  =================  =================  ==========================  ======
+
+The following table lists the pedestal slope from 3.0 to 3.6 V after the change, in mV/V.
+
+======  ====  ======  ======  ======
+Corner  Seed  -40 C   27 C    125 C
+======  ====  ======  ======  ======
+tt      1     -0.192  -0.140  -0.094
+tt      2     -0.187  -0.165  -0.121
+ff      1     -0.169  -0.166  -0.112
+ff      2     -0.230  -0.168  -0.148
+======  ====  ======  ======  ======
+
+After the change the trimmed offset is limited by the amplifier's drift with temperature (about
+-0.17 mV from 27 to 125 C in tt seed 2), no longer by the supply. Both tt samples needed one
+rshunt retry in the search's first operating point and both ff samples two, and across those
+retries the untrimmed offset of the first and the last simulation differed by at most 2.7 uV.
+The residual of ff seed 2 is 0.221 mV, because code +4 read +0.221 mV and code +3 -0.292 mV. With the wider switch, ``signoff sim signoff/tyresamplebank.toml droop --corner ff`` reads
+0.0457 mV (0.048 mV recorded before), so its leakage into T does not set the droop. INL, noise
+and settling have not been rerun. The write pedestal is no longer small, so the cell budget of
+R3 needs a new split before the change is kept.
