@@ -27,7 +27,7 @@ startup            tt      8                    10                1.3
 select_timing      tt      313                  3                 16
 select_timing      fs      423                  (in the above)
 trim_lsb           tt      4                    5                 0.3
-offset, a sample   tt      175 to 180           100               300
+offset, a sample   tt      175 to 220           100               330
 =================  ======  ===================  ================  ==============
 
 The settle, power, inl and select_timing figures were measured before the RT and ZR drivers were
@@ -37,11 +37,11 @@ somewhat low for the current decks.
 2. Budget
 =========
 
-The whole run is the sum of the last column, about 425 CPU-minutes, spread over the cores by
+The whole run is the sum of the last column, about 455 CPU-minutes, spread over the cores by
 ``signoff run``. The longest single run (function at one corner) sets a floor of about ten
 minutes of wall time. The offset bench simulates the read path of one cell, a search of up to
-six reads of one write and nine write-read points a sample, at 175 to 200 CPU-seconds a sample
-(``doc/offset_runs.rst``). Its 100 runs are 300 of those CPU-minutes, three times the planned
+six reads of one write and nine write-read points a sample, at 168 to 225 CPU-seconds a sample
+(``doc/offset_runs.rst``). Its 100 runs are 330 of those CPU-minutes, three times the planned
 share. Planted faults
 are to go on the short rows (loop, startup, trim_lsb), because each fault reruns its row at every
 corner.

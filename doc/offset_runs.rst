@@ -87,9 +87,9 @@ also only cells 0 to 3 of the array          12.0         -1.274
 
 Cutting the select halves the time and moves the offset by 2 uV. The other 12 cells save a
 further 7%, but they are the bus loads of SUM and OUT, so the bench keeps them. Looser ``reltol``
-broke the operating point. A sample takes 175 to 200 CPU-seconds (table in section 3), which is
-a search of five reads of one write at about 38 s and nine points at 13 to 22 s, so 100 samples
-cost about 300 CPU-minutes. That is three times the one CPU-minute a sample that was planned.
+broke the operating point. A sample takes 168 to 225 CPU-seconds (tables in sections 3 and 5),
+which is a search of five reads of one write at about 40 s and nine points at 13 to 22 s, so 100
+samples cost about 330 CPU-minutes. That is three times the one CPU-minute a sample that was planned.
 
 3. Runs
 =======
@@ -186,20 +186,26 @@ that its channel charge, which rises with VDD, returns what RT and ZR take. The 
 1.3 then reads +0.910 mV/V for the write part and -1.005 mV/V for the read part (tt, seed 1,
 125 C, code 0), and the pedestal slope falls from -0.644 to -0.094 mV/V. The constant pedestal
 at 27 C and 3.3 V moves from about -1.0 mV to about +0.05 mV, so the untrimmed offsets now
-center on zero. The following table compares the runs before and after, each
-``signoff sim signoff/tyresamplebank.toml offset --corner C --samples 2`` (seeds 1 and 2).
+center on zero. The following table lists the runs with the wider switch, each
+``signoff sim signoff/tyresamplebank.toml offset --corner C --samples 2`` (seeds 1 and 2), offsets
+in mV.
 
-======  ====  =================  =================  ==========================  ======
-Corner  Seed  Untrimmed, mV      Code               Worst trimmed, mV           CPU, s
-              (0.6 / 1.7 um)     (0.6 / 1.7 um)     (0.6 / 1.7 um)              (1.7)
-======  ====  =================  =================  ==========================  ======
-tt      1     +0.107 / +1.171    0 / -2             0.399 / 0.289 (-40 C, 3.0)  219
-tt      2     -2.565 / -1.509    +6 / +3            0.421 / 0.346 (125 C, 3.6)  213
-ff      1     -0.104 / +1.154    0 / -2             0.655 / 0.288 (-40 C, 3.0)  225
-ff      2     -2.783 / -1.527    +6 / +4            0.468 / 0.418 (-40 C, 3.0)  212
-======  ====  =================  =================  ==========================  ======
+======  ====  =========  ====  ========  ===============  =================  ======
+Corner  Seed  Untrimmed  Code  Residual  Worst trimmed    Where              CPU, s
+======  ====  =========  ====  ========  ===============  =================  ======
+tt      1     +1.171     -2    0.151     0.289            -40 C, 3.0 V       219
+tt      2     -1.509     +3    0.154     0.346            125 C, 3.6 V       213
+ff      1     +1.154     -2    0.034     0.288            -40 C, 3.0 V       225
+ff      2     -1.527     +4    0.221     0.418            -40 C, 3.0 V       212
+ss      1     +1.225     -3    0.227     0.576            125 C, 3.6 V       188
+ss      2     -1.483     +3    0.071     0.294            125 C, 3.6 V       168
+fs      1     +1.167     -2    0.203     0.297            -40 C, 3.0 V       183
+fs      2     -1.550     +3    0.126     0.392            125 C, 3.6 V       191
+======  ====  =========  ====  ========  ===============  =================  ======
 
-The following table lists the pedestal slope from 3.0 to 3.6 V after the change, in mV/V.
+At tt the worst trimmed offsets fell from 0.399 and 0.421 mV to 0.289 and 0.346 mV, and at ff
+from 0.655 and 0.468 mV to 0.288 and 0.418 mV. The following table lists the pedestal slope from
+3.0 to 3.6 V, in mV/V.
 
 ======  ====  ======  ======  ======
 Corner  Seed  -40 C   27 C    125 C
@@ -208,13 +214,20 @@ tt      1     -0.192  -0.140  -0.094
 tt      2     -0.187  -0.165  -0.121
 ff      1     -0.169  -0.166  -0.112
 ff      2     -0.230  -0.168  -0.148
+ss      1     -0.177  -0.172  -0.138
+ss      2     -0.127  -0.175  -0.097
+fs      1     -0.212  -0.154  -0.131
+fs      2     -0.206  -0.138  -0.114
 ======  ====  ======  ======  ======
 
 After the change the trimmed offset is limited by the amplifier's drift with temperature (about
--0.17 mV from 27 to 125 C in tt seed 2), no longer by the supply. Both tt samples needed one
-rshunt retry in the search's first operating point and both ff samples two, and across those
-retries the untrimmed offset of the first and the last simulation differed by at most 2.7 uV.
-The residual of ff seed 2 is 0.221 mV, because code +4 read +0.221 mV and code +3 -0.292 mV. With the wider switch, ``signoff sim signoff/tyresamplebank.toml droop --corner ff`` reads
-0.0457 mV (0.048 mV recorded before), so its leakage into T does not set the droop. INL, noise
-and settling have not been rerun. The write pedestal is no longer small, so the cell budget of
+-0.25 mV from 27 to 125 C in ss seed 1) and the residual, no longer by the supply. Four of the
+eight samples (tt 1 and 2, ss 1, fs 2) needed one rshunt retry in the search's first operating
+point, and each ff sample two at sweep points. Across those retries the untrimmed offset of the
+first and the last simulation differed by at most 2.7 uV. The residual of ff seed 2 is 0.221 mV, because code +4 read +0.221 mV and code
++3 -0.292 mV. With the wider switch, ``signoff sim signoff/tyresamplebank.toml droop --corner ff`` reads
+0.0457 mV (0.048 mV recorded before), so its leakage into T does not set the droop, and
+``signoff sim signoff/tyresamplebank.toml function --corner tt`` reads 0 errors, the worst read
+0.26 mV from its value and the repeated cell moving 0.39 mV over 16 reads (0.55 mV before). INL,
+noise and settling have not been rerun. The write pedestal is no longer small, so the cell budget of
 R3 needs a new split before the change is kept.

@@ -89,8 +89,8 @@ in `signoff/pending`.
 | Trim range | 6 mV each way | 6.94 mV at fs | all |
 | Unaddressed switch gate, pins toggled at CLK fall | 0.3 V | 0.113 V at sf | tt, sf, fs |
 
-The offset rows run in CI on the read path of one cell. Their recorded runs, at most 0.42 mV
-after trim at tt and ff with the 1.7 um write switch, are in `doc/offset_runs.rst`.
+The offset rows run in CI on the read path of one cell. Their recorded runs, at most 0.58 mV
+after trim at tt, ff, ss and fs with the 1.7 um write switch, are in `doc/offset_runs.rst`.
 
 ## 5. Building and checking
 
