@@ -85,17 +85,17 @@ select cut to cell 0's drivers               12.9         -1.274
 also only cells 0 to 3 of the array          12.0         -1.274
 ===========================================  ===========  ===========
 
-Cutting the select halves the time and moves the offset by 2 uV. The other 12 cells save a
-further 7%, but they are the bus loads of SUM and OUT, so the bench keeps them. Looser ``reltol``
-broke the operating point. A sample takes 168 to 225 CPU-seconds (tables in sections 3 and 5),
-which is a search of five reads of one write at about 40 s and nine points at 13 to 22 s, so 100
-samples cost about 330 CPU-minutes. That is three times the one CPU-minute a sample that was planned.
+Cutting the select halves the time and moves the offset by 2 uV. The other 12 cells save a further
+7%, but they are the bus loads of SUM and OUT, so the bench keeps them. Looser ``reltol`` broke the
+operating point. A sample takes 168 to 225 CPU-seconds (tables in sections 3 and 5), which is a
+search of five reads of one write at about 40 s and nine points at 13 to 22 s, so 100 samples cost
+about 330 CPU-minutes. That is three times the one CPU-minute a sample that was planned.
 
 3. Runs
 =======
 
-3.1 Current cells
------------------
+3.1 Write switch of 0.6 um
+--------------------------
 
 Each run below is ``signoff sim signoff/tyresamplebank.toml offset --corner C --samples 2 -j 2``
 on the cells of commit 6a52253, which the bench's commits left unchanged (seeds 1 and 2, which
@@ -158,9 +158,9 @@ sf      2     +6    -0.700  -0.079     -0.620
 ======  ====  ====  ======  =========  ========
 
 The pedestal slope is -0.69 to -0.82 mV/V at -40 C and -0.65 to -0.78 mV/V at 27 C in the same
-runs, so 125 C adds no term of its own on the current cells. The -4.2 mV/V of section 3.2 came
-with a failed read at 125 C and the earlier clock timing, and is not seen here. The amplifier's
-slope grows by about 0.01 mV/V per code, from the trim DAC.
+runs, so 125 C adds no term of its own with the 0.6 um write switch. The -4.2 mV/V of section 3.2
+came with a failed read at 125 C and the earlier clock timing, and is not seen here. The
+amplifier's slope grows by about 0.01 mV/V per code, from the trim DAC.
 
 The split of section 1.3 divides the pedestal slope into its write part (WT) and read part (RT
 and ZR). It was run at 125 C as ``python3 benches/offset.py --split 125 --code N`` with the
@@ -224,10 +224,12 @@ After the change the trimmed offset is limited by the amplifier's drift with tem
 -0.25 mV from 27 to 125 C in ss seed 1) and the residual, no longer by the supply. Four of the
 eight samples (tt 1 and 2, ss 1, fs 2) needed one rshunt retry in the search's first operating
 point, and each ff sample two at sweep points. Across those retries the untrimmed offset of the
-first and the last simulation differed by at most 2.7 uV. The residual of ff seed 2 is 0.221 mV, because code +4 read +0.221 mV and code
-+3 -0.292 mV. With the wider switch, ``signoff sim signoff/tyresamplebank.toml droop --corner ff`` reads
-0.0457 mV (0.048 mV recorded before), so its leakage into T does not set the droop, and
-``signoff sim signoff/tyresamplebank.toml function --corner tt`` reads 0 errors, the worst read
-0.26 mV from its value and the repeated cell moving 0.39 mV over 16 reads (0.55 mV before). INL,
-noise and settling have not been rerun. The write pedestal is no longer small, so the cell budget of
-R3 needs a new split before the change is kept.
+first and the last simulation differed by at most 2.7 uV. The residual of ff seed 2 is 0.221 mV,
+because code +4 read +0.221 mV and code +3 -0.292 mV.
+
+With the wider switch, ``signoff sim signoff/tyresamplebank.toml droop --corner ff`` reads 0.0457
+mV (0.048 mV recorded before), so its leakage into T does not set the droop, and ``signoff sim
+signoff/tyresamplebank.toml function --corner tt`` reads 0 errors, the worst read 0.26 mV from its
+value and the repeated cell moving 0.39 mV over 16 reads (0.55 mV before). INL, noise and settling
+have not been rerun. The write pedestal is no longer small, so the cell budget of R3 needs a new
+split before the change is kept.
