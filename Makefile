@@ -7,7 +7,7 @@ VENV     := .venv
 PYTHON   := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all function check test signoff pending decks bench offset crossings layout clean
+.PHONY: all function check test signoff pending decks bench offset crossings layout plots clean
 
 # main job: whole circuit at the typical corner
 all: function
@@ -52,6 +52,11 @@ CROSSINGS := ss_high,ff_low,ff_wcs,ss_bcs
 crossings: $(VENV)/.done
 	signoff sim benches/crossings.toml loop gain startup noise trim_lsb select_timing \
 	  --corner $(CROSSINGS) -j 2 --out build/crossings
+
+# layout pictures in doc/, rewritten from the GDS
+plots: layout
+	$(KLAYOUT_PYTHON) layout/png.py build/gds/tsb_array.gds doc/layout_array.png 900 1100
+	$(KLAYOUT_PYTHON) layout/png.py build/gds/tsb_readamp.gds doc/layout_readamp.png 1200 700
 
 # test command: own tests, sign-off of every configuration, open items
 check: test signoff pending

@@ -51,7 +51,7 @@ RUN_Y = {"L": 7.3, "OUT": 8.1, "VCM": 8.9, "SUM": 9.9}
 
 # devices: name, kind, w, l, active x, left and right terminals
 DEVICES = [
-    ("WT",  "nmosHV", "0.6u", "0.45u", 3.0,  "VCM", "T"),
+    ("WT",  "nmosHV", "1.7u", "0.45u", 3.0,  "VCM", "T"),
     ("RT",  "nmosHV", "1.2u", "0.45u", 5.5,  "T",   "SUM"),
     ("WB",  "nmosHV", "2u",   "0.45u", 9.0,  "L",   "B"),
     ("RB",  "nmosHV", "2u",   "0.45u", 11.5, "B",   "OUT"),
