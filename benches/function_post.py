@@ -73,12 +73,16 @@ def main(argv):
         print(f"function_post: {path} is missing", file=sys.stderr)
         return 1
     try:
-        result = count_errors(parse(path.read_text()))
+        reads = parse(path.read_text())
+        result = count_errors(reads)
     except ValueError as error:
         print(f"function_post: {path}: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+    for label, kind, written_v, read_v in reads:
+        if kind == "pattern":
+            print(f"# {label}: {(read_v - written_v) * 1e3:+.3f} mV from {written_v:g} V")
     return 0
 
 

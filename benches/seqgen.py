@@ -174,10 +174,14 @@ def dut():
 
 def empty_cells(array):
     """Cells start empty. With every switch open, T and B have no DC path,
-    and the operating point diverges unless they start from a value."""
+    and the operating point diverges unless they start from a value.
+
+    The array is simulated from its extracted layout, which flattens
+    xcell0/t into xcell0_t.
+    """
     lines = ["* cells start empty"]
     for n in range(16):
-        lines.append(f".ic v({array}.xcell{n}.t)=1.2 v({array}.xcell{n}.b)=1.5")
+        lines.append(f".ic v({array}.xcell{n}_t)=1.2 v({array}.xcell{n}_b)=1.5")
     return lines
 
 

@@ -82,12 +82,20 @@ XCN    VSS Y VSS VSS sg13_hv_nmos w=6u    l=6u          ; load, upper half of th
 XCP    VDD Y VDD VDD sg13_hv_pmos w=6u    l=6u          ; load, lower half of the swing
 .ends tsb_select_slowinv
 
-.subckt tsb_select_drivenor2 A B Y VDD VSS
-XNA    Y  A  VSS VSS sg13_hv_nmos w=2u   l=0.45u         ; one cell and 50 fF in 1 ns
+* RB follows its own RT line. Once RT is below about 1.1 V, under VCM plus
+* a threshold, B is let go at once. Later, the open loop's output runs to
+* a rail and would drag B, and T with it, while RT still leaks below
+* threshold.
+.subckt tsb_select_rbdrive A B RT Y VDD VSS
+XSN    RTL RT VSS VSS sg13_hv_nmos w=2u   l=0.45u        ; low threshold sense
+XSP    RTL RT VDD VDD sg13_hv_pmos w=1u   l=1u
+XNA    Y  A  VSS VSS sg13_hv_nmos w=2u   l=0.45u
 XNB    Y  B  VSS VSS sg13_hv_nmos w=2u   l=0.45u
-XPA    P  A  VDD VDD sg13_hv_pmos w=8u   l=0.4u
-XPB    Y  B  P   VDD sg13_hv_pmos w=8u   l=0.4u
-.ends tsb_select_drivenor2
+XNC    Y  RTL VSS VSS sg13_hv_nmos w=2u  l=0.45u
+XPA    P1 A  VDD VDD sg13_hv_pmos w=12u  l=0.4u
+XPB    P2 B  P1  VDD sg13_hv_pmos w=12u  l=0.4u
+XPC    Y  RTL P2 VDD sg13_hv_pmos w=12u  l=0.4u
+.ends tsb_select_rbdrive
 
 .subckt tsb_select_slownor2 A B Y VDD VSS
 XPB    P  B  VDD VDD sg13_hv_pmos w=8u   l=0.4u          ; fast rise
@@ -193,51 +201,51 @@ Xrbr2   plr row2 rbrow2 VDD VSS tsb_select_nand2x
 Xrtr3   per row3 rtrow3 VDD VSS tsb_select_nand2x
 Xrbr3   plr row3 rbrow3 VDD VSS tsb_select_nand2x
 Xrt0     rtrow0 col0b RT0 VDD VSS tsb_select_slownor2
-Xrb0     rbrow0 col0b RB0 VDD VSS tsb_select_drivenor2
+Xrb0     rbrow0 col0b RT0 RB0 VDD VSS tsb_select_rbdrive
 Xrbn0    RB0 RBN0 VDD VSS tsb_select_drive
 Xrt1     rtrow0 col1b RT1 VDD VSS tsb_select_slownor2
-Xrb1     rbrow0 col1b RB1 VDD VSS tsb_select_drivenor2
+Xrb1     rbrow0 col1b RT1 RB1 VDD VSS tsb_select_rbdrive
 Xrbn1    RB1 RBN1 VDD VSS tsb_select_drive
 Xrt2     rtrow0 col2b RT2 VDD VSS tsb_select_slownor2
-Xrb2     rbrow0 col2b RB2 VDD VSS tsb_select_drivenor2
+Xrb2     rbrow0 col2b RT2 RB2 VDD VSS tsb_select_rbdrive
 Xrbn2    RB2 RBN2 VDD VSS tsb_select_drive
 Xrt3     rtrow0 col3b RT3 VDD VSS tsb_select_slownor2
-Xrb3     rbrow0 col3b RB3 VDD VSS tsb_select_drivenor2
+Xrb3     rbrow0 col3b RT3 RB3 VDD VSS tsb_select_rbdrive
 Xrbn3    RB3 RBN3 VDD VSS tsb_select_drive
 Xrt4     rtrow1 col0b RT4 VDD VSS tsb_select_slownor2
-Xrb4     rbrow1 col0b RB4 VDD VSS tsb_select_drivenor2
+Xrb4     rbrow1 col0b RT4 RB4 VDD VSS tsb_select_rbdrive
 Xrbn4    RB4 RBN4 VDD VSS tsb_select_drive
 Xrt5     rtrow1 col1b RT5 VDD VSS tsb_select_slownor2
-Xrb5     rbrow1 col1b RB5 VDD VSS tsb_select_drivenor2
+Xrb5     rbrow1 col1b RT5 RB5 VDD VSS tsb_select_rbdrive
 Xrbn5    RB5 RBN5 VDD VSS tsb_select_drive
 Xrt6     rtrow1 col2b RT6 VDD VSS tsb_select_slownor2
-Xrb6     rbrow1 col2b RB6 VDD VSS tsb_select_drivenor2
+Xrb6     rbrow1 col2b RT6 RB6 VDD VSS tsb_select_rbdrive
 Xrbn6    RB6 RBN6 VDD VSS tsb_select_drive
 Xrt7     rtrow1 col3b RT7 VDD VSS tsb_select_slownor2
-Xrb7     rbrow1 col3b RB7 VDD VSS tsb_select_drivenor2
+Xrb7     rbrow1 col3b RT7 RB7 VDD VSS tsb_select_rbdrive
 Xrbn7    RB7 RBN7 VDD VSS tsb_select_drive
 Xrt8     rtrow2 col0b RT8 VDD VSS tsb_select_slownor2
-Xrb8     rbrow2 col0b RB8 VDD VSS tsb_select_drivenor2
+Xrb8     rbrow2 col0b RT8 RB8 VDD VSS tsb_select_rbdrive
 Xrbn8    RB8 RBN8 VDD VSS tsb_select_drive
 Xrt9     rtrow2 col1b RT9 VDD VSS tsb_select_slownor2
-Xrb9     rbrow2 col1b RB9 VDD VSS tsb_select_drivenor2
+Xrb9     rbrow2 col1b RT9 RB9 VDD VSS tsb_select_rbdrive
 Xrbn9    RB9 RBN9 VDD VSS tsb_select_drive
 Xrt10    rtrow2 col2b RT10 VDD VSS tsb_select_slownor2
-Xrb10    rbrow2 col2b RB10 VDD VSS tsb_select_drivenor2
+Xrb10    rbrow2 col2b RT10 RB10 VDD VSS tsb_select_rbdrive
 Xrbn10   RB10 RBN10 VDD VSS tsb_select_drive
 Xrt11    rtrow2 col3b RT11 VDD VSS tsb_select_slownor2
-Xrb11    rbrow2 col3b RB11 VDD VSS tsb_select_drivenor2
+Xrb11    rbrow2 col3b RT11 RB11 VDD VSS tsb_select_rbdrive
 Xrbn11   RB11 RBN11 VDD VSS tsb_select_drive
 Xrt12    rtrow3 col0b RT12 VDD VSS tsb_select_slownor2
-Xrb12    rbrow3 col0b RB12 VDD VSS tsb_select_drivenor2
+Xrb12    rbrow3 col0b RT12 RB12 VDD VSS tsb_select_rbdrive
 Xrbn12   RB12 RBN12 VDD VSS tsb_select_drive
 Xrt13    rtrow3 col1b RT13 VDD VSS tsb_select_slownor2
-Xrb13    rbrow3 col1b RB13 VDD VSS tsb_select_drivenor2
+Xrb13    rbrow3 col1b RT13 RB13 VDD VSS tsb_select_rbdrive
 Xrbn13   RB13 RBN13 VDD VSS tsb_select_drive
 Xrt14    rtrow3 col2b RT14 VDD VSS tsb_select_slownor2
-Xrb14    rbrow3 col2b RB14 VDD VSS tsb_select_drivenor2
+Xrb14    rbrow3 col2b RT14 RB14 VDD VSS tsb_select_rbdrive
 Xrbn14   RB14 RBN14 VDD VSS tsb_select_drive
 Xrt15    rtrow3 col3b RT15 VDD VSS tsb_select_slownor2
-Xrb15    rbrow3 col3b RB15 VDD VSS tsb_select_drivenor2
+Xrb15    rbrow3 col3b RT15 RB15 VDD VSS tsb_select_rbdrive
 Xrbn15   RB15 RBN15 VDD VSS tsb_select_drive
 .ends tsb_select

@@ -120,6 +120,37 @@ read). With 4 cycles of CLK low after a write, IDLE never rose between accesses 
 17 errors. CLK low is now 6 cycles after a write and 15 after a read, which keeps ZR closed at
 least 220 ns at sf.
 
+3.8 Channel step after a write
+------------------------------
+
+A channel that stepped to the opposite full scale 40 ns after a write's CLK fall dragged B, and the
+floating T with it, because WB opened about 55 ns after WT. T went below ground, RT and the
+junctions on T conducted, and the cell read 6.2 mV low. The write's bottom-plate phase is now PHE
+held by two weak inverters instead of PHL, so WB opens 5.8 to 7.3 ns after WT and within 9 ns of
+CLK fall at every corner (scratch bench at tt, ss, sf and ff). The datasheet's channel hold of
+40 ns covers it, and the function bench steps every channel at that time.
+
+3.9 B dragged after a read
+--------------------------
+
+A waveform run at sf (six reads of a 2.5 V and a 0.5 V cell, schematic array) showed that once
+RT is off the read loop is open, and RT's last gate charge on SUM sends OUT toward a rail. RB
+opened t_bp later, so B followed OUT by up to 0.5 V and T went to 1.69 V. RB now follows its own
+RT line through a low-threshold sense inverter (about 1.1 V), so B is let go as soon as RT is
+off. The select timing rows hold with it (t_bp 5.2 ns at fs).
+
+3.10 Destructive reads on the extracted array
+---------------------------------------------
+
+With the drawn array the function bench fails at tt and sf. Over 16 reads the 0.5 V cell rises by
+12.7 mV and the 2.5 V cell falls by 20.6 mV, about 1.1e-3 of the cell's distance from VCM a read.
+The same bench on the schematic array without wire loads moves the 0.5 V cell by 2.1 mV and the
+2.5 V cell by 0.2 mV at tt. The RB interlock of note 3.9 changes neither figure (runs with and
+without it at tt). The extracted cell's T couples 0.44 fF to SUM and 0.46 fF to VCM directly, and
+its B 0.33 fF to SUM. Which path loses charge was not found. This is the third recorded attempt
+at the function row after the first cut's slow RT and ZR edges and the second-stage gain
+(design review R4, R13).
+
 4. Whole circuit
 ================
 

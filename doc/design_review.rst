@@ -6,7 +6,9 @@ Tyresamplebank design review
 ========
 
 The plan was reviewed before any circuit was drawn, by reading cases through it by hand from the
-kit's model files. A second reading of the plan added two cases (S1, S2). Each finding below has
+kit's model files. A second reading of the plan added two cases (S1, S2). The first whole-circuit
+cut was then read and run again (R12 to R19), and each of those findings names the run that
+covers it. Each finding below has
 its failing case, its severity, the fix that is now in the circuit or the benches, and the test or
 run that covers it. A covering bench that has not met its figure yet is listed in
 ``signoff/pending``.
@@ -54,8 +56,9 @@ The following table holds every finding with its fix and its covering test.
    * - R4
      - RT and ZR channel charge left on T makes reads destructive, 0.6 to 1.25 mV a read.
      - serious
-     - RT and ZR gates fall with slow edges, current-starved from VBN, while the loop holds both
-       sides.
+     - RT and ZR gates fall as RC discharges of a MIM load through rppd (tau 19 ns and 3 ns), so
+       their slope moves only with the passives' corners and their channel charge leaves through
+       the amplifier while the loop holds both sides.
      - ``function`` reads one cell 16 times and counts a shift above 1 mV as an error.
    * - R5
      - The offset row alone is 1,500 transients, about fifteen times the planned CI time.
@@ -110,3 +113,70 @@ The following table holds every finding with its fix and its covering test.
      - Reset must enter the busy state with CLK low for the full read low time (15 cycles)
        before a command is accepted.
      - Not built yet: the sequencer and its bench with a reset in mid-read are pending.
+   * - R12
+     - The offset rows were not run in CI, and the one sample measured missed (-1.95 mV after
+       trim at 125 C and 3.6 V, no read at 125 C and 3.0 V).
+     - serious
+     - The offset bench simulates the read path of cell 0 (bias, trim DAC, clock generator,
+       amplifier, the whole array as bus load, and the select instances that drive cell 0 and
+       ZR), searches the trim code by re-reading one write, and takes each of the nine
+       temperature and supply points as one write and read from its own operating point. The
+       code-0 read of the last point must equal the search's first read within 20 uV, which shows
+       that one mismatch draw holds across the sample.
+     - ``offset`` in ``signoff/tyresamplebank.toml`` runs offset_trimmed, offset_untrimmed and
+       trim_residual with all 100 samples. Records in ``doc/offset_runs.rst``.
+   * - R13
+     - Finite gain moves every read toward VCM by (C_SUM / C)(VOUT - VCM) / A.
+     - serious
+     - The second-stage driver is w=128u l=2u, which gives 88.9 dB or more from OUT = 0.5 to
+       2.5 V at every corner and crossing (85.5 dB at ff before). B was dragged after the read
+       at sf (design note 3.9), and RB now follows its own RT line. Reads on the extracted array
+       still move by about 1.1e-3 of the cell's distance from VCM a read (design note 3.10), so
+       the function rows stay open.
+     - ``amp_gain`` in ``signoff/tsb_blocks.toml`` and ``signoff/tsb_readamp.toml``. ``function``
+       reads a 0.5 V and a 2.5 V cell 16 times each, in turn, so the ADC holds the opposite value.
+   * - R14
+     - The trimmed offset follows VDD because the switch gates swing to VDD.
+     - serious
+     - At a fixed code the amplifier moves -0.02 to -0.08 mV/V, so it is cleared. The pedestal
+       moves -0.62 to -0.74 mV/V at 125 C and about as much at -40 and 27 C, so there is no
+       separate 125 C term. WT (+0.36 to +0.40 mV/V) and RT with ZR (-1.0 to -1.14 mV/V) pull
+       apart, and WT is now 1.7 um wide so that its term cancels theirs (-0.09 to -0.23 mV/V).
+     - ``offset`` (supply split by ``benches/offset.py --split``), records in
+       ``doc/offset_runs.rst``.
+   * - R15
+     - A channel that steps right after a write's CLK fall drags T below ground, because WB
+       opened about 55 ns after WT.
+     - serious
+     - The write's bottom-plate phase is PHE held by two weak inverters, so WB opens 5.8 to
+       7.3 ns after WT. The channel hold after a write's CLK fall is 40 ns.
+     - ``function`` steps every channel to the opposite full scale 40 ns after each write's CLK
+       fall, both directions, at every corner.
+   * - R16
+     - The noise bench fixed C_SUM and C, so a layout could not change the figure.
+     - major
+     - The bench instantiates the array and measures C_SUM (every switch open, OUT held) and C
+       (the read loop's feedback) on the netlist it simulates. The post script scales the reset
+       term by their ratio.
+     - ``noise``; ``tests/test_noise_post.py`` doubles C_SUM and expects the reset term to
+       double.
+   * - R17
+     - Lines that couple into SUM after layout shift every read.
+     - major
+     - In the drawn array every gate line crosses SUM on Metal3 while SUM runs on Metal2 between
+       VSS lines, and no clock line enters the array. The extracted RT line couplings into SUM
+       are 33 to 123 aF, by column.
+     - ``function`` and ``offset`` run on the extracted array. ``function`` prints every cell's
+       read error and the shift of the two repeated cells.
+   * - R18
+     - The function bench stopped at ss with timestep too small on VCM.
+     - minor
+     - The stop did not recur in the ss run after the second-stage and select changes. Its cause
+       was not isolated.
+     - ``function`` at ss.
+   * - R19
+     - The select timing check judged the gates at 0.4 V.
+     - minor
+     - Each switch is judged 0.5 V past the lowest source it can see: 1.7 V for WT, RT and ZR
+       (channel at VCM), 1.0 V for the nMOS halves and 2.0 V for the pMOS halves of WB and RB.
+     - ``select_timing`` in ``signoff/tsb_blocks.toml`` at tt, sf and fs.

@@ -1,0 +1,60 @@
+=====================================================================
+Tyresamplebank corner crossings
+=====================================================================
+
+1. Runs
+=======
+
+The five corners of the specification pair slow transistors with a low supply and the cold end,
+and fast transistors with a high supply and the hot end. The shortest bench of each block was
+run once more, outside CI, at the four crossings that the specification's ranges allow and the
+five corners miss. The corners are defined in ``benches/crossings.toml``.
+
+The crossings are listed below.
+
+==========  =======  ======  ====  ===========  ========================================
+Name        Process  Supply  Temp  Passives     Crossing
+==========  =======  ======  ====  ===========  ========================================
+ss_high     ss       3.6 V   -40   wcs          slow transistors, cold, high supply
+ff_low      ff       3.0 V   125   bcs          fast transistors, hot, low supply
+ff_wcs      ff       3.6 V   125   wcs          fast transistors, slow passives
+ss_bcs      ss       3.0 V   -40   bcs          slow transistors, fast passives
+==========  =======  ======  ====  ===========  ========================================
+
+Every figure below comes from ``make crossings`` (``signoff sim benches/crossings.toml``) at the
+commit that adds this file, on the schematics. The array is the schematic without wire loads and
+the read amplifier is its schematic, because the crossing configuration keeps the block
+configuration's schematic cells.
+
+2. Results
+==========
+
+The following table gives the worst figure of each bench over the four crossings.
+
+=============  ====================  ====================  ===================================
+Bench          Row and limit         Worst figure          Where
+=============  ====================  ====================  ===================================
+loop           phase margin, 60 deg  64.7 deg              ss_bcs, reset loop
+gain           amp_gain, 86 dB       89.1 dB               ff_low
+startup        start-up, 10 us       2.95 us               ss_high, 100 us ramp
+noise          noise, 150 uV         159.5 uV (missed)     ff_low, reset term 102.9 uV
+noise          noise, 150 uV         no value              ss_high, operating point failed
+trim_lsb       LSB 400 to 500 uV     453 to 481 uV         ff_wcs, ss_bcs
+trim_lsb       LSB drift, 5%         10.7% (missed)        ff_wcs, -40 C against 27 C
+trim_lsb       range, 6 mV           6.78 mV               ff_wcs
+select_timing  unaddressed, 0.3 V    0.237 V               ff_wcs
+select_timing  t_no and t_bp, 2 ns   7.76 ns and 5.81 ns   ss_high, ff_wcs
+select_timing  closing, 30 ns        73.9 ns (missed)      ff_low, as at the five corners
+=============  ====================  ====================  ===================================
+
+3. Misses
+=========
+
+Three cases miss at the crossings and are listed in ``signoff/pending``. None was mended here.
+
+* At ff_low the summing-node noise frozen by the reset is 460 uV, twice its value at the five
+  corners, and the total is 159.5 uV. The reset loop at 3.0 V with fast hot transistors is the
+  suspect and was not examined further.
+* At ss_high the noise bench's operating point failed, so the row gives no value there.
+* At ff_wcs the trim LSB at -40 C is 0.89 times its 27 C value. The fast input pair's gm no longer
+  tracks the slow rppd trim resistor at the cold end.

@@ -58,6 +58,7 @@ times are listed below.
 | CLK low after a read (amplifier reset) | 300 ns | 15 |
 | pins stable before CLK rises | 10 ns | 1 |
 | pins held after CLK falls | 40 ns | 2 |
+| channel inputs held after a write's CLK falls | 40 ns | 2 |
 | ADC tracking starts after CLK rises | 20 ns | 1 |
 | ADC holds before CLK falls | 20 ns | 1 |
 
@@ -95,14 +96,18 @@ after trim at tt, ff, ss and fs with the 1.7 um write switch, are in `doc/offset
 ## 5. Building and checking
 
 The project needs the `signoff` command, which is its sign-off tool: only a run whose last line
-is SIGNOFF PASS is signed off. It also needs ngspice, Python 3 with venv, and the IHP SG13G2 kit
-under `$PDK_ROOT`.
+is SIGNOFF PASS is signed off. It also needs ngspice, Python 3 with venv, a Python with the `klayout`
+module (`$PYTHON_EXE`), and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 | Command | What it does |
 |---|---|
 | `make` | whole-circuit function bench at the typical corner |
 | `make check` | unit tests, `signoff run` on every configuration in `signoff/`, then the open items |
 | `make bench BENCH=loop CORNER=ss` | one bench at one corner |
+| `make layout` | draws the array and the read amplifier into `build/gds/` with KLayout and the kit's PCells |
+| `make plots` | rewrites the layout pictures in `doc/` |
+| `make offset CORNER=tt SAMPLES=2` | the offset bench at one corner with a few samples |
+| `make crossings` | block benches at the four corner crossings, outside CI (`doc/crossings.rst`) |
 | `make decks` | rewrites the generated whole-circuit decks from `benches/seqgen.py` |
 
 The test command is `make check`. Open items, with their best figures, are in `signoff/pending`.
@@ -112,7 +117,8 @@ The test command is `make check`. Open items, with their best figures, are in `s
 | Path | Contents |
 |---|---|
 | `cells/` | one subcircuit a file |
+| `layout/` | KLayout scripts of the drawn blocks and the picture script |
 | `benches/` | ngspice decks, post scripts, the offset command bench, `tsb/` measurement package |
-| `signoff/` | sign-off configuration, copy of the locked limits, open items |
-| `doc/` | design review, design notes, CPU time of each bench |
+| `signoff/` | sign-off configurations (whole circuit, block checks, the two drawn blocks), copy of the locked limits, open items |
+| `doc/` | design review, design notes, offset runs, corner crossings, CPU time of each bench, layout pictures |
 | `tests/` | unit tests, `cases/` (own inputs), `faults/` (planted patches) |
