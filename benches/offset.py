@@ -105,7 +105,7 @@ def testbench(header, netlist, root, dut_file, dut):
         f".include {header}",
         f".include {netlist}",
         *blocks,
-        f".include {root}/cells/tsb_array.spice",
+        *([] if "tsb_array" in given else [f".include {root}/cells/tsb_array.spice"]),
         f".include {dut_file}",
         "* Without rshunt the operating point fails at 27 C and 3.6 V (tsb_top too), because the",
         "* unused cells' plates float.",
@@ -139,7 +139,7 @@ def testbench(header, netlist, root, dut_file, dut):
         f".ic v(adc)={VPREVIOUS}",
         "",
         f"xdut vdd 0 vcm in0 in1 in2 in3 vout clk wr rd d1 d0 c1 c0 trim4 trim3 trim2 trim1 trim0 {dut}",
-        *seqgen.empty_cells("xdut.xarray"),
+        *seqgen.empty_cells("xdut.xarray", extracted="tsb_array" in given),
         ".save v(adc) v(vout) v(vcm) v(vdd) v(temper)",
         ".end",
     ]

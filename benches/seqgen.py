@@ -172,16 +172,16 @@ def dut():
             ""] + empty_cells("xdut.xarray")
 
 
-def empty_cells(array):
+def empty_cells(array, extracted=True):
     """Cells start empty. With every switch open, T and B have no DC path,
     and the operating point diverges unless they start from a value.
 
-    The array is simulated from its extracted layout, which flattens
-    xcell0/t into xcell0_t.
+    The extracted array is flat, so its nets are xcell0_t, not xcell0.t.
     """
+    joint = "_" if extracted else "."
     lines = ["* cells start empty"]
     for n in range(16):
-        lines.append(f".ic v({array}.xcell{n}_t)=1.2 v({array}.xcell{n}_b)=1.5")
+        lines.append(f".ic v({array}.xcell{n}{joint}t)=1.2 v({array}.xcell{n}{joint}b)=1.5")
     return lines
 
 
