@@ -29,7 +29,46 @@ The macro contains the following blocks.
   WR, RD, D[1:0], C[1:0] --> tsb_select (latches on IDLE, decode) --> WT, WB, RT, RB, ZR
 ```
 
-## 2. Pins
+## 2. Results
+
+The figures below come from the clean-clone CI run (`.ci/run`, which calls `signoff run` on
+every configuration) of commit 13af19b, unless a row names another run. The array and the read
+amplifier are simulated from their extracted layouts, and every other block from its schematic.
+None comes from the model, which is not built yet. The rows not met are listed in
+`signoff/pending`.
+
+The following table holds the rows of the specification and of the project's own checks.
+
+| Row | Limit | Figure, worst corner | Source | Corners run |
+|---|---|---|---|---|
+| Pattern errors, 16 cells, a 0.5 V and a 2.5 V cell read 16 times each | 0 | 2 errors at every corner: the two repeated cells move 11.6 to 22.1 mV over 16 reads | extracted array | all |
+| Input-referred noise of one write and read (estimate from .noise) | 150 uV | 130.6 uV at ff | extracted array and amplifier | ss, ff at 125 C |
+| Offset after the 27 C trim, over temperature and supply | 1.5 mV | 0.450 mV at fs (10 samples, see below) | extracted array, schematic amplifier | all, 2 samples each |
+| Offset before trim (printed) | none | 1.15 to 1.60 mV (10 samples) | extracted array, schematic amplifier | all, 2 samples each |
+| Trim residual at 27 C, 3.3 V (stretch) | 0.5 mV | 0.216 mV at ff (10 samples) | extracted array, schematic amplifier | all, 2 samples each |
+| Endpoint INL, 17 points | 1.0 mV | 0.041 mV at ff | extracted array and amplifier | all |
+| Read settling to 0.5 mV into 4 pF | 400 ns | 256 ns at ss | extracted array and amplifier | all |
+| Droop, 100 us hold | 2 mV | 1.45 mV (0.048 mV before the array was drawn; the read shift of design note 3.10 is suspected) | extracted array and amplifier | ff, 125 C |
+| Phase margin, worst loop | 60 deg | 69.1 deg at fs | extracted amplifier | all |
+| Bias start-up after the supply reaches 90% | 10 us | 2.9 us at fs, -40 C | schematic | all, -40 and 125 C |
+| Read-mode power | 2.4 mW | 1.49 mW | extracted array and amplifier | tt, 3.3 V |
+| Amplifier gain, OUT = 0.5 to 2.5 V (`signoff/tsb_readamp.toml`) | 86 dB | 89.2 dB at ff | extracted amplifier | tt, ss, ff |
+| Array bus loads (`signoff/tsb_array.toml`) | OUT 1.5 pF, SUM 0.35 pF | 320 fF, 261 fF | extracted array | tt, ss, ff |
+| Trim LSB at 27 C (`signoff/tsb_blocks.toml`) | 0.4 to 0.5 mV | 0.464 to 0.472 mV | schematic | all |
+| Trim LSB change at -40 and 125 C | 5% | 2.1% at ff | schematic | all |
+| Trim range | 6 mV each way | 6.94 mV at fs | schematic | all |
+| Unaddressed switch gate, pins toggled at CLK fall | 0.3 V | 0.129 V at sf | schematic | tt, sf, fs |
+| Non-overlap and bottom-plate delay at the switch thresholds | 2 ns | 6.9 ns and 5.2 ns at fs | schematic | tt, sf, fs |
+| CLK fall to ZR closed again | 30 ns | 80 ns at sf (missed) | schematic | tt, sf, fs |
+
+In that run the offset bench still read the array's schematic with the extracted net names and
+gave no value. The offset figures therefore come from `signoff sim signoff/tyresamplebank.toml
+offset --samples 2` at every corner on the next commit, which gives the offset bench the extracted
+array. CI runs all 100 samples. The drawn blocks pass DRC and LVS in `signoff/tsb_array.toml` and
+`signoff/tsb_readamp.toml`, whose pictures are `doc/layout_array.png` and
+`doc/layout_readamp.png`.
+
+## 3. Pins
 
 The pins of `tsb_top` are listed below.
 
@@ -45,7 +84,7 @@ The pins of `tsb_top` are listed below.
 | C1, C0 | input | channel of a read, latched while idle |
 | TRIM4..TRIM0 | input | offset trim, sign in TRIM4, magnitude in TRIM3..TRIM0 |
 
-## 3. Timing
+## 4. Timing
 
 An access is framed by CLK and counted in 20 ns cycles of the MCU's sequencer. The minimum
 times are listed below.
@@ -66,32 +105,6 @@ The ADC starts tracking one cycle after CLK rises, once the reset switch ZR is o
 kick from its 4 pF while ZR is still closed would be trapped on SUM. Settling is still counted
 from CLK rise. WR and RD high together start no access, and pins that change during an access
 act only at the next one.
-
-## 4. Results
-
-All figures below come from the schematics, with estimated wire loads, simulated in ngspice by
-the clean-clone CI run of commit 48a39e4 (`.ci/run`, which calls `signoff run` on every configuration).
-None comes from a layout or from the model, which are not built yet. The rows not met are listed
-in `signoff/pending`.
-
-| Row | Limit | Figure, worst corner | Corners run |
-|---|---|---|---|
-| Pattern errors at tt, 16 cells and one cell read 16 times | 0 | 0 errors (0.55 mV over 16 reads) | tt |
-| Pattern errors at every corner | 0 | 1 error at sf (1.33 mV over 16 reads); ss did not finish | all |
-| Input-referred noise of one write and read (estimate from .noise) | 150 uV | 136.1 uV at ff | ss, ff at 125 C |
-| Endpoint INL, 17 points | 1.0 mV | 0.027 mV at ss | all |
-| Read settling to 0.5 mV into 4 pF | 400 ns | 263 ns at ss | all |
-| Droop, 100 us hold | 2 mV | 0.048 mV | ff, 125 C |
-| Phase margin, worst loop | 60 deg | 67.6 deg at fs | all |
-| Bias start-up after the supply reaches 90% | 10 us | 2.81 us at sf, 125 C | all, -40 and 125 C |
-| Read-mode power | 2.4 mW | 1.48 mW | tt, 3.3 V |
-| Trim LSB at 27 C (`signoff/tsb_blocks.toml`) | 0.4 to 0.5 mV | 0.464 to 0.472 mV | all |
-| Trim LSB change at -40 and 125 C | 5% | 2.1% at ff | all |
-| Trim range | 6 mV each way | 6.94 mV at fs | all |
-| Unaddressed switch gate, pins toggled at CLK fall | 0.3 V | 0.113 V at sf | tt, sf, fs |
-
-The offset rows run in CI on the read path of one cell. Their recorded runs, at most 0.58 mV
-after trim at tt, ff, ss and fs with the 1.7 um write switch, are in `doc/offset_runs.rst`.
 
 ## 5. Building and checking
 
