@@ -233,3 +233,26 @@ signoff/tyresamplebank.toml function --corner tt`` reads 0 errors, the worst rea
 value and the repeated cell moving 0.39 mV over 16 reads (0.55 mV before). INL, noise and settling
 have not been rerun. The write pedestal is no longer small, so the cell budget of R3 needs a new
 split before the change is kept.
+
+6. Extracted array and RB interlock
+===================================
+
+The offset bench was then given the drawn array as its listed cell, so the read path runs on the
+extracted array with the RB interlock of design note 3.9. Ten samples were run with
+``signoff sim signoff/tyresamplebank.toml offset --corner tt --samples 2`` and with
+``--corner ss,ff,sf,fs --samples 2``, at 233 to 273 CPU-seconds a sample. Every sample passed its
+own checks, and no rshunt retry was printed.
+
+The following table holds the figures of that run, in mV.
+
+======  ==========  ===========  ===========
+Corner  Trimmed     Untrimmed    Residual
+======  ==========  ===========  ===========
+all     0.245 to    1.146 to     0.116 to
+        0.450       1.600        0.216
+======  ==========  ===========  ===========
+
+The worst trimmed offset is 0.450 mV at fs (sample 2). At tt the two samples read 0.259 and
+0.397 mV, each worst at the supply and temperature ends. The clean-clone CI run of commit 13af19b
+ran the bench before this change, on the array's schematic with the extracted net names, and its
+samples gave no value.
