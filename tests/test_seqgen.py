@@ -38,3 +38,12 @@ def test_trim_needs_a_read_and_a_code():
     sequence.read(0, 0)
     with pytest.raises(ValueError):
         sequence.trim(16)
+
+
+def test_empty_cells_name_the_extracted_or_the_schematic_nets():
+    flat = seqgen.empty_cells("xdut.xarray")
+    nested = seqgen.empty_cells("xdut.xarray", extracted=False)
+    assert len(flat) == len(nested) == 17
+    assert ".ic v(xdut.xarray.xcell15_t)=1.2 v(xdut.xarray.xcell15_b)=1.5" in flat
+    assert ".ic v(xdut.xarray.xcell0.t)=1.2 v(xdut.xarray.xcell0.b)=1.5" in nested
+    assert not any("xcell3.t" in line for line in flat)
