@@ -66,6 +66,26 @@ def count_errors(reads):
     return {"errors": errors, **result}
 
 
+def cell_report(reads):
+    """Each cell's read error and its pedestal about the cells' mean, and each repeated
+    cell's mean step a read, signed, in mV."""
+    pattern = [(label, written_v, read_v) for label, kind, written_v, read_v in reads if kind == "pattern"]
+    mean = sum(read_v - written_v for _, written_v, read_v in pattern) / len(pattern)
+    lines = []
+    for label, written_v, read_v in pattern:
+        error = read_v - written_v
+        lines.append(f"{label}: {error * 1e3:+.3f} mV from {written_v:g} V, pedestal {(error - mean) * 1e3:+.3f} mV "
+                     f"about the cells' mean")
+    cells = {}
+    for _, kind, written_v, read_v in reads:
+        if kind == "repeat":
+            cells.setdefault(written_v, []).append(read_v)
+    for written_v, values in sorted(cells.items()):
+        step = (values[-1] - values[0]) / (len(values) - 1)
+        lines.append(f"cell written at {written_v:g} V: {step * 1e3:+.4f} mV a read over {len(values)} reads")
+    return lines
+
+
 def main(argv):
     folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
     path = folder / "function_reads.txt"
@@ -80,9 +100,8 @@ def main(argv):
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
-    for label, kind, written_v, read_v in reads:
-        if kind == "pattern":
-            print(f"# {label}: {(read_v - written_v) * 1e3:+.3f} mV from {written_v:g} V")
+    for line in cell_report(reads):
+        print(f"# {line}")
     return 0
 
 

@@ -30,8 +30,11 @@ LEAD_NS       = 40         # first access after the operating point
 TRACK_MV      = 5.0        # ADC cap against VOUT at the strobe
 DRAW_MV       = 0.02       # untrimmed offset of the first and the last simulation
 TEMP_C        = 0.01       # simulated temperature against the one asked for
-RSHUNTS       = ("1e14", "1e13", "1e12", "3e13", "3e12")   # Ohm, next one after a failed transient
+# rshunt (Ohm) and the points' reltol, the next pair after a failed transient
+SETTINGS      = (("1e13", "1e-3"), ("1e12", "1e-3"), ("1e13", "1e-4"), ("1e12", "1e-4"), ("3e13", "1e-4"))
+REREAD_RELTOL = "1e-4"     # re-reads of one write: 1e-3 stalls the step size after the trim pins move
 TSTEP, TMAX   = 1, 20      # ns
+STOP_NS       = 2          # a point's transient ends this long after its last strobe
 RAMP_CYCLES   = 10         # supply ramp between a write and its read, split runs
 SETTLE_CYCLES = 100
 
@@ -75,6 +78,15 @@ def access_sequence(reads, codes=(0,)):
     return sequence
 
 
+def describe(setting):
+    return f"rshunt {setting[0]} Ohm, points at reltol {setting[1]}"
+
+
+def last_strobe(sequence):
+    """End of a point's transient: the closing sequence after the last strobe is not simulated."""
+    return sequence.reads[-1][4] + STOP_NS
+
+
 # ---------------------------------------------------------------------
 # testbench
 # ---------------------------------------------------------------------
@@ -109,7 +121,9 @@ def testbench(header, netlist, root, dut_file, dut):
         f".include {dut_file}",
         "* Without rshunt the operating point fails at 27 C and 3.6 V (tsb_top too), because the",
         "* unused cells' plates float.",
-        f".options method=gear reltol=1e-4 trtol=20 klu rshunt={RSHUNTS[0]}",
+        "* Each point runs at reltol 1e-3, which takes a third of the CPU of 1e-4 and moves an",
+        "* offset by at most 26 uV against 1e-5 (doc/offset_runs.rst).",
+        f".options method=gear trtol=20 klu rshunt={SETTINGS[0][0]} reltol={SETTINGS[0][1]}",
         "",
         "* supply and common mode",
         f"vsup vdd 0 pwl(0 {TRIM_VDD})",
@@ -154,30 +168,37 @@ class Part:
         self.session = session
         self.trim_waves = {}
         self.transients = []
-        self.rshunt = 0
+        self.setting = self.base = 0
         self.retries = []
 
     def retry(self, run, *arguments):
-        """Run again with the next rshunt when the operating point or a time step fails.
+        """Run again with the next rshunt and reltol when the operating point or a time step fails.
 
         Which point fails moves with the seed and with rshunt. A change of rshunt moves
-        an offset by about 1 uV, and the failed attempt stays in ngspice.log.
+        an offset by about 1 uV, and the failed attempt stays in ngspice.log. Every run
+        starts at reltol 1e-3 with the last rshunt that worked there.
         """
-        for attempt in range(len(RSHUNTS)):
+        self.setting = self.base
+        for attempt in range(len(SETTINGS)):
             try:
-                return run(*arguments)
+                found = run(*arguments)
+                if SETTINGS[self.setting][1] == SETTINGS[0][1]:
+                    self.base = self.setting
+                return found
             except spice.StepLimit:
                 raise
             except spice.SpiceError as problem:
                 if not re.search(r"timestep too small|operating point", str(problem), re.I):
                     raise
-                if attempt + 1 == len(RSHUNTS):
+                if attempt + 1 == len(SETTINGS):
                     raise
-                failed = RSHUNTS[self.rshunt]
-                self.rshunt = (self.rshunt + 1) % len(RSHUNTS)
-                self.session.command(f"option rshunt={RSHUNTS[self.rshunt]}")
-                self.retries.append(f"{self.transients[-1][0]} did not converge with rshunt {failed}, "
-                                    f"run again with {RSHUNTS[self.rshunt]} Ohm")
+                failed = describe(SETTINGS[self.setting])
+                self.setting = (self.setting + 1) % len(SETTINGS)
+                self.retries.append(f"{self.transients[-1][0]} did not converge with {failed}, "
+                                    f"run again with {describe(SETTINGS[self.setting])}")
+
+    def _use(self, reltol):
+        self.session.command(f"option rshunt={SETTINGS[self.setting][0]} reltol={reltol}")
 
     def _load(self, sequence, temp, vdd, ramp=None):
         """Pins, supply and temperature; ramp (ns) moves the supply from TRIM_VDD to vdd there."""
@@ -248,6 +269,7 @@ class Part:
             else:
                 if code != 0:
                     raise spice.SpiceError("the search starts at code 0")
+                self._use(REREAD_RELTOL)
                 self._load(sequence, TRIM_TEMP, TRIM_VDD)
                 self.session.transient(f"{TSTEP}n {sequence.end():g}n 0 {TMAX}n", pause=pause)
             done.append(code)
@@ -263,13 +285,28 @@ class Part:
             if not keep:
                 self.session.command("destroy all")
 
-    def point(self, temp, vdd, codes):
+    def search_by_writes(self):
+        """The trim search, each code a write and a read of its own at 27 C and 3.3 V."""
+        found = {}
+
+        def read(code):
+            found[code] = self.retry(self.point, TRIM_TEMP, TRIM_VDD, [code])[0]
+            if len(found) == 1:
+                self.first_setting = self.setting
+            return found[code][0]
+
+        return trim.search(read), found
+
+    def point(self, temp, vdd, codes, setting=None):
         """A write and one read for each code, one transient from the operating point."""
         sequence = access_sequence(len(codes), codes)
+        if setting is not None:
+            self.setting = setting
         self._start()
         try:
+            self._use(SETTINGS[self.setting][1])
             self._load(sequence, temp, vdd)
-            self.session.transient(f"{TSTEP}n {sequence.end():g}n 0 {TMAX}n")
+            self.session.transient(f"{TSTEP}n {last_strobe(sequence):g}n 0 {TMAX}n")
             found = [(self._offset_mv(read), self._reset_mv(read)) for read in sequence.reads]
         finally:
             self.session.command("destroy all")
@@ -285,8 +322,9 @@ class Part:
         sequence.read(0, 0)
         self._start()
         try:
+            self._use(SETTINGS[self.setting][1])
             self._load(sequence, temp, vdd, ramp=ramp)
-            self.session.transient(f"{TSTEP}n {sequence.end():g}n 0 {TMAX}n")
+            self.session.transient(f"{TSTEP}n {last_strobe(sequence):g}n 0 {TMAX}n")
             found = self._offset_mv(sequence.reads[0]), self._reset_mv(sequence.reads[0])
         finally:
             self.session.command("destroy all")
@@ -305,6 +343,7 @@ def open_part(folder, header, netlist, root, top, whole, max_points):
         print(f"# read path of cell 0: {kept} tsb_select instances kept, {held} switch lines held open")
     session = spice.Session(folder, max_points=max_points)
     session.load(testbench(header, netlist, root, dut_file, dut))
+
     return Part(session)
 
 
@@ -313,27 +352,36 @@ def measure(args, root):
     part = open_part(args.folder, args.header, args.netlist, root, args.top, args.whole, args.max_points)
 
     # production trim at 27 C, 3.3 V
-    found = part.retry(part.search)
+    found, reads = part.search_by_writes()
     untrimmed = found.tried[0][1]
     for code, offset in found.tried:
         print(f"# search: code {code:+d} gives {offset:+.4f} mV")
 
-    # code found, every point from its own operating point, 27 C and 3.3 V last
-    worst, where, points = 0.0, None, {}
+    # code found, every point from its own operating point; 27 C and 3.3 V is the search's
+    worst, where = 0.0, None
     for temp in TEMPS:
         for vdd in SUPPLIES:
-            last = (temp, vdd) == (TRIM_TEMP, TRIM_VDD)
-            reads = part.retry(part.point, temp, vdd, [0, found.code] if last else [found.code])
-            if last:
-                (second, reset_untrimmed), reads = reads[0], reads[1:]
-            offset, reset = reads[0]
-            points[temp, vdd] = offset
+            if (temp, vdd) == (TRIM_TEMP, TRIM_VDD):
+                offset, reset = reads[found.code]
+            else:
+                (offset, reset), = part.retry(part.point, temp, vdd, [found.code])
             print(f"# trimmed at {temp:4d} C, {vdd} V: {offset:+.4f} mV, amplifier {reset:+.4f} mV, "
                   f"pedestal {offset - reset:+.4f} mV")
             if abs(offset) > worst:
                 worst, where = abs(offset), (temp, vdd)
 
-    # one mismatch draw: code 0 read in the first and in the last simulation
+    # one mismatch draw: code 0 read in the first and in the last simulation, with the same
+    # rshunt and reltol when that converges again
+    try:
+        (second, reset_untrimmed), = part.point(TRIM_TEMP, TRIM_VDD, [0], part.first_setting)
+    except spice.StepLimit:
+        raise
+    except spice.SpiceError as problem:
+        if not re.search(r"timestep too small|operating point", str(problem), re.I):
+            raise
+        part.retries.append(f"{part.transients[-1][0]} did not converge again with "
+                            f"{describe(SETTINGS[part.first_setting])}")
+        (second, reset_untrimmed), = part.retry(part.point, TRIM_TEMP, TRIM_VDD, [0])
     if abs(second - untrimmed) > DRAW_MV:
         raise spice.SpiceError(f"untrimmed offset {untrimmed:+.4f} mV in the search and {second:+.4f} mV in the "
                                f"last simulation: the mismatch draw did not hold")
@@ -347,11 +395,9 @@ def measure(args, root):
     print(f"# worst trimmed point {where[0]} C, {where[1]} V; amplifier at code 0 {reset_untrimmed:+.4f} mV")
     print(f"# untrimmed offset of the first and the last simulation differ by {(second - untrimmed) * 1e3:+.2f} uV "
           f"(at most {DRAW_MV * 1e3:g} uV)")
-    print(f"# search read and own write-read at code {found.code} differ by "
-          f"{points[TRIM_TEMP, TRIM_VDD] - found.residual_mv:+.4f} mV")
     for retry in part.retries:
         print(f"# {retry}")
-    print(f"# rshunt {RSHUNTS[part.rshunt]} Ohm at the end")
+    print(f"# {describe(SETTINGS[part.setting])} at the end")
     for what, seconds in part.transients:
         print(f"# cpu {seconds:6.1f} s  {what}")
     print(f"# cpu {cpu_seconds() - start:6.1f} s  sample, {len(part.transients)} transients")

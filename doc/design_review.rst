@@ -119,10 +119,10 @@ The following table holds every finding with its fix and its covering test.
      - serious
      - The offset bench simulates the read path of cell 0 (bias, trim DAC, clock generator,
        amplifier, the whole array as bus load, and the select instances that drive cell 0 and
-       ZR), searches the trim code by re-reading one write, and takes each of the nine
-       temperature and supply points as one write and read from its own operating point. The
-       code-0 read of the last point must equal the search's first read within 20 uV, which shows
-       that one mismatch draw holds across the sample.
+       ZR), runs the trim search as write-read cycles, and takes each of the other eight
+       temperature and supply points as one write and read from its own operating point, at
+       reltol 1e-3 and ending 2 ns after the strobe. A last code-0 read must equal the search's
+       first read within 20 uV, which shows that one mismatch draw holds across the sample.
      - ``offset`` in ``signoff/tyresamplebank.toml`` runs offset_trimmed, offset_untrimmed and
        trim_residual with all 100 samples. Records in ``doc/offset_runs.rst``.
    * - R13
@@ -167,7 +167,8 @@ The following table holds every finding with its fix and its covering test.
        VSS lines, and no clock line enters the array. The extracted RT line couplings into SUM
        are 33 to 123 aF, by column.
      - ``function`` and ``offset`` run on the extracted array. ``function`` prints every cell's
-       read error and the shift of the two repeated cells.
+       read error, its pedestal about the 16 cells' mean and the mean step a read of the two
+       repeated cells. ``offset`` prints cell 0's pedestal at each point.
    * - R18
      - The function bench stopped at ss with timestep too small on VCM.
      - minor

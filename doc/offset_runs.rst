@@ -15,7 +15,9 @@ mismatch draw holds across all of its transients. It prints ``trimmed_mv``, ``un
 
 The bench simulates the read path of cell 0 (row 0, channel 0) as the product's transistors. The
 netlist is written into the run folder by ``benches/tsb/readpath.py`` from ``tsb_top`` and
-``tsb_select`` as they stand, so an edit of either block reaches the bench. The following table
+``tsb_select`` as they stand, so an edit of either block reaches the bench. The inl deck uses the
+same cut, committed as ``benches/readpath0.spice`` by ``benches/seqgen.py``, whose unit test fails
+when the file no longer matches the blocks. The following table
 lists what it keeps.
 
 ==============  ===============================================================================
@@ -26,7 +28,7 @@ tsb_trimdac     whole
 tsb_clkgen      whole
 tsb_readamp     whole
 tsb_array       whole, so SUM, OUT, VCM and L0 to L3 carry every cell's switches and wire loads
-tsb_select      the 34 of its instances that drive WT0, WB0, WBN0, RT0, RB0, RBN0 and ZR, back to
+tsb_select      the 38 of its instances that drive WT0, WB0, WBN0, RT0, RB0, RBN0 and ZR, back to
                 the pins (latches, decode, phase gating, drivers)
 other lines     the 54 other switch lines of the array held open (WBN and RBN at VDD, the rest
                 at VSS)
@@ -40,26 +42,34 @@ which leaves the amplifier 200 ns of reset at the new code.
 1.2 Sequence of one sample
 --------------------------
 
-1. The production search (``benches/tsb/trim.py``) runs at 27 C and 3.3 V on one write of 1.5 V
-   to the row, reading cell 0 again at each code. The transient is held after each strobe while
-   the next code is chosen.
-2. Each of the nine points of -40, 125 and 27 C by 3.0, 3.6 and 3.3 V is one transient from its
-   own operating point, a write and a read at the code found.
-3. The last point (27 C, 3.3 V) reads at code 0 first and then at the code found. Its code-0
-   read must equal the search's first read within 20 uV, else the run fails, which shows that
-   the draw held through every change of temperature and supply. The runs below differ by at
-   most 0.36 uV.
+1. The production search (``benches/tsb/trim.py``) runs at 27 C and 3.3 V. Each code it asks
+   for is one transient from the operating point, a write of 1.5 V to the row and a read of
+   cell 0, which is the procedure's write-read cycle.
+2. Each of the other eight points of -40, 125 and 27 C by 3.0, 3.6 and 3.3 V is one transient from
+   its own operating point, a write and a read at the code found. The point at 27 C and 3.3 V is
+   the search's own read at that code.
+3. The last simulation reads code 0 at 27 C and 3.3 V again, with the rshunt and reltol of the
+   search's first read. It must equal that read within 20 uV, else the run fails, which shows
+   that the draw held through every change of temperature and supply. When it does not converge
+   again it runs through the retries below, and the two reads then differ by up to about 10 uV.
 
-A run also fails when the ADC cap is more than 5 mV from VOUT at the strobe, or when the
-simulated temperature or supply differs from the point's. Between reads the bench prints the
-amplifier's own offset (OUT against VCM in unity-gain reset, 1 ns before the read's CLK rise), and
-the pedestal is the offset minus that term.
+A point's transient ends 2 ns after its last strobe, since the closing sequence after it does not
+touch the figure. A run also fails when the ADC cap is more than 5 mV from VOUT at the strobe, or
+when the simulated temperature or supply differs from the point's. The bench prints the
+amplifier's own offset at each point (OUT against VCM in unity-gain reset, 1 ns before the read's
+CLK rise), and the pedestal is the offset minus that term.
 
 The operating point fails at 27 C and 3.6 V without ``rshunt`` (tsb_top as well), because the
-plates of the unused cells float. The bench runs at rshunt = 1e14 Ohm. A transient that fails
-its operating point or a time step is run again with the next of 1e13, 1e12, 3e13 and 3e12 Ohm,
-and the run prints each such retry. Among 1e14, 1e13 and 1e12 Ohm the same point differs by at
-most 1.4 uV.
+plates of the unused cells float. Every transient starts at reltol 1e-3 with the last rshunt that
+converged there (1e13 Ohm first). One that fails its operating point or a time step is run again
+with the next of (1e12 Ohm, 1e-3), (1e13 Ohm, 1e-4), (1e12 Ohm, 1e-4) and (3e13 Ohm, 1e-4), and
+the run prints each such retry. Among 1e14, 1e13 and 1e12 Ohm the same point differs by at most
+1.4 uV.
+
+The search can also re-read one write at each code, with the transient held after each strobe
+while the next code is chosen (``--check-reads``). It runs at reltol 1e-4, because at 1e-3 the
+time step collapses after the trim pins move, and it costs about 65 CPU-seconds against 35 to 50
+for five or six write-read cycles at 1e-3.
 
 1.3 Supply split
 ----------------
@@ -86,10 +96,33 @@ also only cells 0 to 3 of the array          12.0         -1.274
 ===========================================  ===========  ===========
 
 Cutting the select halves the time and moves the offset by 2 uV. The other 12 cells save a further
-7%, but they are the bus loads of SUM and OUT, so the bench keeps them. Looser ``reltol`` broke the
-operating point. A sample takes 168 to 225 CPU-seconds (tables in sections 3 and 5), which is a
-search of five reads of one write at about 40 s and nine points at 13 to 22 s, so 100 samples cost
-about 330 CPU-minutes. That is three times the one CPU-minute a sample that was planned.
+7%, but they are the bus loads of SUM and OUT, so the bench keeps them. With the extracted array a
+sample took 233 to 318 CPU-seconds (section 6), so 100 samples cost about 500 CPU-minutes.
+
+On the extracted array, 1.5 to 2 time points of 3 were accepted, 3.7 Newton iterations went into
+each, and 30% of the points were rejected. One point (a write and a read from the operating point,
+code 0) was then run at several values of reltol, by a script outside the repository that calls
+``Part.point`` of ``benches/offset.py`` on the header and extracted cells of signoff's tt sample 1,
+rshunt 1e13 Ohm, whole transient to 1120 ns. The following table lists the offsets against those
+at reltol 1e-5, in uV, and the CPU of the three points.
+
+======  ===========  ===========  ===========  =================  ===========
+reltol  27 C, 3.3 V  -40 C, 3.0 V  125 C, 3.6 V  Time points         CPU, s
+======  ===========  ===========  ===========  =================  ===========
+1e-5    1152.8 uV    1267.2 uV    844.7 uV     4067 to 4537       123
+1e-4    +6.7         +6.1         +9.2         1919 to 2123       80
+2e-4    +10.7        -4.0         +13.8        1474 to 1617       61
+3e-4    +28.0        +3.8         +26.7        1197 to 1364       65
+1e-3    +19.8        +4.4         +26.4        545 to 661         34
+======  ===========  ===========  ===========  =================  ===========
+
+At 1e-3 the offset moves by at most 26 uV, under 2% of the 1.5 mV limit, for about a third of the
+CPU time of 1e-4, so the points run there. Ending each point 2 ns after its strobe cuts a further
+29% of the Newton iterations (7727 to 5485 at 1e-4). About one transient in three at 1e-3 fails a
+time step near the read's CLK rise ("trouble with node vcm") and is run again (section 1.2). A
+1 pF capacitor on VCM did not change that and moved the offsets by 40 to 90 uV, so the bench has
+none. A sample now takes 119 to 231 CPU-seconds (section 7), which puts 100 samples at about
+250 CPU-minutes, still 2.5 times the one CPU-minute a sample that was planned.
 
 3. Runs
 =======
@@ -256,3 +289,29 @@ The worst trimmed offset is 0.450 mV at fs (sample 2). At tt the two samples rea
 0.397 mV, each worst at the supply and temperature ends. The clean-clone CI run of commit 13af19b
 ran the bench before this change, on the array's schematic with the extracted net names, and its
 samples gave no value.
+
+7. Search by write-read cycles at reltol 1e-3
+=============================================
+
+The bench of section 1.2 (search by write-read cycles, points at reltol 1e-3 ending after their
+strobe, retries through rshunt and reltol) was run with
+``signoff sim signoff/tyresamplebank.toml offset --corner C --samples 2`` at each of the five
+corners on the extracted array. Every sample passed its own checks. The following table lists
+the figures, in mV, with the CPU time and the count of retried transients. Each column gives
+the two samples' values in ascending order.
+
+======  ============  ============  ============  ============  =========
+Corner  Trimmed       Untrimmed     Residual      CPU, s        Retries
+======  ============  ============  ============  ============  =========
+tt      0.257, 0.377  1.173, 1.516  0.155, 0.166  140, 145      2, 3
+ss      0.270, 0.391  1.246, 1.463  0.106, 0.242  119, 121      0, 1
+ff      0.251, 0.359  1.134, 1.595  0.128, 0.223  161, 231      3, 3
+sf      0.289, 0.355  1.143, 1.518  0.140, 0.160  138, 198      2, 6
+fs      0.298, 0.395  1.185, 1.552  0.180, 0.240  137, 159      2, 4
+======  ============  ============  ============  ============  =========
+
+The tt and ff runs were made before the last code-0 read took the search's own rshunt and reltol,
+and there the two reads differed by up to 9.7 uV. In the ff runs the points also stayed at
+reltol 1e-4 after two failures at 1e-3, which is why they cost more. The worst trimmed offset is
+0.395 mV (fs), against 0.450 mV in section 6.
+

@@ -65,6 +65,15 @@ def test_two_repeated_cells_over_1_mv_count_twice():
     assert result["read_shift_1500mv_mv"] == pytest.approx(1.5, abs=1e-6)
 
 
+def test_cell_report_pedestal_about_mean_and_signed_step():
+    text = reads_text([(0.5, 0.5030), (2.5, 2.5010)], [1.5, 1.4996, 1.4992], [0.5, 0.5010, 0.5020])
+    lines = function_post.cell_report(function_post.parse(text))
+    assert lines[0] == "r0: +3.000 mV from 0.5 V, pedestal +1.000 mV about the cells' mean"
+    assert lines[1] == "r1: +1.000 mV from 2.5 V, pedestal -1.000 mV about the cells' mean"
+    assert lines[2] == "cell written at 0.5 V: +1.0000 mV a read over 3 reads"
+    assert lines[3] == "cell written at 1.5 V: -0.4000 mV a read over 3 reads"
+
+
 def test_a_cell_read_once_is_no_repeat_test():
     with pytest.raises(ValueError):
         function_post.count_errors(function_post.parse(reads_text([(1.0, 1.0)], [1.5, 1.5], [0.5])))

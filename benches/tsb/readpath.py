@@ -6,7 +6,7 @@ import re
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
 SUPPLIES = ("VDD", "VSS")
 CELL_LINES = ("WT0", "WB0", "WBN0", "RT0", "RB0", "RBN0", "ZR")
-NAME = "tsb_offset_path"
+NAME = "tsb_readpath"
 
 
 class PathError(ValueError):
