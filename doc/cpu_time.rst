@@ -51,3 +51,23 @@ CPU-minute a sample, mostly in device evaluation of about 470 transistors and in
 that fail a time step and are run again. The two drawn blocks' DRC, LVS and extraction take under
 a minute together. The planted faults sit on the start-up row (10 runs of 8 s) and on the array's
 LVS.
+
+3. Attempts on the budget
+=========================
+
+The following table lists what has been done to the two largest benches, with the run that
+measured it.
+
+==  ===============================================  ===================================  ==========================
+No  Change                                           CPU after                            Run
+==  ===============================================  ===================================  ==========================
+1   offset: select cut to cell 0's drivers           25.0 to 12.9 s a point (schematic)   ``doc/offset_runs.rst`` 2
+2   offset: search by re-reads of one write          168 to 318 s a sample (extracted)    ``doc/offset_runs.rst`` 5, 6
+3   offset: points at reltol 1e-3 ending after the   119 to 231 s a sample (extracted)    ``doc/offset_runs.rst`` 7
+    strobe, search by write-read cycles
+4   inl: read path of cell 0                         714 to 462 s at tt (extracted)       ``signoff sim ... inl``
+==  ===============================================  ===================================  ==========================
+
+The whole run stays about twice the budget, and the row ``ci:cpu_minutes`` of
+``signoff/pending`` keeps it open.
+
