@@ -28,10 +28,13 @@ BLOCKS        = ("tsb_cell", "tsb_readamp", "tsb_trimdac", "tsb_bias", "tsb_clkg
 SEARCH_READS  = 6
 LEAD_NS       = 40         # first access after the operating point
 TRACK_MV      = 5.0        # ADC cap against VOUT at the strobe
+SETTLED_MV    = 0.5        # VOUT over the last 50 ns before the strobe
+SETTLED_NS    = 50
 DRAW_MV       = 0.02       # untrimmed offset of the first and the last simulation
 TEMP_C        = 0.01       # simulated temperature against the one asked for
 # rshunt (Ohm) and the points' reltol, the next pair after a failed transient
 SETTINGS      = (("1e13", "1e-3"), ("1e12", "1e-3"), ("1e13", "1e-4"), ("1e12", "1e-4"), ("3e13", "1e-4"))
+RETRIED       = r"timestep too small|operating point|read not settled"
 REREAD_RELTOL = "1e-4"     # re-reads of one write: 1e-3 stalls the step size after the trim pins move
 TSTEP, TMAX   = 1, 20      # ns
 STOP_NS       = 2          # a point's transient ends this long after its last strobe
@@ -76,6 +79,18 @@ def access_sequence(reads, codes=(0,)):
             sequence.trim(codes[number])
         sequence.read(0, 0, label=f"r{number}")
     return sequence
+
+
+def check_settled(before, at, strobe):
+    """A read whose VOUT still moves at the strobe did not happen as simulated.
+
+    At reltol 1e-3 a point once read -224.6 mV with RT left open and VOUT ramping
+    (sf, sample 16); the same point reads +0.10 mV at 1e-4. Such a run is taken as a
+    failed transient and run again with the next setting.
+    """
+    if abs(at - before) * 1e3 > SETTLED_MV:
+        raise spice.SpiceError(f"VOUT moved {(at - before) * 1e3:+.3f} mV in the {SETTLED_NS} ns before the strobe "
+                               f"at {strobe} ns: read not settled")
 
 
 def describe(setting):
@@ -188,13 +203,14 @@ class Part:
             except spice.StepLimit:
                 raise
             except spice.SpiceError as problem:
-                if not re.search(r"timestep too small|operating point", str(problem), re.I):
+                if not re.search(RETRIED, str(problem), re.I):
                     raise
                 if attempt + 1 == len(SETTINGS):
                     raise
                 failed = describe(SETTINGS[self.setting])
                 self.setting = (self.setting + 1) % len(SETTINGS)
-                self.retries.append(f"{self.transients[-1][0]} did not converge with {failed}, "
+                reason = "read not settled" if "not settled" in str(problem) else "did not converge"
+                self.retries.append(f"{self.transients[-1][0]} {reason} with {failed}, "
                                     f"run again with {describe(SETTINGS[self.setting])}")
 
     def _use(self, reltol):
@@ -238,6 +254,7 @@ class Part:
         driven = self.session.value_at("v(vout)", strobe * ns)
         if abs(held - driven) * 1e3 > TRACK_MV:
             raise spice.SpiceError(f"ADC cap {held:.4f} V, VOUT {driven:.4f} V at {strobe} ns: not tracking")
+        check_settled(self.session.value_at("v(vout)", (strobe - SETTLED_NS) * ns), driven, strobe)
         self._check_condition(strobe)
         return (held - VIN) * 1e3
 
@@ -377,9 +394,9 @@ def measure(args, root):
     except spice.StepLimit:
         raise
     except spice.SpiceError as problem:
-        if not re.search(r"timestep too small|operating point", str(problem), re.I):
+        if not re.search(RETRIED, str(problem), re.I):
             raise
-        part.retries.append(f"{part.transients[-1][0]} did not converge again with "
+        part.retries.append(f"{part.transients[-1][0]} failed again with "
                             f"{describe(SETTINGS[part.first_setting])}")
         (second, reset_untrimmed), = part.retry(part.point, TRIM_TEMP, TRIM_VDD, [0])
     if abs(second - untrimmed) > DRAW_MV:

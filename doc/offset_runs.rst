@@ -55,7 +55,9 @@ which leaves the amplifier 200 ns of reset at the new code.
 
 A point's transient ends 2 ns after its last strobe, since the closing sequence after it does not
 touch the figure. A run also fails when the ADC cap is more than 5 mV from VOUT at the strobe, or
-when the simulated temperature or supply differs from the point's. The bench prints the
+when the simulated temperature or supply differs from the point's. A read whose VOUT moves by more
+than 0.5 mV in the 50 ns before the strobe counts as a failed transient and is run again with the
+next setting (section 8). The bench prints the
 amplifier's own offset at each point (OUT against VCM in unity-gain reset, 1 ns before the read's
 CLK rise), and the pedestal is the offset minus that term.
 
@@ -63,7 +65,7 @@ The operating point fails at 27 C and 3.6 V without ``rshunt`` (tsb_top as well)
 plates of the unused cells float. Every transient starts at reltol 1e-3 with the last rshunt that
 converged there (1e13 Ohm first). One that fails its operating point or a time step is run again
 with the next of (1e12 Ohm, 1e-3), (1e13 Ohm, 1e-4), (1e12 Ohm, 1e-4) and (3e13 Ohm, 1e-4), and
-the run prints each such retry. Among 1e14, 1e13 and 1e12 Ohm the same point differs by at most
+the run prints each such retry. A read that has not settled is retried in the same way. Among 1e14, 1e13 and 1e12 Ohm the same point differs by at most
 1.4 uV.
 
 The search can also re-read one write at each code, with the transient held after each strobe
@@ -314,4 +316,26 @@ The tt and ff runs were made before the last code-0 read took the search's own r
 and there the two reads differed by up to 9.7 uV. In the ff runs the points also stayed at
 reltol 1e-4 after two failures at 1e-3, which is why they cost more. The worst trimmed offset is
 0.395 mV (fs), against 0.450 mV in section 6.
+
+8. Wrong read at reltol 1e-3
+============================
+
+The clean-clone CI run of commit 4d8bb07 ran all 100 samples of the bench of section 7 (mean 130
+CPU-seconds a sample, 59 minutes of wall time for the whole run on 8 cores). 99 samples passed,
+and sf sample 16 read -224.593 mV after trim at 125 C and 3.6 V, with every other point of that
+sample within 0.31 mV. The same point run alone reads -224.593 mV at (1e12 Ohm, 1e-3), fails a
+time step at (1e13 Ohm, 1e-3), and reads +0.102 and +0.103 mV at (1e13 Ohm, 1e-4) and (1e12 Ohm,
+1e-4). In the wrong run RT0 never closed: cell 0's top plate stayed at 1.149 V while SUM sat at
+1.196 V, and VOUT ramped by about 1.7 mV every 10 ns up to the strobe, so the ADC tracked a
+moving output and the bench's own checks passed.
+
+A read must have settled at its strobe (the settling row holds it to 0.5 mV within 400 ns, and
+the strobe is 399 ns after CLK rise). The bench now fails a read whose VOUT moved more than
+0.5 mV over the last 50 ns before the strobe, and runs it again with the next setting. Run alone,
+the wrong point moved 9.5 mV in that window and was rejected.
+``signoff sim signoff/tyresamplebank.toml offset --corner sf --samples 16`` then ran samples 1 to
+16 at sf with the check. Sample 16 rejected the same read at (1e12 Ohm, 1e-3) and read +0.102 mV
+at (1e13 Ohm, 1e-4), and the 16 samples read 0.132 to 0.432 mV after trim. In the CI run of
+4d8bb07 the other 99 samples read 0.089 to 0.595 mV after trim (worst tt sample 8), 0.022 to
+1.595 mV before, and at most 0.242 mV of residual, at 92 to 267 CPU-seconds a sample.
 

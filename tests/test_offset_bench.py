@@ -116,3 +116,24 @@ def test_supply_split_rejects_bad_code(tmp_path):
     done, found = bench(tmp_path, standin(tmp_path, 2.5), header(tmp_path), "--split", "125", "--code", "16")
     assert done.returncode != 0
     assert "offset_mv_per_v" not in found
+
+
+# ---------------------------------------------------------------------
+# settled read
+# ---------------------------------------------------------------------
+def settled_module():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import offset
+    return offset
+
+
+@pytest.mark.parametrize("before, at", [(1.5000, 1.5004), (1.5004, 1.5000), (1.2, 1.2)])
+def test_read_settled_within_half_a_millivolt_passes(before, at):
+    settled_module().check_settled(before, at, 799)
+
+
+@pytest.mark.parametrize("before, at", [(1.5000, 1.5006), (1.5006, 1.5000), (1.2680, 1.2756)])
+def test_read_still_moving_fails_either_sign(before, at):
+    offset = settled_module()
+    with pytest.raises(offset.spice.SpiceError, match="read not settled"):
+        offset.check_settled(before, at, 799)
