@@ -24,7 +24,7 @@ power              tt      118 (file times)     1                 2
 noise              tt      2                    2                 0.1
 loop               tt      2                    5                 0.2
 startup            tt      8                    10 and 10 (fault) 2.7
-offset, a sample   all     119 to 231           100               250
+offset, a sample   all     86 to 303            100               224
 select_timing      fs      about 420            3                 21
 trim_lsb           tt      4                    5                 0.3
 gain               tt      1                    5 and 3           0.1
@@ -33,23 +33,25 @@ array_bus          tt      3                    3                 0.2
 
 The function figure is the 52-access deck (two cells read 16 times each). The inl deck runs on
 the read path of cell 0 (``benches/readpath0.spice``, written by ``benches/seqgen.py``), which
-took 714 CPU-seconds on the whole macro. The offset figures are the ten samples of
-``doc/offset_runs.rst`` section 7, about 150 CPU-seconds a sample on average.
+took 714 CPU-seconds on the whole macro. The offset figures are the 100 samples of the CI run of
+commit c300d4f, 134 CPU-seconds a sample on average.
 
 2. Budget
 =========
 
-The whole run is the sum of the last column, about 400 CPU-minutes, spread over the cores by
-``signoff run``. On 8 cores that is about 50 minutes of wall time, above the 30 minutes that CI
-aims at and within its 120-minute limit. The CI run of the previous offset bench (search by
-re-reads at reltol 1e-4, about 300 CPU-seconds a sample) took 96 minutes on 8 cores. The budget
-of about 200 CPU-minutes is not met, and a 2-core machine would not finish in 120 minutes.
+The whole run is the sum of the last column, about 390 CPU-minutes, spread over the cores by
+``signoff run``. The clean-clone CI run of commit c300d4f took 60 minutes of wall time on 8 cores
+and 417 CPU-minutes of user time, 224 of them in the 100 offset samples (86 to 303 CPU-seconds a
+sample, 205 transients retried in all). That is above the 30 minutes that CI aims at and within
+its 120-minute limit. The CI run of the previous offset bench (search by re-reads at reltol 1e-4,
+about 300 CPU-seconds a sample) took 96 minutes. The budget of about 200 CPU-minutes is not met,
+and a 2-core machine would not finish in 120 minutes.
 
-The offset bench is 60% of the run. It cuts the select to cell 0's drivers, runs its points at
-reltol 1e-3 and ends them after the strobe, and it is still about 2.5 times its planned one
-CPU-minute a sample, mostly in device evaluation of about 470 transistors and in transients
-that fail a time step and are run again. The two drawn blocks' DRC, LVS and extraction take under
-a minute together. The planted faults sit on the start-up row (10 runs of 8 s) and on the array's
+The offset bench is more than half of the run. It cuts the select to cell 0's drivers, runs its
+points at reltol 1e-3 and ends them after the strobe, and it is still about twice its planned one
+CPU-minute a sample, mostly in device evaluation of about 470 transistors and in transients that
+fail a time step and are run again. The two drawn blocks' DRC, LVS and extraction take under a
+minute together. The planted faults sit on the start-up row (10 runs of 8 s) and on the array's
 LVS.
 
 3. Attempts on the budget

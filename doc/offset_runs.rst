@@ -339,3 +339,7 @@ at (1e13 Ohm, 1e-4), and the 16 samples read 0.132 to 0.432 mV after trim. In th
 4d8bb07 the other 99 samples read 0.089 to 0.595 mV after trim (worst tt sample 8), 0.022 to
 1.595 mV before, and at most 0.242 mV of residual, at 92 to 267 CPU-seconds a sample.
 
+The clean-clone CI run of commit c300d4f, with the check, passed all 100 samples: 0.089 to
+0.595 mV after trim (worst tt sample 8), 0.022 to 1.595 mV before, and at most 0.235 mV of
+residual at tt. Its one rejected read was that of sf sample 16.
+

@@ -32,7 +32,7 @@ The macro contains the following blocks.
 ## 2. Results
 
 The figures below come from the clean-clone CI run (`.ci/run`, which calls `signoff run` on
-every configuration) of commit 13af19b, unless a row names another run. The array and the read
+every configuration) of commit c300d4f, unless a row names another run. The array and the read
 amplifier are simulated from their extracted layouts, and every other block from its schematic.
 None comes from the model, which is not built yet. The rows not met are listed in
 `signoff/pending`.
@@ -43,10 +43,10 @@ The following table holds the rows of the specification and of the project's own
 |---|---|---|---|---|
 | Pattern errors, 16 cells, a 0.5 V and a 2.5 V cell read 16 times each | 0 | 2 errors at every corner: the two repeated cells move 11.6 to 22.1 mV over 16 reads | extracted array | all |
 | Input-referred noise of one write and read (estimate from .noise) | 150 uV | 130.6 uV at ff | extracted array and amplifier | ss, ff at 125 C |
-| Offset after the 27 C trim, over temperature and supply | 1.5 mV | 0.395 mV at fs (10 samples, see below) | extracted array, schematic amplifier | all, 2 samples each |
-| Offset before trim (printed) | none | 1.13 to 1.60 mV (10 samples) | extracted array, schematic amplifier | all, 2 samples each |
-| Trim residual at 27 C, 3.3 V (stretch) | 0.5 mV | 0.242 mV at ss (10 samples) | extracted array, schematic amplifier | all, 2 samples each |
-| Endpoint INL, 17 points | 1.0 mV | 0.041 mV at ff (whole macro) | extracted array and amplifier | all |
+| Offset after the 27 C trim, over temperature and supply | 1.5 mV | 0.595 mV at tt (sample 8 of 100) | extracted array, schematic amplifier | all, 20 samples each |
+| Offset before trim (printed) | none | 0.022 to 1.595 mV (100 samples) | extracted array, schematic amplifier | all, 20 samples each |
+| Trim residual at 27 C, 3.3 V (stretch) | 0.5 mV | 0.235 mV (20 samples) | extracted array, schematic amplifier | tt, 20 samples |
+| Endpoint INL, 17 points | 1.0 mV | 0.040 mV at ff (read path of cell 0) | extracted array and amplifier | all |
 | Read settling to 0.5 mV into 4 pF | 400 ns | 256 ns at ss | extracted array and amplifier | all |
 | Droop, 100 us hold | 2 mV | 1.45 mV (0.048 mV before the array was drawn; the read shift of design note 3.10 is suspected) | extracted array and amplifier | ff, 125 C |
 | Phase margin, worst loop | 60 deg | 69.1 deg at fs | extracted amplifier | all |
@@ -61,12 +61,9 @@ The following table holds the rows of the specification and of the project's own
 | Non-overlap and bottom-plate delay at the switch thresholds | 2 ns | 6.9 ns and 5.2 ns at fs | schematic | tt, sf, fs |
 | CLK fall to ZR closed again | 30 ns | 80 ns at sf (missed) | schematic | tt, sf, fs |
 
-In that run the offset bench still read the array's schematic with the extracted net names and
-gave no value. The offset figures therefore come from `signoff sim signoff/tyresamplebank.toml
-offset --samples 2` at every corner with the present bench (search by write-read cycles, points at
-reltol 1e-3, `doc/offset_runs.rst` section 7). CI runs all 100 samples. The INL figure is from the
-whole macro; the inl deck now runs on the read path of cell 0 and read 0.0365 mV at tt
-(`signoff sim ... inl --corner tt`). The drawn blocks pass DRC and LVS in `signoff/tsb_array.toml` and
+The offset bench simulates the read path of cell 0 and runs its points at reltol 1e-3, with a
+read that has not settled at its strobe run again at 1e-4 (`doc/offset_runs.rst` sections 7
+and 8). The drawn blocks pass DRC and LVS in `signoff/tsb_array.toml` and
 `signoff/tsb_readamp.toml`, whose pictures are `doc/layout_array.png` and
 `doc/layout_readamp.png`.
 
