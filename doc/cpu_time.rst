@@ -39,7 +39,7 @@ commit c300d4f, 134 CPU-seconds a sample on average.
 2. Budget
 =========
 
-The whole run is the sum of the last column, about 390 CPU-minutes, spread over the cores by
+The whole run is the sum of the last column, about 375 CPU-minutes, spread over the cores by
 ``signoff run``. The clean-clone CI run of commit c300d4f took 60 minutes of wall time on 8 cores
 and 417 CPU-minutes of user time, 224 of them in the 100 offset samples (86 to 303 CPU-seconds a
 sample, 205 transients retried in all). That is above the 30 minutes that CI aims at and within
