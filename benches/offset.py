@@ -70,10 +70,10 @@ def supply_wave(points):
     return supply
 
 
-def access_sequence(reads, codes=(0,)):
-    """One write of the mid-scale input to row 0, then reads of cell 0, the trim moving between them."""
+def access_sequence(reads, codes=(0,), vin=VIN):
+    """One write of vin to row 0, then reads of cell 0, the trim moving between them."""
     sequence = seqgen.Sequence(adc_start=VPREVIOUS, start_ns=LEAD_NS, trim_code=codes[0])
-    sequence.write(0, [VIN] * 4)
+    sequence.write(0, [vin] * 4)
     for number in range(reads):
         if 0 < number < len(codes):
             sequence.trim(codes[number])
@@ -185,6 +185,7 @@ class Part:
         self.transients = []
         self.setting = self.base = 0
         self.retries = []
+        self.vin = VIN
 
     def retry(self, run, *arguments):
         """Run again with the next rshunt and reltol when the operating point or a time step fails.
@@ -256,7 +257,7 @@ class Part:
             raise spice.SpiceError(f"ADC cap {held:.4f} V, VOUT {driven:.4f} V at {strobe} ns: not tracking")
         check_settled(self.session.value_at("v(vout)", (strobe - SETTLED_NS) * ns), driven, strobe)
         self._check_condition(strobe)
-        return (held - VIN) * 1e3
+        return (held - self.vin) * 1e3
 
     def _reset_mv(self, read):
         """Amplifier's own offset, OUT against VCM in unity-gain reset just before the read."""
@@ -314,9 +315,15 @@ class Part:
 
         return trim.search(read), found
 
+    def set_input(self, vin):
+        """Channel sources of the next transients."""
+        for channel in range(4):
+            self.session.command(f"alter @vin{channel}[dc] = {vin:.6g}")
+        self.vin = vin
+
     def point(self, temp, vdd, codes, setting=None):
         """A write and one read for each code, one transient from the operating point."""
-        sequence = access_sequence(len(codes), codes)
+        sequence = access_sequence(len(codes), codes, self.vin)
         if setting is not None:
             self.setting = setting
         self._start()

@@ -1,0 +1,387 @@
+#!/usr/bin/env python3
+#=====================================================================
+# model_bench.py   block runs, error model and its agreement
+#=====================================================================
+import argparse
+import json
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent))
+import offset  # noqa: E402
+import seqgen  # noqa: E402
+import noise_post  # noqa: E402
+from tsb import spice  # noqa: E402
+from model import memory  # noqa: E402
+
+# ---------------------------------------------------------------------
+# conditions
+# ---------------------------------------------------------------------
+RAMP          = [0.5 + 0.125 * k for k in range(17)]   # V, the INL points
+SWEEP_OUT     = (0.3, 2.7, 0.05)                       # V, OUT range of the gain table
+CODES         = (-15, 0, 15)                           # trim codes of the DAC sweep
+REREADS       = 3                                      # reads of the cell write
+HOLD_CYCLES   = 1000                                   # 20 us hold before the last read
+HOLD_RELTOL   = "1e-4"                                 # a 0.2 mV change must stand above the solver
+GRID_TEMPS    = (-40, 27, 125)
+GRID_SUPPLIES = (3.0, 3.3, 3.6)
+SEEDS         = range(1, 21)                           # mismatch samples of the DC runs
+READ_CELL_T   = "xcell0_t"                             # top plate of the cell that the read path reads
+DC_OPTIONS    = ".options reltol=1e-7 vntol=1e-10 abstol=1e-16 gmin=1e-15"
+
+CYCLE = seqgen.CYCLE_NS
+ns = 1e-9
+
+
+def condition():
+    names = ("SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_VCM")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise spice.SpiceError(f"{', '.join(missing)} not set")
+    return (os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_TEMP"]),
+            float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCM"]))
+
+
+# ---------------------------------------------------------------------
+# netlist capacitances
+# ---------------------------------------------------------------------
+def subcircuit_capacitors(text):
+    """{subcircuit: [(node, node, farads)]} of the C lines in each subcircuit."""
+    found, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            current = words[1].lower()
+            found[current] = []
+        elif head == ".ends":
+            current = None
+        elif current and head[0] == "c" and len(words) >= 4:
+            try:
+                value = spice.spice_number(words[3])
+            except ValueError:
+                raise spice.SpiceError(f"capacitor {words[0]} in {current}: {words[3]!r} is not a value") from None
+            found[current].append((words[1].lower(), words[2].lower(), value))
+    return found
+
+
+def feedback_capacitance(text, cell_top=READ_CELL_T):
+    """Capacitance from SUM and the read cell's top plate to OUT, outside the cell.
+
+    Such a capacitance is charged to zero in the reset (OUT = SUM) and to
+    VOUT - VCM in the read, so it takes its charge from the cell and acts as a
+    gain error of C_FB / C. The read cell's own top-to-bottom coupling is part
+    of C. Returns (farads, {subcircuit: farads}).
+    """
+    sides = ({"sum", cell_top}, {"out"})
+    parts = {}
+    for name, capacitors in subcircuit_capacitors(text).items():
+        if name not in ("tsb_array", "tsb_readamp"):
+            continue
+        total = sum(value for a, b, value in capacitors
+                    if (a in sides[0] and b in sides[1]) or (b in sides[0] and a in sides[1]))
+        parts[name] = total
+    return sum(parts.values()), parts
+
+
+# ---------------------------------------------------------------------
+# decks
+# ---------------------------------------------------------------------
+class Blocks:
+    def __init__(self, folder, header, netlist, root):
+        self.folder, self.header, self.netlist, self.root = Path(folder), Path(header), Path(netlist), root
+        self.given = offset.given_blocks(netlist)
+
+    def includes(self, header=None, blocks=("tsb_bias", "tsb_readamp", "tsb_trimdac")):
+        lines = [f".include {header or self.header}", f".include {self.netlist}"]
+        lines += [f".include {self.root}/cells/{block}.spice" for block in blocks if block not in self.given]
+        return lines
+
+    def source(self, block):
+        return "extracted" if block in self.given else "schematic"
+
+
+def amplifier_deck(blocks, vdd, vcm, header=None, grid=None):
+    """Servo deck of the amplifier with the trim DAC: gain table, offset and trim codes.
+
+    The amplifier drives OUT to SUM + shift through a 1 GOhm servo, so SUM - VCM
+    is the input that holds OUT there, and at a shift of zero OUT = SUM as in
+    the reset. Every trim pin has its own source so the codes can be stepped.
+    With a grid of (temp, vdd) pairs only the offsets are run, at each pair.
+    """
+    lines = ["model bench: read amplifier and trim DAC, DC", *blocks.includes(header), DC_OPTIONS, "",
+             f"VDD    vdd   0     {vdd}",
+             "XBIAS  vbp   vbn   vdd   0     tsb_bias",
+             f"VCM    vcm   0     {vcm}",
+             "XTRIM  vcm   t4 t3 t2 t1 t0  vbp vbn ta tb vdd 0 tsb_trimdac",
+             "XAMP   vcm   sum   out   0     vbp   ta    tb    vdd   0     tsb_readamp",
+             "COUT   out   0     4.5p",
+             "VSHIFT out   shift dc 0",
+             "RDC    shift sum   1e9",
+             "CSUM   sum   0     1n"]
+    lines += [f"VT{bit}    t{bit}    0     0" for bit in range(5)]
+    lines += ["", ".control", "set noaskquit"]
+    for index, (temp, supply) in enumerate(grid or [(None, vdd)]):
+        if temp is not None:
+            lines += [f"option temp={temp}", f"alter vdd dc = {supply}"]
+        for code in CODES:
+            for bit, level in zip((4, 3, 2, 1, 0), offset.trim.pin_levels(code)):
+                lines.append(f"alter vt{bit} dc = {level * supply:g}")
+            lines += ["op", "let vos = (v(out) - v(vcm)) * 1e3", f'echo "vos_{index}_{code + 15} = $&vos"']
+    if grid is None:
+        lines += [f"alter vt{bit} dc = 0" for bit in range(5)]
+        start, stop, step = SWEEP_OUT
+        lines += [f"dc vshift {start - vcm:.4f} {stop - vcm + step / 2:.4f} {step}",
+                  "let vin = v(sum) - v(vcm)",
+                  "wrdata gain_sweep.txt v(out) vin"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def offsets(log, count):
+    """Offsets printed as vos_INDEX_CODE, in mV, as {index: {code: mV}}."""
+    names = [f"vos_{index}_{code + 15}" for index in range(count) for code in CODES]
+    values = spice.parse_values(log, names)
+    return {index: {code: values[f"vos_{index}_{code + 15}"] for code in CODES} for index in range(count)}
+
+
+def lsb_mv(by_code):
+    """Trim step in mV from the offsets at the end codes; a positive code raises OUT."""
+    return (by_code[CODES[-1]] - by_code[CODES[0]]) / (CODES[-1] - CODES[0])
+
+
+def gain_table(vout, vin):
+    """Open-loop DC gain in dB against OUT, by central differences of the servo sweep."""
+    vout, vin = np.asarray(vout, float), np.asarray(vin, float)
+    if vout.shape != vin.shape or len(vout) < 3:
+        raise ValueError("gain sweep needs at least three points of OUT and input")
+    if np.any(np.diff(vout) <= 0):
+        raise ValueError("OUT does not rise through the gain sweep")
+    slope = np.gradient(vin, vout)
+    if np.any(slope >= 0):
+        where = vout[np.argmax(slope >= 0)]
+        raise ValueError(f"the input does not fall as OUT rises near {where:.3f} V: no inverting gain")
+    return vout, 20 * np.log10(-1 / slope)
+
+
+def mismatch_header(header, seed):
+    """The corner's header with the kit's mismatch sections for MOS and resistors and a seed of its own."""
+    lines = []
+    for line in Path(header).read_text().splitlines():
+        match = re.match(r"(?i)(\s*\.lib\s+\S+\s+)((?:mos|res)_\w+?)(_mismatch)?\s*$", line)
+        if match:
+            line = f"{match[1]}{match[2]}_mismatch"
+        line = re.sub(r"(?i)\bseed\s*=\s*\d+", f"seed={seed}", line)
+        lines.append(line)
+    if not any(re.search(r"(?i)\bseed=", line) for line in lines):
+        lines.append(f".option seed={seed}")
+    return "\n".join(lines) + "\n"
+
+
+def noise_deck(blocks):
+    """benches/noise.sp on this bench's netlist, with the loop capacitance taken at 10 Hz.
+
+    At 100 kHz the read loop's gain of a few hundred adds about 1% to the
+    feedback capacitance, more than the SUM-to-OUT coupling the model needs,
+    so this copy measures at 10 Hz, where the 1 TOhm bias resistor is still
+    a thousand times the capacitor's reactance.
+    """
+    text = (blocks.root / "benches" / "noise.sp").read_text()
+    body = [line for line in text.splitlines()[1:] if not re.match(r"(?i)\s*\.include\s+cells/", line)]
+    body = "\n".join(body).replace("ac lin 1 100k 100k", "ac lin 1 10 10").replace("2*pi*100e3", "2*pi*10")
+    if "ac lin 1 10 10" not in body:
+        raise spice.SpiceError("benches/noise.sp no longer has the capacitance runs this bench rewrites")
+    lines = ["model bench: noise terms and capacitances",
+             *blocks.includes(blocks=("tsb_bias", "tsb_readamp", "tsb_trimdac", "tsb_array")), body]
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------
+# read path transients
+# ---------------------------------------------------------------------
+def write_time(sequence):
+    return sequence.writes[-1][3]
+
+
+def cell_write(part, temp, vdd, vcm):
+    """Cell 0 written at VCM, read three times, held 20 us and read again."""
+    part.set_input(vcm)
+    sequence = offset.access_sequence(REREADS, (0,), vcm)
+    sequence.idle(HOLD_CYCLES)
+    sequence.read(0, 0, label="held")
+    part._start()
+    try:
+        part._use(HOLD_RELTOL)
+        part._load(sequence, temp, vdd)
+        part.session.transient(f"{offset.TSTEP}n {offset.last_strobe(sequence):g}n 0 {offset.TMAX}n")
+        reads = [part._offset_mv(read) for read in sequence.reads]
+        reset = part._reset_mv(sequence.reads[0])
+    finally:
+        part.session.command("destroy all")
+        part._stop(f"cell write at {vcm} V, {temp} C, {vdd} V")
+    strobes = [read[4] for read in sequence.reads]
+    return reads, reset, [(strobe - write_time(sequence)) * ns for strobe in strobes]
+
+
+def ramp_point(part, temp, vdd, vin):
+    part.set_input(vin)
+    (found, reset), = part.retry(part.point, temp, vdd, [0])
+    sequence = offset.access_sequence(1, (0,), vin)
+    return vin + found * 1e-3, (sequence.reads[0][4] - write_time(sequence)) * ns
+
+
+# ---------------------------------------------------------------------
+# bench
+# ---------------------------------------------------------------------
+def run(args, root):
+    corner, temp, vdd, vcm = condition()
+    folder = Path(args.folder)
+    blocks = Blocks(folder, args.header, args.netlist, root)
+    sources = {block: blocks.source(block) for block in ("tsb_array", "tsb_readamp")}
+    print(f"# block runs at {corner}, {temp:g} C, {vdd:g} V; array {sources['tsb_array']}, "
+          f"amplifier {sources['tsb_readamp']}, every other block schematic")
+
+    # amplifier DC sweep and trim DAC
+    log, _ = spice.run_deck(amplifier_deck(blocks, vdd, vcm), folder / "amplifier", name="amplifier")
+    by_code = offsets(log, 1)[0]
+    sweep = spice.read_wrdata(folder / "amplifier" / "gain_sweep.txt")
+    gain_vout, gain_db = gain_table(sweep[:, 1], sweep[:, 3])
+    vos = by_code[0]
+    lsb = lsb_mv(by_code)
+    print(f"# amplifier: offset {vos:+.4f} mV, gain {gain_db.min():.1f} to {gain_db.max():.1f} dB "
+          f"over OUT {gain_vout[0]:.2f} to {gain_vout[-1]:.2f} V; trim LSB {lsb:.4f} mV")
+
+    # noise terms and capacitances
+    noise_folder = folder / "noise"
+    spice.run_deck(noise_deck(blocks), noise_folder, name="noise")
+    terms = noise_post.terms(noise_folder)
+    feedback_f, feedback_parts = feedback_capacitance(Path(args.netlist).read_text(errors="replace"))
+    cell_f = terms["c_cell_pf"] * 1e-12 - feedback_f
+    sum_f = terms["c_sum_pf"] * 1e-12
+    print(f"# noise (estimate from .noise): kT/C {terms['ktc_uv']:.1f} uV, reset {terms['reset_uv']:.1f} uV, "
+          f"read {terms['read_uv']:.1f} uV, total {terms['total_uv']:.1f} uV")
+    print(f"# read loop {terms['c_cell_pf'] * 1e3:.2f} fF at 10 Hz, SUM to OUT "
+          + ", ".join(f"{name} {value * 1e15:.3f} fF" for name, value in feedback_parts.items())
+          + f" from the netlist, so C = {cell_f * 1e15:.2f} fF; C_SUM {sum_f * 1e15:.1f} fF")
+
+    # read path: cell write, reads and hold, then the ramp
+    part = offset.open_part(folder / "path", args.header, args.netlist, root, args.top, False, args.max_points)
+    reads, reset, holds = part.retry(cell_write, part, temp, vdd, vcm)
+    read_shift = (reads[REREADS - 1] - reads[0]) / (REREADS - 1)
+    held_change = reads[-1] - reads[REREADS - 1] - read_shift
+    leak = -held_change * 1e-3 * cell_f / (holds[-1] - holds[REREADS - 1])
+    pedestal = reads[0] - vos
+    print(f"# cell write at VCM: read {reads[0]:+.4f} mV, amplifier in reset {reset:+.4f} mV (DC {vos:+.4f}), "
+          f"pedestal {pedestal:+.4f} mV, read shift {read_shift * 1e3:+.1f} uV a read, "
+          f"{held_change * 1e3:+.1f} uV over {(holds[-1] - holds[REREADS - 1]) * 1e6:.1f} us, "
+          f"leak {leak * 1e12:+.2f} pA")
+
+    parameters = {
+        "corner": corner, "source": f"array {sources['tsb_array']}, amplifier {sources['tsb_readamp']}",
+        "temp": temp, "vdd": vdd, "vcm": vcm,
+        "cell_f": cell_f, "sum_f": sum_f, "feedback_f": feedback_f,
+        "gain": {"vout": [float(v) for v in gain_vout], "db": [float(v) for v in gain_db]},
+        "vos_mv": vos, "pedestal_mv": pedestal, "lsb_mv": lsb, "leak_a": leak,
+        "read_shift_mv": read_shift,
+        "noise_uv": {"ktc": terms["ktc_uv"], "reset": terms["reset_uv"], "read": terms["read_uv"]},
+    }
+
+    # grid and mismatch at the typical corner, for the Monte Carlo trim
+    if corner == "tt" and not args.no_grid:
+        grid = [(t, v) for t in GRID_TEMPS for v in GRID_SUPPLIES]
+        log, _ = spice.run_deck(amplifier_deck(blocks, vdd, vcm, grid=grid), folder / "grid", name="grid")
+        nominal = offsets(log, len(grid))
+        entries = []
+        for index, (t, v) in enumerate(grid):
+            if (t, v) == (temp, vdd):
+                point_pedestal = pedestal
+            else:
+                part.set_input(vcm)
+                (found, _), = part.retry(part.point, t, v, [0])
+                point_pedestal = found - nominal[index][0]
+            entries.append({"temp": t, "vdd": v, "vos_mv": nominal[index][0],
+                            "pedestal_mv": point_pedestal, "lsb_mv": lsb_mv(nominal[index])})
+            print(f"# grid {t:4d} C, {v} V: amplifier {nominal[index][0]:+.4f} mV, "
+                  f"pedestal {point_pedestal:+.4f} mV, LSB {entries[-1]['lsb_mv']:.4f} mV")
+        samples = []
+        for seed in SEEDS:
+            header = folder / "mismatch" / f"header_{seed}.spice"
+            header.parent.mkdir(parents=True, exist_ok=True)
+            header.write_text(mismatch_header(args.header, seed))
+            log, _ = spice.run_deck(amplifier_deck(blocks, vdd, vcm, header=header, grid=grid),
+                                    folder / "mismatch", name=f"seed_{seed}")
+            drawn = offsets(log, len(grid))
+            samples.append([{"temp": t, "vdd": v, "vos_mv": drawn[index][0], "lsb_mv": lsb_mv(drawn[index])}
+                            for index, (t, v) in enumerate(grid)])
+        spread = np.std([sample[4]["vos_mv"] for sample in samples])
+        print(f"# mismatch: {len(samples)} seeds of the amplifier and trim DAC, offset sigma {spread:.3f} mV "
+              f"at 27 C, 3.3 V")
+        parameters["grid"] = entries
+        parameters["mismatch"] = samples
+
+    path = folder / "model_parameters.json"
+    path.write_text(json.dumps(parameters, indent=1))
+    params = memory.load_parameters(path)
+
+    # transistors: the 17-point write-read ramp
+    measured, predicted = [], []
+    for vin in RAMP:
+        vout, hold = ramp_point(part, temp, vdd, vin)
+        measured.append(vout)
+        predicted.append(memory.vout(params, vin, hold_s=hold))
+        print(f"# ramp {vin:.3f} V: transistors {(vout - vin) * 1e3:+.4f} mV, model "
+              f"{(predicted[-1] - vin) * 1e3:+.4f} mV")
+    worst = memory.max_error_mv(np.array(predicted) * 1e3, np.array(measured) * 1e3)
+    slope = np.polyfit(RAMP, (np.array(measured) - RAMP) * 1e3, 1)[0]
+    print(f"# transistors: gain error {-slope * 1e-3:.3e}; model: {memory.gain_error(params, 2.5):.3e} at 2.5 V")
+    print("# model against transistors (read path of cell 0), 17 points, largest difference:")
+    print(f"max_error_mv = {worst:.4f}")
+    return params, part
+
+
+def main():
+    root = Path.cwd().resolve()
+    parser = argparse.ArgumentParser(description="Block runs, the error model and its agreement with transistors.")
+    parser.add_argument("--top", default="cells/tsb_top.spice", help="netlist holding tsb_top")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="run folder")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="models, seed and corner")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="the cells")
+    parser.add_argument("--max-points", type=int, default=200_000, help="time points a transient may take")
+    parser.add_argument("--no-grid", action="store_true", help="leave out the typical corner's grid and mismatch")
+    args = parser.parse_args()
+    for name in ("folder", "header", "netlist"):
+        if not getattr(args, name):
+            parser.error(f"--{name} or its SIGNOFF_ variable is needed")
+    args.top = (root / args.top).resolve()
+    args.header = Path(args.header).resolve()
+    args.netlist = Path(args.netlist).resolve()
+    args.folder = Path(args.folder).resolve()
+    start = offset.cpu_seconds()
+    try:
+        params, part = run(args, root)
+        summary = memory.summary_lines(params)
+        for line in summary:
+            print(line)
+    except (spice.SpiceError, ValueError, memory.ModelError) as problem:
+        print(f"model bench failed: {problem}", file=sys.stderr)
+        sys.stdout.flush()
+        sys.stderr.flush()
+        os._exit(1)
+    for what, seconds in part.transients:
+        print(f"# cpu {seconds:6.1f} s  {what}")
+    print(f"# cpu {offset.cpu_seconds() - start:6.1f} s  bench")
+    sys.stdout.flush()
+    os._exit(0)
+
+
+if __name__ == "__main__":
+    main()
