@@ -12,7 +12,9 @@ from pathlib import Path
 # numpy's idle threads otherwise cost as much CPU as ngspice
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from tsb import readpath, spice, trim  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from tsb import readpath, spice  # noqa: E402
+from model import trim  # noqa: E402
 import seqgen  # noqa: E402
 
 # ---------------------------------------------------------------------

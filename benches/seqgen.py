@@ -12,7 +12,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from tsb import readpath, trim  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from tsb import readpath  # noqa: E402
+from model import trim  # noqa: E402
 
 # ---------------------------------------------------------------------
 # Datasheet timing, in 20 ns sequencer cycles

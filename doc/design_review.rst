@@ -70,7 +70,8 @@ The following table holds every finding with its fix and its covering test.
      - The model referenced the gain error to 0 V, off by 0.17 to 0.32 mV at the range ends.
      - major
      - Gain error is referenced to VCM in the model and in every bench.
-     - Model unit test, when the model is built (pending).
+     - ``tests/test_model.py``: a gain error of 1e-4 reads VCM without error and 2.5 V
+       0.13 mV low.
    * - R7
      - The summing-node reset noise was budgeted two times low.
      - major

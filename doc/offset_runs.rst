@@ -42,7 +42,7 @@ which leaves the amplifier 200 ns of reset at the new code.
 1.2 Sequence of one sample
 --------------------------
 
-1. The production search (``benches/tsb/trim.py``) runs at 27 C and 3.3 V. Each code it asks
+1. The production search (``model/trim.py``) runs at 27 C and 3.3 V. Each code it asks
    for is one transient from the operating point, a write of 1.5 V to the row and a read of
    cell 0, which is the procedure's write-read cycle.
 2. Each of the other eight points of -40, 125 and 27 C by 3.0, 3.6 and 3.3 V is one transient from

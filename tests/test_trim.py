@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from tsb import trim  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import trim  # noqa: E402
 
 LSB_MV = 0.45
 

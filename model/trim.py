@@ -1,5 +1,5 @@
 #=====================================================================
-# tsb/trim.py   production trim search and trim pin codes
+# model/trim.py   production trim search and trim pin codes
 #=====================================================================
 import math
 from dataclasses import dataclass, field

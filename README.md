@@ -34,7 +34,7 @@ The macro contains the following blocks.
 The figures below come from the clean-clone CI run (`.ci/run`, which calls `signoff run` on
 every configuration) of commit c300d4f, unless a row names another run. The array and the read
 amplifier are simulated from their extracted layouts, and every other block from its schematic.
-None comes from the model, which is not built yet. The rows not met are listed in
+None comes from the error model (`model/`), which has no parameter file from block runs yet. The rows not met are listed in
 `signoff/pending`.
 
 The following table holds the rows of the specification and of the project's own checks.
@@ -121,6 +121,7 @@ module (`$PYTHON_EXE`), and the IHP SG13G2 kit under `$PDK_ROOT`.
 | `make offset CORNER=tt SAMPLES=2` | the offset bench at one corner with a few samples |
 | `make crossings` | block benches at the four corner crossings, outside CI (`doc/crossings.rst`) |
 | `make decks` | rewrites the generated whole-circuit decks from `benches/seqgen.py` |
+| `.venv/bin/python -m model PARAMS.json` | Monte Carlo trim and SNR of the error model from a parameter file (`doc/model.rst`) |
 
 The test command is `make check`. Open items, with their best figures, are in `signoff/pending`.
 
@@ -131,6 +132,7 @@ The test command is `make check`. Open items, with their best figures, are in `s
 | `cells/` | one subcircuit a file |
 | `layout/` | KLayout scripts of the drawn blocks and the picture script |
 | `benches/` | ngspice decks, post scripts, the offset command bench, `tsb/` measurement package |
+| `model/` | error model, production trim search, Monte Carlo trim and SNR on the model |
 | `signoff/` | sign-off configurations (whole circuit, block checks, the two drawn blocks), copy of the locked limits, open items |
-| `doc/` | design review, design notes, offset runs, corner crossings, CPU time of each bench, layout pictures |
+| `doc/` | design review, design notes, error model, offset runs, corner crossings, CPU time of each bench, layout pictures |
 | `tests/` | unit tests, `cases/` (own inputs), `faults/` (planted patches) |
