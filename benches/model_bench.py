@@ -19,7 +19,8 @@ import offset  # noqa: E402
 import seqgen  # noqa: E402
 import noise_post  # noqa: E402
 from tsb import spice  # noqa: E402
-from model import memory  # noqa: E402
+import model  # noqa: E402
+from model.__main__ import report  # noqa: E402
 
 # ---------------------------------------------------------------------
 # conditions
@@ -34,7 +35,13 @@ GRID_TEMPS    = (-40, 27, 125)
 GRID_SUPPLIES = (3.0, 3.3, 3.6)
 SEEDS         = range(1, 21)                           # mismatch samples of the DC runs
 READ_CELL_T   = "xcell0_t"                             # top plate of the cell that the read path reads
-DC_OPTIONS    = ".options reltol=1e-7 vntol=1e-10 abstol=1e-16 gmin=1e-15"
+# The gain table differentiates SUM over 50 mV steps of OUT, about 2 uV each, so the
+# sweep's tolerance is far below a microvolt. The offsets alone do with 1e-6, at which
+# the operating points with mismatch also converge (1e-7 failed at 27 C, 3.0 V).
+SWEEP_OPTIONS = ".options reltol=1e-7 vntol=1e-10 abstol=1e-16 gmin=1e-15"
+GRID_OPTIONS  = ".options reltol=1e-6 vntol=1e-9 abstol=1e-14"
+MODEL_PARTS   = 200                                    # Monte Carlo parts of the production trim
+MODEL_SEED    = 1
 
 CYCLE = seqgen.CYCLE_NS
 ns = 1e-9
@@ -118,7 +125,8 @@ def amplifier_deck(blocks, vdd, vcm, header=None, grid=None):
     the reset. Every trim pin has its own source so the codes can be stepped.
     With a grid of (temp, vdd) pairs only the offsets are run, at each pair.
     """
-    lines = ["model bench: read amplifier and trim DAC, DC", *blocks.includes(header), DC_OPTIONS, "",
+    lines = ["model bench: read amplifier and trim DAC, DC", *blocks.includes(header),
+             GRID_OPTIONS if grid else SWEEP_OPTIONS, "",
              f"VDD    vdd   0     {vdd}",
              "XBIAS  vbp   vbn   vdd   0     tsb_bias",
              f"VCM    vcm   0     {vcm}",
@@ -330,19 +338,19 @@ def run(args, root):
 
     path = folder / "model_parameters.json"
     path.write_text(json.dumps(parameters, indent=1))
-    params = memory.load_parameters(path)
+    params = model.load_parameters(path)
 
     # transistors: the 17-point write-read ramp
     measured, predicted = [], []
     for vin in RAMP:
         vout, hold = ramp_point(part, temp, vdd, vin)
         measured.append(vout)
-        predicted.append(memory.vout(params, vin, hold_s=hold))
+        predicted.append(float(model.read_vout(params, vin, hold_s=hold)))
         print(f"# ramp {vin:.3f} V: transistors {(vout - vin) * 1e3:+.4f} mV, model "
               f"{(predicted[-1] - vin) * 1e3:+.4f} mV")
-    worst = memory.max_error_mv(np.array(predicted) * 1e3, np.array(measured) * 1e3)
+    worst = model.max_error_mv(predicted, measured)
     slope = np.polyfit(RAMP, (np.array(measured) - RAMP) * 1e3, 1)[0]
-    print(f"# transistors: gain error {-slope * 1e-3:.3e}; model: {memory.gain_error(params, 2.5):.3e} at 2.5 V")
+    print(f"# transistors: gain error {-slope * 1e-3:.3e}; model: {float(model.gain_error(params, 2.5)):.3e} at 2.5 V")
     print("# model against transistors (read path of cell 0), 17 points, largest difference:")
     print(f"max_error_mv = {worst:.4f}")
     return params, part
@@ -368,10 +376,9 @@ def main():
     start = offset.cpu_seconds()
     try:
         params, part = run(args, root)
-        summary = memory.summary_lines(params)
-        for line in summary:
+        for line in report(params, MODEL_PARTS, MODEL_SEED):
             print(line)
-    except (spice.SpiceError, ValueError, memory.ModelError) as problem:
+    except (spice.SpiceError, ValueError, model.ModelError) as problem:
         print(f"model bench failed: {problem}", file=sys.stderr)
         sys.stdout.flush()
         sys.stderr.flush()

@@ -35,7 +35,7 @@ def report(params, parts, seed):
 
     # stored sine bursts
     lines += [
-        "# from the model: SNR of stored full-scale sine bursts, gain error included, offset removed",
+        "# from the model: SNR of stored full-scale sine bursts, best straight line removed, noise and distortion kept",
         f"snr_db = {snr_db(params, seed=seed):.2f}",
     ]
     return lines

@@ -39,14 +39,33 @@ def open_loop_gain(params, vout):
 
 
 def gain_error(params, vout):
-    """e(VOUT) = (1 + C_SUM / C) / A(VOUT)."""
-    return (1 + params.sum_f / params.cell_f) / open_loop_gain(params, vout)
+    """e(VOUT) = C_FB / C + (1 + (C_SUM + C_FB) / C) / A(VOUT).
+
+    C_FB is the capacitance from SUM and the cell's top plate to OUT outside the
+    cell. It is discharged in the reset and charged to VOUT - VCM in the read, so
+    it is a feedback capacitor beside C that holds no sample. On the extracted
+    array and amplifier it is about 2 fF, and its 1e-3 outweighs the finite gain.
+    """
+    cell, feedback = params.cell_f, params.feedback_f
+    return feedback / cell + (1 + (params.sum_f + feedback) / cell) / open_loop_gain(params, vout)
+
+
+def read_loss(params, vout):
+    """Change of the stored value that one read leaves, in V.
+
+    When RT opens, C_FB still holds (VOUT - VCM) C_FB of the cell's charge, so
+    every read moves the next one by -(C_FB / C)(VOUT - VCM), on top of the
+    signal-independent read shift of the block run at VCM.
+    """
+    return params.read_shift_mv * mV - params.feedback_f / params.cell_f * (vout - params.vcm)
 
 
 def read_vout(params, vin, terms=None, code=0, hold_s=0.0, reads_before=0):
     """VOUT of a read, in V.
 
-    VOUT = VCM + (VIN - VCM)(1 - e(VOUT)) + Vos + Vped + code LSB - I_leak t / C + n read_shift
+    VOUT = VCM + (VIN - VCM)(1 - e(VOUT)) + Vos + Vped + code LSB - I_leak t / C + n read shift
+
+    The read shift of the n earlier reads is n (read_shift - (C_FB / C)(VOUT - VCM)).
 
     The gain error is referenced to VCM, so a cell holding VCM reads without it. Because e
     depends on VOUT, the equation is solved by fixed-point iteration, and its slope is about
@@ -64,10 +83,10 @@ def read_vout(params, vin, terms=None, code=0, hold_s=0.0, reads_before=0):
     vped = terms.pedestal_mv * mV
     trim = code * terms.lsb_mv * mV
     droop = params.leak_a * hold_s / params.cell_f
-    shift = reads_before * params.read_shift_mv * mV
 
-    vout = vin + vos + vped + trim - droop + shift
+    vout = vin + vos + vped + trim - droop
     for _ in range(ITERATIONS):
+        shift = reads_before * read_loss(params, vout)
         vout = vcm + (vin - vcm) * (1 - gain_error(params, vout)) + vos + vped + trim - droop + shift
     return vout
 

@@ -18,6 +18,7 @@ CORNER_KEYS = {
     "vcm":           float,
     "cell_f":        float,
     "sum_f":         float,
+    "feedback_f":    float,
     "gain":          dict,
     "vos_mv":        float,
     "pedestal_mv":   float,
@@ -54,6 +55,7 @@ class Parameters:
     vcm: float
     cell_f: float
     sum_f: float
+    feedback_f: float
     gain_vout: tuple
     gain_db: tuple
     vos_mv: float
@@ -184,8 +186,9 @@ def parse_parameters(data):
     for key, value in noise.items():
         if value < 0:
             raise ModelError(f"noise_uv.{key} is {value:g}, negative")
-    if top["sum_f"] < 0:
-        raise ModelError(f"sum_f is {top['sum_f']:g}, negative")
+    for key in ("sum_f", "feedback_f"):
+        if top[key] < 0:
+            raise ModelError(f"{key} is {top[key]:g}, negative")
     grid = grid_table(top["grid"]) if top["grid"] is not None else None
     mismatch = mismatch_samples(top["mismatch"], grid) if top["mismatch"] is not None else None
 
@@ -197,6 +200,7 @@ def parse_parameters(data):
         vcm=top["vcm"],
         cell_f=positive(top["cell_f"], "cell_f"),
         sum_f=top["sum_f"],
+        feedback_f=top["feedback_f"],
         gain_vout=gain_vout,
         gain_db=gain_db,
         vos_mv=top["vos_mv"],

@@ -32,9 +32,10 @@ def burst_phases(bursts=BURSTS):
 def snr_db(params, seed=1, bursts=BURSTS, read_noise_uv=None, hold_s=0.0):
     """SNR of full-scale sine bursts, each stored sample read once through the model.
 
-    The error of a read is its VOUT less the stored input, and it includes the gain error
-    and the distortion that e(VOUT) makes. The mean error is removed, because a static offset
-    is not noise. Each read carries Gaussian noise of the model's total at the corner, or
+    The error of a read is its VOUT less the stored input, less the straight line that fits
+    it best. A static offset and a flat gain error are not noise, and the ADC's own gain
+    calibration takes them out, so only the distortion that a varying e(VOUT) makes stays
+    with the noise. Each read carries Gaussian noise of the model's total at the corner, or
     read_noise_uv when given.
     """
     sigma = (noise_uv(params) if read_noise_uv is None else read_noise_uv) * 1e-6
@@ -45,7 +46,7 @@ def snr_db(params, seed=1, bursts=BURSTS, read_noise_uv=None, hold_s=0.0):
 
     read = read_vout(params, stored, hold_s=hold_s) + generator.normal(0.0, sigma, stored.shape)
     error = read - stored
-    error -= error.mean()
+    error -= np.polyval(np.polyfit(stored.ravel(), error.ravel(), 1), stored)
 
     power = np.mean(error ** 2)
     if power == 0:

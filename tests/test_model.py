@@ -52,6 +52,23 @@ def test_gain_error_counts_the_summing_node():
     assert float(model.gain_error(params, 1.5)) == pytest.approx(1.1e-4, rel=1e-9)
 
 
+def test_feedback_capacitance_is_a_gain_error():
+    # 2 fF from SUM to OUT beside 2 pF: 1e-3, so 2.5 V reads 1.3 mV low and 0.5 V 0.7 mV high
+    params = ideal(feedback_f=2e-15, cell_f=2e-12)
+    assert float(model.gain_error(params, 1.5)) == pytest.approx(1e-3, rel=1e-6)
+    assert (float(model.read_vout(params, 2.5)) - 2.5) * 1e3 == pytest.approx(-1.3, rel=1e-3)
+    assert (float(model.read_vout(params, 0.5)) - 0.5) * 1e3 == pytest.approx(+0.7, rel=1e-3)
+    assert float(model.read_vout(params, 1.2)) == pytest.approx(1.2, abs=1e-12)
+
+
+@pytest.mark.parametrize("vin, step_mv", [(2.5, -1.3), (0.5, +0.7), (1.2, 0.0)])
+def test_feedback_capacitance_takes_charge_each_read(vin, step_mv):
+    params = ideal(feedback_f=2e-15, cell_f=2e-12)
+    first = float(model.read_vout(params, vin))
+    sixteenth = float(model.read_vout(params, vin, reads_before=15))
+    assert (sixteenth - first) * 1e3 / 15 == pytest.approx(step_mv, rel=2e-2, abs=1e-6)
+
+
 def test_gain_is_linear_in_db_and_held_at_the_ends():
     params = ideal(gain={"vout": [0.5, 2.5], "db": [80.0, 60.0]})
     assert float(model.gain_error(params, 1.5)) == pytest.approx(10 ** (-70 / 20), rel=1e-9)

@@ -54,15 +54,16 @@ def test_noise_of_the_model_by_default():
     assert model.snr_db(quiet, seed=3) == pytest.approx(74.7, abs=0.3)
 
 
-def test_gain_error_counts():
-    # a flat gain error e with no noise leaves an error of e times the sine
-    assert model.snr_db(params(gain_db=80.0), read_noise_uv=0.0) == pytest.approx(80.0, abs=1e-6)
+def test_flat_gain_error_is_no_noise():
+    # a flat gain error of 1e-4 is a straight line, which the fit takes out
+    assert model.snr_db(params(gain_db=80.0), read_noise_uv=0.0) > 200
 
 
 def test_distortion_counts():
-    flat = model.snr_db(params(gain_db=80.0), read_noise_uv=0.0)
+    # a gain error from 2e-4 at the ends to 5e-5 at mid-scale bows the transfer by about
+    # 30 uV, well below 80 dB of the 1 V sine
     bowed = params(gain={"vout": [0.5, 1.5, 2.5], "db": [74.0, 86.0, 74.0]})
-    assert model.snr_db(bowed, read_noise_uv=0.0) < flat - 3
+    assert 70 < model.snr_db(bowed, read_noise_uv=0.0) < 120
 
 
 def test_same_seed_same_snr():
