@@ -7,7 +7,7 @@ VENV     := .venv
 PYTHON   := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all function check test signoff pending decks bench offset crossings layout plots clean
+.PHONY: all function check test signoff pending decks bench offset crossings layout plots datasheet clean
 
 # main job: whole circuit at the typical corner
 all: function
@@ -53,10 +53,20 @@ crossings: $(VENV)/.done
 	signoff sim benches/crossings.toml loop gain startup noise trim_lsb select_timing \
 	  --corner $(CROSSINGS) -j 2 --out build/crossings
 
-# layout pictures in doc/, rewritten from the GDS
-plots: layout
+# datasheet curves and tables from a signoff run. COMMIT names the run's
+# commit when its clone is gone, as for a copy of a CI run.
+RUN      ?= build/signoff
+COMMIT   ?=
+RUN_ARGS  = --run $(RUN) $(if $(COMMIT),--commit $(COMMIT))
+
+# layout pictures from the GDS, curves from $(RUN)
+plots: layout $(VENV)/.done
 	$(KLAYOUT_PYTHON) layout/png.py build/gds/tsb_array.gds doc/layout_array.png 900 1100
 	$(KLAYOUT_PYTHON) layout/png.py build/gds/tsb_readamp.gds doc/layout_readamp.png 1200 700
+	$(PYTHON) benches/plots.py $(RUN_ARGS)
+
+datasheet: $(VENV)/.done
+	$(PYTHON) benches/datasheet_table.py $(RUN_ARGS)
 
 # test command: own tests, sign-off of every configuration, open items
 check: test signoff pending

@@ -67,6 +67,9 @@ and 8). The drawn blocks pass DRC and LVS in `signoff/tsb_array.toml` and
 `signoff/tsb_readamp.toml`, whose pictures are `doc/layout_array.png` and
 `doc/layout_readamp.png`.
 
+The datasheet is `doc/datasheet.rst`. Its characteristics table and curves come from the CI run of
+commit 75ce8bf.
+
 ## 3. Pins
 
 The pins of `tsb_top` are listed below.
@@ -117,7 +120,8 @@ module (`$PYTHON_EXE`), and the IHP SG13G2 kit under `$PDK_ROOT`.
 | `make check` | unit tests, `signoff run` on every configuration in `signoff/`, then the open items |
 | `make bench BENCH=loop CORNER=ss` | one bench at one corner |
 | `make layout` | draws the array and the read amplifier into `build/gds/` with KLayout and the kit's PCells |
-| `make plots` | rewrites the layout pictures in `doc/` |
+| `make plots RUN=build/signoff` | rewrites the layout pictures, and the datasheet curves from a signoff run, in `doc/` |
+| `make datasheet RUN=build/signoff` | rewrites the datasheet's characteristics table from a signoff run |
 | `make offset CORNER=tt SAMPLES=2` | the offset bench at one corner with a few samples |
 | `make crossings` | block benches at the four corner crossings, outside CI (`doc/crossings.rst`) |
 | `make decks` | rewrites the generated whole-circuit decks from `benches/seqgen.py` |
@@ -133,4 +137,5 @@ The test command is `make check`. Open items, with their best figures, are in `s
 | `benches/` | ngspice decks, post scripts, the offset command bench, `tsb/` measurement package |
 | `signoff/` | sign-off configurations (whole circuit, block checks, the two drawn blocks), copy of the locked limits, open items |
 | `doc/` | design review, design notes, offset runs, corner crossings, CPU time of each bench, layout pictures |
+| `doc/datasheet.rst` | datasheet, with its generated table (`doc/datasheet_table.rst`) and curves (`doc/plot_*.png`) |
 | `tests/` | unit tests, `cases/` (own inputs), `faults/` (planted patches) |
