@@ -151,6 +151,25 @@ its B 0.33 fF to SUM. Which path loses charge was not found. This is the third r
 at the function row after the first cut's slow RT and ZR edges and the second-stage gain
 (design review R4, R13).
 
+3.11 Charge lost to the SUM-to-OUT capacitance
+----------------------------------------------
+
+The model bench found the path of note 3.10. The extracted netlists hold 1.53 fF from SUM and the
+read cell's top plate to OUT in the array and 0.42 fF in the amplifier. That capacitance sits
+beside the cell in the read loop. It is discharged in the reset and charged to VOUT - VCM in the
+read, and it keeps that charge when RT opens, so each read takes C_FB / C = 0.97e-3 of the cell's
+distance from VCM. The same term is the 1.08e-3 gain error of the write-read ramp (signoff sim
+``model --corner tt``, transistors 1.081e-3, model 0.985e-3). Over 15 reads it moves a 2.5 V cell
+by 19 mV and a 0.5 V cell by 10 mV, against the 20.6 and 12.7 mV of the function bench. The cell
+written at VCM still moves by +82 uV a read, which is the charge that RT and ZR leave and is above
+the 50 uV of the cell budget.
+
+Moving the charge back is not possible with the present switches, because OUT can only return to
+SUM through ZR once RT has opened. The fix is in the layout: the SUM-to-OUT capacitance must fall
+below 0.1 fF for 16 reads of a 2.5 V cell to stay within 1 mV, which needs SUM shielded from OUT
+in both drawn blocks, and the read shift at VCM must also be halved. Neither is done, so the
+function rows stay open. The model carries C_FB as a term of its own (``doc/model.rst``).
+
 4. Whole circuit
 ================
 
