@@ -7,7 +7,7 @@ VENV     := .venv
 PYTHON   := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all function check test signoff pending decks bench offset crossings layout plots clean
+.PHONY: all function check test signoff pending decks bench offset crossings layout plots seq flow cosim clean
 
 # main job: whole circuit at the typical corner
 all: function
@@ -58,13 +58,28 @@ plots: layout
 	$(KLAYOUT_PYTHON) layout/png.py build/gds/tsb_array.gds doc/layout_array.png 900 1100
 	$(KLAYOUT_PYTHON) layout/png.py build/gds/tsb_readamp.gds doc/layout_readamp.png 1200 700
 
+# sequencer: testbench in Icarus and stock flow, through signoff
+seq: $(VENV)/.done
+	signoff sim $(CONFIG) seq_bench --corner tt
+
+flow: $(VENV)/.done
+	signoff sim $(CONFIG) seq_flow --corner tt
+
+# sequencer for ngspice d_cosim, and its smoke deck
+build/cosim/tsb_seq.vvp: rtl/tsb_seq_cosim.sv rtl/tsb_seq.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -o $@ -s tsb_seq_cosim $^
+
+cosim: build/cosim/tsb_seq.vvp
+	ngspice -b tb/cosim_smoke.sp
+
 # test command: own tests, sign-off of every configuration, open items
 check: test signoff pending
 
 test: $(VENV)/.done
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VENV)/.done layout
+signoff: $(VENV)/.done layout build/cosim/tsb_seq.vvp
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

@@ -29,6 +29,8 @@ select_timing      fs      about 420            3                 21
 trim_lsb           tt      4                    5                 0.3
 gain               tt      1                    5 and 3           0.1
 array_bus          tt      3                    3                 0.2
+seq_bench          tt      2                    1 and 1 (fault)   0.1
+seq_flow           tt      191                  1                 3.2
 =================  ======  ===================  ================  ==============
 
 The function figure is the 52-access deck (two cells read 16 times each). The inl deck runs on
@@ -36,10 +38,13 @@ the read path of cell 0 (``benches/readpath0.spice``, written by ``benches/seqge
 took 714 CPU-seconds on the whole macro. The offset figures are the 100 samples of the CI run of
 commit c300d4f, 134 CPU-seconds a sample on average.
 
+The two sequencer benches run once whatever the corner. The seq_flow figure is the user and
+system time of one ``signoff sim`` run of the stock flow on 2 cores, 2.2 minutes of wall time.
+
 2. Budget
 =========
 
-The whole run is the sum of the last column, about 375 CPU-minutes, spread over the cores by
+The whole run is the sum of the last column, about 378 CPU-minutes, spread over the cores by
 ``signoff run``. The clean-clone CI run of commit c300d4f took 60 minutes of wall time on 8 cores
 and 417 CPU-minutes of user time, 224 of them in the 100 offset samples (86 to 303 CPU-seconds a
 sample, 205 transients retried in all). That is above the 30 minutes that CI aims at and within

@@ -60,6 +60,8 @@ The following table holds the rows of the specification and of the project's own
 | Unaddressed switch gate, pins toggled at CLK fall | 0.3 V | 0.129 V at sf | schematic | tt, sf, fs |
 | Non-overlap and bottom-plate delay at the switch thresholds | 2 ns | 6.9 ns and 5.2 ns at fs | schematic | tt, sf, fs |
 | CLK fall to ZR closed again | 30 ns | 80 ns at sf (missed) | schematic | tt, sf, fs |
+| Sequencer testbench failures, and unknown outputs after reset (`signoff sim`, `doc/sequencer.rst`) | 0 and 0 | 0 and 0 | RTL in Icarus | tt (no corner bears on it) |
+| Sequencer routed at 20 ns: setup slack, hold slack, violations (`signoff sim`) | 0, 0, 0 | 14.10 ns at slow, 0.090 ns at fast, 0 | stock flow, ihp-sg13g2 standard cells | slow and fast Liberty |
 
 The offset bench simulates the read path of cell 0 and runs its points at reltol 1e-3, with a
 read that has not settled at its strobe run again at 1e-4 (`doc/offset_runs.rst` sections 7
@@ -109,7 +111,8 @@ act only at the next one.
 
 The project needs the `signoff` command, which is its sign-off tool: only a run whose last line
 is SIGNOFF PASS is signed off. It also needs ngspice, Python 3 with venv, a Python with the `klayout`
-module (`$PYTHON_EXE`), and the IHP SG13G2 kit under `$PDK_ROOT`.
+module (`$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT`, and for the sequencer Icarus Verilog 13
+and OpenROAD-flow-scripts under `$FLOW_HOME`.
 
 | Command | What it does |
 |---|---|
@@ -121,6 +124,9 @@ module (`$PYTHON_EXE`), and the IHP SG13G2 kit under `$PDK_ROOT`.
 | `make offset CORNER=tt SAMPLES=2` | the offset bench at one corner with a few samples |
 | `make crossings` | block benches at the four corner crossings, outside CI (`doc/crossings.rst`) |
 | `make decks` | rewrites the generated whole-circuit decks from `benches/seqgen.py` |
+| `make seq` | the sequencer's testbench in Icarus |
+| `make flow` | the sequencer through the stock OpenROAD flow, timed at the slow and fast corners |
+| `make cosim` | builds the sequencer for ngspice's d_cosim and runs its smoke deck |
 
 The test command is `make check`. Open items, with their best figures, are in `signoff/pending`.
 
@@ -129,6 +135,9 @@ The test command is `make check`. Open items, with their best figures, are in `s
 | Path | Contents |
 |---|---|
 | `cells/` | one subcircuit a file |
+| `rtl/` | the sequencer and its d_cosim wrapper |
+| `tb/` | the sequencer's testbench, its command bench and the cosimulation smoke deck |
+| `flow/` | the sequencer's flow settings, constraints, run script and timing script |
 | `layout/` | KLayout scripts of the drawn blocks and the picture script |
 | `benches/` | ngspice decks, post scripts, the offset command bench, `tsb/` measurement package |
 | `signoff/` | sign-off configurations (whole circuit, block checks, the two drawn blocks), copy of the locked limits, open items |
