@@ -7,7 +7,7 @@ VENV     := .venv
 PYTHON   := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all function check test signoff pending decks bench offset crossings layout plots datasheet seq flow cosim clean
+.PHONY: all function check test signoff pending decks bench offset crossings layout plots datasheet seq flow cosim trim clean
 
 # main job: whole circuit at the typical corner
 all: function
@@ -35,6 +35,13 @@ bench: $(VENV)/.done
 SAMPLES ?= 2
 offset: $(VENV)/.done
 	signoff sim $(CONFIG) offset --corner $(CORNER) --samples $(SAMPLES) -j 2
+
+# production trim on transistors at typical: the offset bench's search and
+# sweep for TRIM_SAMPLES mismatch seeds (doc/trim_runs.rst)
+TRIM_SAMPLES ?= 20
+JOBS         ?= 4
+trim: $(VENV)/.done layout
+	signoff sim $(CONFIG) offset --corner tt --samples $(TRIM_SAMPLES) -j $(JOBS) --out build/trim
 
 # drawn blocks, one KLayout script each, GDS in build/gds
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)

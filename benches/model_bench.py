@@ -209,7 +209,8 @@ def noise_deck(blocks):
     if "ac lin 1 10 10" not in body:
         raise spice.SpiceError("benches/noise.sp no longer has the capacitance runs this bench rewrites")
     lines = ["model bench: noise terms and capacitances",
-             *blocks.includes(blocks=("tsb_bias", "tsb_readamp", "tsb_trimdac", "tsb_array")), body]
+             *blocks.includes(blocks=("tsb_bias", "tsb_readamp", "tsb_trimdac", "tsb_array")),
+             body]
     return "\n".join(lines) + "\n"
 
 

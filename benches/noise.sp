@@ -9,6 +9,10 @@ tyresamplebank noise: sampling, reset and read terms from .noise
 * the read loop its DC point.
 .include cells/tsb_array.spice
 
+* The open cells' plates have no DC path, and at -40 C not even leakage, so the
+* operating point is NaN without a shunt. 10 TOhm adds 40 aA/rtHz to SUM.
+.options rshunt=1e13
+
 * supplies and common mode
 VDD       vdd   0     {vdd}
 VCMSRC    vcms  0     dc {vcm} ac 1

@@ -147,6 +147,16 @@ class Sequence:
             lines.append(f"R{pin}     {net}s {net} 100")
         return lines
 
+    def accesses(self):
+        """(start, kind, row, channel) of every access in time order; start is its pin setup."""
+        found = [(rise - SETUP * CYCLE_NS, "write", row, 0) for row, values, rise, fall in self.writes]
+        found += [(rise - SETUP * CYCLE_NS, "read", row, channel) for row, channel, rise, fall, strobe, label
+                  in self.reads]
+        return sorted(found)
+
+    def supplies_and_inputs(self):
+        return self.sources()[:self.sources().index("* logic pins, 1 ns edges through 100 Ohm") - 1]
+
     def adc(self):
         pwl = " ".join(f"{t:g}n {{{v}*vdd}}" for t, v in self.levels["ADC"])
         pwln = " ".join(f"{t:g}n {{{1 - v}*vdd}}" for t, v in self.levels["ADC"])
@@ -157,6 +167,77 @@ class Sequence:
                 "XADCP     vout  adcgn adc vdd sg13_hv_pmos w=8u l=0.4u",
                 "CADC      adc   0     4p",
                 f".ic v(adc)={self.adc_start:g}"]
+
+
+# ---------------------------------------------------------------------
+# Sequencer in the loop, through ngspice's d_cosim and Icarus
+# ---------------------------------------------------------------------
+COSIM_PROGRAM = "$ROOT/build/cosim/tsb_seq.vvp"
+RESET_NS = 100         # sequencer reset released, well before the first access
+COMMAND_NS = 10        # a command is held this long either side of the clock edge that takes it
+
+
+def command_sources(sequence):
+    """MCU side: reset and one command pulse for each access of the sequence.
+
+    Each command is taken by the clock edge at the access's setup time, where the
+    sequence's own timing puts the pins, so the sequencer repeats that timing.
+    """
+    levels = {name: [(0.0, 0)] for name in ("cmd_wr", "cmd_rd", "row1", "row0", "chan1", "chan0")}
+
+    def put(name, t, value):
+        points = levels[name]
+        if points[-1][1] != value:
+            points += [(t, points[-1][1]), (t + EDGE_NS, value)]
+
+    for start, kind, row, channel in sequence.accesses():
+        if start % CYCLE_NS:
+            raise ValueError(f"access at {start:g} ns is off the 20 ns clock")
+        begin, end = start - COMMAND_NS, start + COMMAND_NS
+        command = "cmd_wr" if kind == "write" else "cmd_rd"
+        put(command, begin, 1)
+        put(command, end, 0)
+        for name, bit in (("row1", row >> 1), ("row0", row & 1), ("chan1", channel >> 1), ("chan0", channel & 1)):
+            put(name, begin, bit & 1)
+    lines = ["* MCU side: reset and commands, logic levels at 3.3 V",
+             f"VMRST     mrst_n 0 PWL(0n 0 {RESET_NS:g}n 0 {RESET_NS + EDGE_NS:g}n 3.3)"]
+    for name, points in levels.items():
+        pwl = " ".join(f"{t:g}n {3.3 * v:g}" for t, v in points)
+        lines.append(f"VM{name.upper():<8s} m{name} 0 PWL({pwl})")
+    return lines
+
+
+def sequencer(adc_start):
+    """tsb_seq through d_cosim; its pins reach the macro through 100 Ohm with 1 ns edges."""
+    pins = ["clk", "wr", "rd", "d1", "d0", "c1", "c0"]
+    return [
+        "* 50 MHz clock, rising at every multiple of 20 ns. It stays digital: an analog",
+        "* PULSE source put a breakpoint at each edge and took 2.6 times the time points.",
+        "VMCTL mctl 0 0",
+        "AMCLK mctl q_clk clock",
+        f".model clock d_osc(cntl_array=[-1 1] freq_array=[{1e3 / CYCLE_NS:g}e6 {1e3 / CYCLE_NS:g}e6] "
+        "duty_cycle=0.5 init_phase=180 rise_delay=10p fall_delay=10p)",
+        "",
+        "* sequencer, first node of each vector is its most significant bit",
+        "AMIN  [mrst_n mcmd_wr mcmd_rd mrow1 mrow0 mchan1 mchan0]",
+        "+     [q_rst_n q_cmd_wr q_cmd_rd q_row1 q_row0 q_chan1 q_chan0] to_logic",
+        ".model to_logic adc_bridge(in_low=1.65 in_high=1.65)",
+        "ASEQ  [q_clk q_rst_n q_cmd_wr q_cmd_rd q_row1 q_row0 q_chan1 q_chan0]",
+        "+     [q_pclk q_pwr q_prd q_pd1 q_pd0 q_pc1 q_pc0 q_hold q_track q_strobe q_busy q_error] sequencer",
+        f".model sequencer d_cosim simulation=\"ivlng\" sim_args=[\"{COSIM_PROGRAM}\"]",
+        "ATRKN q_track q_track_n invert",
+        ".model invert d_inverter(rise_delay=1p fall_delay=1p)",
+        "AOUT  [q_pclk q_pwr q_prd q_pd1 q_pd0 q_pc1 q_pc0 q_track q_track_n q_busy q_error]",
+        "+     [" + " ".join(f"{pin}s" for pin in pins) + " adcg adcgn busy error] to_volts",
+        ".model to_volts dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)",
+        *[f"R{pin.upper():<8s} {pin}s {pin} 100" for pin in pins],
+        "",
+        "* ADC input: track switch from the sequencer and 4 pF holding the previous sample",
+        "XADCN     vout  adcg  adc 0   sg13_hv_nmos w=4u l=0.45u",
+        "XADCP     vout  adcgn adc vdd sg13_hv_pmos w=8u l=0.4u",
+        "CADC      adc   0     4p",
+        f".ic v(adc)={adc_start:g}",
+    ]
 
 
 def trim_sources(code=0):
@@ -229,18 +310,24 @@ def function_deck():
     stop = seq.end()
 
     lines = header("tyresamplebank function: 16 writes, 16 reads, two cells read 16 times",
-                   "function.sp", "whole-circuit pattern test")
-    lines += seq.sources() + [""] + trim_sources(0) + [""] + dut() + [""] + seq.adc()
+                   "function.sp", "whole-circuit pattern test, driven by the sequencer")
+    lines += seq.supplies_and_inputs() + [""] + command_sources(seq) + [""] + sequencer(seq.adc_start)
+    lines += [""] + trim_sources(0) + [""] + dut()
     lines += ["", f".tran 2n {stop:g}n", "", ".control",
-              "save v(adc) v(xdut.sum) v(vcm)",
+              "save v(adc) v(xdut.sum) v(vcm) v(adcg) v(error) v(busy)",
               "run",
-              "", "* ADC value of every read, one line each for the post script",
+              "", "* ADC value of every read, taken 1 ns before the sequencer's track window closes",
               "echo \"# label kind written_v read_v\" > function_reads.txt"]
-    for row, channel, rise, fall, strobe, label in seq.reads:
+    for number, (row, channel, rise, fall, strobe, label) in enumerate(seq.reads, start=1):
         n = 4 * row + channel
         kind = "pattern" if label.startswith("r") else "repeat"
-        lines.append(f"meas tran {label} find v(adc) at={strobe:g}n")
+        lines.append(f"meas tran t_{label} when v(adcg)=1.5 fall={number}")
+        lines.append(f"let s_{label} = t_{label} - 1.5e-9")
+        lines.append(f"meas tran {label} find v(adc) at=$&s_{label}")
         lines.append(f"echo \"{label} {kind} {values[n]:g} $&{label}\" >> function_reads.txt")
+    lines += ["", "* commands the sequencer refused",
+              "meas tran error_max_v max v(error)",
+              "echo \"refused_v = $&error_max_v\""]
     lines += ["", "* lowest SUM and VCM bus voltages",
               "meas tran sum_min_v min v(xdut.sum) from=100n",
               "meas tran vcm_min_v min v(vcm) from=100n",

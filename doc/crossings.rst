@@ -37,8 +37,8 @@ Bench          Row and limit         Worst figure          Where
 loop           phase margin, 60 deg  64.7 deg              ss_bcs, reset loop
 gain           amp_gain, 86 dB       89.1 dB               ff_low
 startup        start-up, 10 us       2.95 us               ss_high, 100 us ramp
-noise          noise, 150 uV         159.5 uV (missed)     ff_low, reset term 102.9 uV
-noise          noise, 150 uV         no value              ss_high, operating point failed
+noise          noise, 150 uV         162.0 uV (missed)     ff_low, reset term 106.8 uV
+noise          noise, 150 uV         90.5 uV               ss_high, with a 10 TOhm shunt
 trim_lsb       LSB 400 to 500 uV     453 to 481 uV         ff_wcs, ss_bcs
 trim_lsb       LSB drift, 5%         10.7% (missed)        ff_wcs, -40 C against 27 C
 trim_lsb       range, 6 mV           6.78 mV               ff_wcs
@@ -50,11 +50,15 @@ select_timing  closing, 30 ns        73.9 ns (missed)      ff_low, as at the fiv
 3. Misses
 =========
 
-Three cases miss at the crossings and are listed in ``signoff/pending``. None was mended here.
+Two cases miss at the crossings and are listed in ``signoff/pending``. A third, the noise bench
+at ss_high, was mended as described below.
 
 * At ff_low the summing-node noise frozen by the reset is 460 uV, twice its value at the five
-  corners, and the total is 159.5 uV. The reset loop at 3.0 V with fast hot transistors is the
-  suspect and was not examined further.
-* At ss_high the noise bench's operating point failed, so the row gives no value there.
+  corners, and the total is 159.5 uV (162.0 uV with the shunt below). The reset loop at 3.0 V
+  with fast hot transistors is the suspect and was not examined further.
+* At ss_high the noise bench's operating point was NaN on every node, because the open cells'
+  plates have no DC path and at -40 C no leakage either. The deck now sets ``rshunt=1e13``, and
+  the bench gives 90.5 uV there (``signoff sim benches/crossings.toml noise --corner ss_high``).
+  With the shunt the five-corner rows read 114.0 uV at ss and 127.5 uV at ff.
 * At ff_wcs the trim LSB at -40 C is 0.89 times its 27 C value. The fast input pair's gm no longer
   tracks the slow rppd trim resistor at the cold end.

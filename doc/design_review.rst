@@ -113,7 +113,10 @@ The following table holds every finding with its fix and its covering test.
      - serious
      - Reset must enter the busy state with CLK low for the full read low time (15 cycles)
        before a command is accepted.
-     - Not built yet: the sequencer and its bench with a reset in mid-read are pending.
+     - ``seq_bench`` runs the self-checking testbench of ``rtl/tsb_seq.sv``, whose reset case
+       asserts reset in the middle of a read and checks 15 cycles of CLK low and busy before a
+       command is taken. The planted fault ``tests/faults/seq_short_read_low.patch`` cuts the read
+       low time by one cycle and is caught there.
    * - R12
      - The offset rows were not run in CI, and the one sample measured missed (-1.95 mV after
        trim at 125 C and 3.6 V, no read at 125 C and 3.0 V).
@@ -182,3 +185,14 @@ The following table holds every finding with its fix and its covering test.
      - Each switch is judged 0.5 V past the lowest source it can see: 1.7 V for WT, RT and ZR
        (channel at VCM), 1.0 V for the nMOS halves and 2.0 V for the pMOS halves of WB and RB.
      - ``select_timing`` in ``signoff/tsb_blocks.toml`` at tt, sf and fs.
+   * - R20
+     - The read loop holds a second feedback capacitor. SUM and the read cell's top plate see
+       1.9 fF to OUT in the drawn blocks (1.5 fF in the array, 0.4 fF in the amplifier), charged
+       to VOUT - VCM in every read and kept when RT opens. Each read moves the cell by about
+       1e-3 of its distance from VCM, and the write-read ramp has a gain error of 1.08e-3.
+     - serious
+     - Found by the model bench, which carries C_FB as a term of the gain error and of the read
+       shift. No fix is in the circuit yet. C_FB must fall below 0.1 fF by shielding SUM from OUT
+       in both layouts, and the read shift at VCM (82 uV) must be halved (design note 3.11).
+     - ``model`` (model_agreement) and ``function`` in ``signoff/tyresamplebank.toml``, whose
+       rows stay open in ``signoff/pending``.

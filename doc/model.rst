@@ -10,9 +10,16 @@ terms taken from block runs at one corner. A read is
 
 .. code-block:: text
 
-   VOUT = VCM + (VIN - VCM)(1 - e(VOUT)) + Vos + Vped + code LSB - I_leak t / C + n read_shift
+   VOUT = VCM + (VIN - VCM)(1 - e(VOUT)) + Vos + Vped + code LSB - I_leak t / C + n read shift
 
-   e(VOUT) = (1 + C_SUM / C) / A(VOUT)
+   e(VOUT) = C_FB / C + (1 + (C_SUM + C_FB) / C) / A(VOUT)
+
+   read shift = read_shift - (C_FB / C)(VOUT - VCM)
+
+C_FB is the capacitance from SUM and the read cell's top plate to OUT outside the cell. It is
+discharged in the reset and charged to VOUT - VCM in the read, so it acts as a second feedback
+capacitor that holds no sample, and it keeps its charge when RT opens. On the extracted blocks it
+is 1.9 fF, and its 1e-3 is twenty times the finite-gain term (design note 3.11).
 
 The gain error is referenced to VCM, so a cell that holds VCM reads without it (design review R6).
 A(VOUT) is the amplifier's open-loop DC gain, interpolated linearly in dB between the table points
@@ -42,13 +49,14 @@ source             text    where the block runs came from
 temp, vdd, vcm     C, V    corner of the block runs
 cell_f             F       C, cell capacitance
 sum_f              F       C_SUM, summing-node capacitance
+feedback_f         F       C_FB, SUM and the cell's top plate to OUT, outside the cell
 gain.vout          V       VOUT of each gain point, increasing
 gain.db            dB      open-loop DC gain at each point
 vos_mv             mV      amplifier offset
 pedestal_mv        mV      write-read pedestal
 lsb_mv             mV      trim LSB
 leak_a             A       leakage out of the stored value
-read_shift_mv      mV      change of VOUT for each earlier read
+read_shift_mv      mV      change of VOUT for each earlier read of a cell at VCM
 noise_uv.ktc       uV      sampling term of the noise bench, printed only
 noise_uv.reset     uV      reset term, C_SUM / C times the noise frozen on SUM
 noise_uv.read      uV      read term at OUT
@@ -83,9 +91,9 @@ The SNR is taken on stored full-scale sine bursts (0.5 to 2.5 V). Each burst sto
 at one instant, four samples deep, and 1024 bursts give 16384 stored samples. The phase steps by
 6397/16384 of a period from one stored sample to the next, so the run holds every one of 16384
 equally spaced phases once. Each sample is read once through the model with Gaussian noise of the
-model's total at the corner. The error of a read is VOUT less the stored input, with its mean
-removed because a static offset is not noise, and it includes the gain error and the distortion
-from e(VOUT).
+model's total at the corner. The error of a read is VOUT less the stored input, less the straight
+line that fits it best. A static offset and a flat gain error are not noise, and the ADC's gain
+calibration takes them out, so the distortion of a varying e(VOUT) stays with the noise.
 
 .. code-block:: text
 
@@ -111,11 +119,68 @@ snr_db              SNR of the stored sine bursts
 A bad parameter file, or a grid without mismatch, ends the command with a message and a non-zero
 exit code.
 
-6. Status
-=========
+6. Block runs
+=============
 
-The model has been run only on the hand-written parameter files in ``tests/cases/``, by the unit
-tests. No parameter file from block runs exists yet, so no figure of the model is recorded.
+The model bench (``benches/model_bench.py``, bench ``model`` of ``signoff/tyresamplebank.toml``)
+takes every parameter from block runs at its own corner, on the extracted array and read
+amplifier and the schematic of every other block. The runs are listed below.
 
-The read shift is one figure a read. On the extracted array a read moves the cell by about
-1.1e-3 of its distance from VCM (design note 3.10), which a single figure cannot represent.
+=====================  ==================================================================
+Block run              Parameters
+=====================  ==================================================================
+amplifier DC sweep     A(VOUT) from a 1 GOhm servo over OUT = 0.3 to 2.7 V, and Vos at OUT = SUM
+trim DAC sweep         LSB from the offsets at codes -15 and +15, in the same deck
+noise deck             reset and read terms, C_SUM, and C + C_FB of the read loop at 10 Hz
+netlist capacitors     C_FB, the C lines from SUM and the read cell's top plate to OUT
+cell write             Vped from cell 0 written at VCM and read, less Vos; three reads give
+                       the read shift, and a 20 us hold before a fourth read the leakage
+grid (typical only)    Vos, LSB and Vped at the nine points of temperature and supply
+mismatch (typical)     Vos and LSB at the nine points for 20 seeds of the kit's mismatch
+=====================  ==================================================================
+
+The pedestal comes from a write at VCM, which is not one of the ramp's points, so no point of the
+agreement is fitted. The same bench then runs the 17-point ramp (0.5 to 2.5 V) on the read path of
+cell 0, each point a write and a first read from its own operating point at reltol 1e-3, and
+compares it with the model. The sampling term of the noise bench reads zero at some corners, so
+the model takes kT/C from C and the temperature.
+
+7. Results
+==========
+
+The figures below come from ``signoff sim signoff/tyresamplebank.toml model`` at each corner on
+this machine, extracted array and amplifier, before the final CI run. The agreement compares the
+model with the transistors at the 17 points, and the SNR is the model's.
+
+======  ===============  ===============  ==================  ==========  =========
+Corner  Gain error,      Gain error,      Largest model -     SNR, dB     CPU, s
+        transistors      model            transistors, mV
+======  ===============  ===============  ==================  ==========  =========
+tt      1.081e-3         0.985e-3         0.140               77.3        638
+ss      0.966e-3         0.896e-3         0.104               78.9        210
+ff      1.207e-3         1.102e-3         0.133               74.7        188
+sf      1.107e-3         1.059e-3         0.107               75.5        165
+======  ===============  ===============  ==================  ==========  =========
+
+The model's gain error is 7 to 9% below the transistors', and that sets most of the difference.
+The device capacitances from SUM to OUT (ZR's overlaps) are not in the netlist's C lines.
+
+At the typical corner the Monte Carlo of the production trim over 200 parts (seed 1, 20 mismatch
+seeds of the amplifier and trim DAC, 0.70 mV offset sigma) gives the distribution below, over
+-40, 27 and 125 C and 3.0, 3.3 and 3.6 V.
+
+=======================================  =======  =======  =======  =======
+Offset of a part, mV                     p50      p90      p99      worst
+=======================================  =======  =======  =======  =======
+untrimmed, 27 C and 3.3 V                0.662    1.496    1.886    2.504
+untrimmed, worst of the nine points      0.815    1.670    2.048    2.737
+trimmed, worst of the nine points        0.249    0.392    0.458    0.532
+=======================================  =======  =======  =======  =======
+
+Every part is within 1.5 mV at every point after the trim, with codes from -3 to +6. The pedestal
+of each part is the grid's, because the mismatch runs are DC runs of the amplifier and DAC alone.
+
+With the planted fault ``tests/faults/trim_unit_missing.patch`` applied to a copy, the same bench
+at tt gave a trim LSB of 0.4365 mV against 0.4677 mV, and the model's trimmed worst offset rose
+from 0.532 to 0.593 mV. Part of that rise is the mismatch draw, which moves with the deleted
+device (offset sigma 0.77 against 0.70 mV).
