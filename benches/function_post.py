@@ -39,13 +39,20 @@ def parse(text):
     return reads
 
 
-def count_errors(reads):
+def count_errors(reads, repeats=True):
     """Pattern reads more than 5 mV off, plus one for each repeated cell
-    (one written value) whose reads spread by more than 1 mV."""
+    (one written value) whose reads spread by more than 1 mV. A run without
+    repeats (repeats=False) must hold none."""
     pattern = [r for r in reads if r[1] == "pattern"]
     repeat = [r for r in reads if r[1] == "repeat"]
     if not pattern:
         raise ValueError("no pattern reads")
+    if not repeats:
+        if repeat:
+            raise ValueError(f"{len(repeat)} repeated reads in a run of pattern reads only")
+        deviations = [abs(read_v - written_v) for _, _, written_v, read_v in pattern]
+        return {"errors": sum(1 for d in deviations if d > READ_TOLERANCE_V),
+                "worst_read_mv": max(deviations) * 1e3}
     cells = {}
     for _, _, written_v, read_v in repeat:
         cells.setdefault(written_v, []).append(read_v)
@@ -87,6 +94,8 @@ def cell_report(reads):
 
 
 def main(argv):
+    repeats = "--pattern-only" not in argv
+    argv = [word for word in argv if word != "--pattern-only"]
     folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
     path = folder / "function_reads.txt"
     if not path.is_file():
@@ -94,7 +103,7 @@ def main(argv):
         return 1
     try:
         reads = parse(path.read_text())
-        result = count_errors(reads)
+        result = count_errors(reads, repeats)
     except ValueError as error:
         print(f"function_post: {path}: {error}", file=sys.stderr)
         return 1

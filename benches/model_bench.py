@@ -360,20 +360,9 @@ def run(args, root):
 def main():
     root = Path.cwd().resolve()
     parser = argparse.ArgumentParser(description="Block runs, the error model and its agreement with transistors.")
-    parser.add_argument("--top", default="cells/tsb_top.spice", help="netlist holding tsb_top")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="run folder")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="models, seed and corner")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="the cells")
-    parser.add_argument("--max-points", type=int, default=200_000, help="time points a transient may take")
+    offset.run_arguments(parser)
     parser.add_argument("--no-grid", action="store_true", help="leave out the typical corner's grid and mismatch")
-    args = parser.parse_args()
-    for name in ("folder", "header", "netlist"):
-        if not getattr(args, name):
-            parser.error(f"--{name} or its SIGNOFF_ variable is needed")
-    args.top = (root / args.top).resolve()
-    args.header = Path(args.header).resolve()
-    args.netlist = Path(args.netlist).resolve()
-    args.folder = Path(args.folder).resolve()
+    args = offset.resolved(parser, root)
     start = offset.cpu_seconds()
     try:
         params, part = run(args, root)

@@ -483,18 +483,16 @@ def check_reads(args, root):
     print(f"# cpu {cpu_seconds():.1f} s")
 
 
-def main():
-    root = Path.cwd().resolve()
-    parser = argparse.ArgumentParser(description="Trim search and trimmed offset of one sample.")
+def run_arguments(parser):
+    """Run folder, header, netlist and read-path options of a command bench."""
     parser.add_argument("--top", default="cells/tsb_top.spice", help="netlist holding tsb_top")
-    parser.add_argument("--whole", action="store_true", help="simulate the whole of tsb_top, not the read path")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="run folder")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="models, seed and corner")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="the cells")
     parser.add_argument("--max-points", type=int, default=200_000, help="time points a transient may take")
-    parser.add_argument("--check-reads", metavar="CODES", help="reads of one write against their own, e.g. 0,-6,3")
-    parser.add_argument("--split", type=int, metavar="TEMP", help="supply terms of the offset at one temperature")
-    parser.add_argument("--code", type=int, default=0, help="trim code of --split")
+
+
+def resolved(parser, root):
     args = parser.parse_args()
     for name in ("folder", "header", "netlist"):
         if not getattr(args, name):
@@ -506,6 +504,18 @@ def main():
     for path in (args.top, args.header, args.netlist, root / "cells" / "tsb_array.spice"):
         if not path.is_file():
             parser.error(f"{path} does not exist")
+    return args
+
+
+def main():
+    root = Path.cwd().resolve()
+    parser = argparse.ArgumentParser(description="Trim search and trimmed offset of one sample.")
+    run_arguments(parser)
+    parser.add_argument("--whole", action="store_true", help="simulate the whole of tsb_top, not the read path")
+    parser.add_argument("--check-reads", metavar="CODES", help="reads of one write against their own, e.g. 0,-6,3")
+    parser.add_argument("--split", type=int, metavar="TEMP", help="supply terms of the offset at one temperature")
+    parser.add_argument("--code", type=int, default=0, help="trim code of --split")
+    args = resolved(parser, root)
 
     try:
         if args.check_reads:

@@ -293,7 +293,7 @@ def pattern_values():
     return order
 
 
-def function_deck():
+def pattern_sequence(repeats=True):
     values = pattern_values()
     # cell n = 4 d + c is read n-th, so value n goes to row n // 4, channel n % 4
     seq = Sequence(adc_start=2.5)
@@ -304,13 +304,54 @@ def function_deck():
     for n in range(16):
         seq.read(n // 4, n % 4, label=f"r{n}")
     # cells 0 (0.5 V) and 1 (2.5 V) in turn, so the ADC holds the opposite value
-    for k in range(16):
+    for k in range(16 if repeats else 0):
         seq.read(0, 0, label=f"q{k}")
         seq.read(0, 1, label=f"p{k}")
+    return seq, values
+
+
+def bus_minima():
+    return ["", "* lowest SUM and VCM bus voltages",
+            "meas tran sum_min_v min v(xdut.sum) from=100n",
+            "meas tran vcm_min_v min v(vcm) from=100n",
+            "echo \"sum_min_v = $&sum_min_v\"",
+            "echo \"vcm_min_v = $&vcm_min_v\"",
+            ".endc", ".end"]
+
+
+def function_deck():
+    seq, values = pattern_sequence()
     stop = seq.end()
 
     lines = header("tyresamplebank function: 16 writes, 16 reads, two cells read 16 times",
-                   "function.sp", "whole-circuit pattern test, driven by the sequencer")
+                   "function.sp", "whole-circuit pattern test")
+    lines += seq.sources() + [""] + trim_sources(0) + [""] + dut() + [""] + seq.adc()
+    lines += ["", f".tran 2n {stop:g}n", "", ".control",
+              "save v(adc) v(xdut.sum) v(vcm)",
+              "run",
+              "", "* ADC value of every read, one line each for the post script",
+              "echo \"# label kind written_v read_v\" > function_reads.txt"]
+    for row, channel, rise, fall, strobe, label in seq.reads:
+        n = 4 * row + channel
+        kind = "pattern" if label.startswith("r") else "repeat"
+        lines.append(f"meas tran {label} find v(adc) at={strobe:g}n")
+        lines.append(f"echo \"{label} {kind} {values[n]:g} $&{label}\" >> function_reads.txt")
+    lines += bus_minima()
+    return "\n".join(lines) + "\n"
+
+
+def cosim_deck():
+    """The pattern writes and reads with every pin and the ADC window from tsb_seq.
+
+    Only the 16 pattern reads are run. Each event of the sequencer's clock puts a
+    time point in the analog run, which doubles the cost of a whole-circuit run, so
+    the 32 repeated reads stay with the function bench.
+    """
+    seq, values = pattern_sequence(repeats=False)
+    stop = seq.end()
+
+    lines = header("tyresamplebank function_cosim: 16 writes and 16 reads driven by the sequencer",
+                   "function_cosim.sp", "pattern test, tsb_seq through d_cosim")
     lines += seq.supplies_and_inputs() + [""] + command_sources(seq) + [""] + sequencer(seq.adc_start)
     lines += [""] + trim_sources(0) + [""] + dut()
     lines += ["", f".tran 2n {stop:g}n", "", ".control",
@@ -320,20 +361,14 @@ def function_deck():
               "echo \"# label kind written_v read_v\" > function_reads.txt"]
     for number, (row, channel, rise, fall, strobe, label) in enumerate(seq.reads, start=1):
         n = 4 * row + channel
-        kind = "pattern" if label.startswith("r") else "repeat"
         lines.append(f"meas tran t_{label} when v(adcg)=1.5 fall={number}")
         lines.append(f"let s_{label} = t_{label} - 1.5e-9")
         lines.append(f"meas tran {label} find v(adc) at=$&s_{label}")
-        lines.append(f"echo \"{label} {kind} {values[n]:g} $&{label}\" >> function_reads.txt")
+        lines.append(f"echo \"{label} pattern {values[n]:g} $&{label}\" >> function_reads.txt")
     lines += ["", "* commands the sequencer refused",
-              "meas tran error_max_v max v(error)",
-              "echo \"refused_v = $&error_max_v\""]
-    lines += ["", "* lowest SUM and VCM bus voltages",
-              "meas tran sum_min_v min v(xdut.sum) from=100n",
-              "meas tran vcm_min_v min v(vcm) from=100n",
-              "echo \"sum_min_v = $&sum_min_v\"",
-              "echo \"vcm_min_v = $&vcm_min_v\"",
-              ".endc", ".end"]
+              "meas tran refused_v max v(error)",
+              "echo \"refused_v = $&refused_v\""]
+    lines += bus_minima()
     return "\n".join(lines) + "\n"
 
 
@@ -493,6 +528,7 @@ def read_path():
 DECKS = {
     READ_PATH: read_path,
     "benches/function.sp": function_deck,
+    "benches/function_cosim.sp": cosim_deck,
     "benches/inl.sp": inl_deck,
     "benches/settle.sp": settle_deck,
     "benches/power.sp": power_deck,

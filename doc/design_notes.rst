@@ -188,6 +188,18 @@ The first function run had not finished after 11 CPU-minutes. ngspice limits the
 print step when no maximum is given, and a 0.2 ns print step forced 130,000 points. The decks now
 use 1 to 5 ns print steps and rely on the sources' breakpoints at every edge.
 
+4.3 Sequencer clock in the analog run
+-------------------------------------
+
+The function bench driven by tsb_seq through d_cosim had not finished after 30 minutes at tt
+(signoff's time-out), against 815 CPU-seconds with the same timing from PWL sources. Over the
+first 3.4 us, the idle start and one write, the run with the sequencer took 4423 time points and
+83 s against 2585 points and 43 s with PWL pins. Each event of the 50 MHz clock, from an analog
+PULSE, from a digital d_osc or from a clock inside Icarus alike, puts a time point in the analog
+run and cuts the next step, so a run with the logic in the loop costs about twice as much. The
+function bench keeps its PWL pins at every corner, and ``function_cosim`` runs the 16 pattern
+writes and reads with every pin and the ADC window from tsb_seq at tt.
+
 5. Bench tooling
 ================
 

@@ -160,6 +160,7 @@ tt      1.081e-3         0.985e-3         0.140               77.3        638
 ss      0.966e-3         0.896e-3         0.104               78.9        210
 ff      1.207e-3         1.102e-3         0.133               74.7        188
 sf      1.107e-3         1.059e-3         0.107               75.5        165
+fs      1.089e-3         0.983e-3         0.135               78.1        278
 ======  ===============  ===============  ==================  ==========  =========
 
 The model's gain error is 7 to 9% below the transistors', and that sets most of the difference.

@@ -110,3 +110,24 @@ def test_file_prints_errors(tmp_path, capsys):
     (tmp_path / "function_reads.txt").write_text(reads_text([(0.5, 0.52)], [1.5, 1.5]))
     assert function_post.main([str(tmp_path)]) == 0
     assert "errors = 1" in capsys.readouterr().out
+
+
+def test_pattern_only_run_counts_pattern_reads():
+    text = reads_text([(0.5, 0.5051), (2.5, 2.4980), (1.0, 0.9949)], [])
+    result = function_post.count_errors(function_post.parse(text), repeats=False)
+    assert result["errors"] == 2
+    assert result["worst_read_mv"] == pytest.approx(5.1, abs=1e-6)
+    assert "read_shift_mv" not in result
+
+
+def test_pattern_only_run_refuses_repeats():
+    text = reads_text([(0.5, 0.5)], [1.5, 1.5])
+    with pytest.raises(ValueError, match="repeated"):
+        function_post.count_errors(function_post.parse(text), repeats=False)
+
+
+def test_pattern_only_flag(tmp_path, capsys):
+    (tmp_path / "function_reads.txt").write_text(reads_text([(0.5, 0.501), (2.5, 2.4995)], []))
+    assert function_post.main(["--pattern-only", str(tmp_path)]) == 0
+    assert "errors = 0" in capsys.readouterr().out
+    assert function_post.main([str(tmp_path)]) == 1

@@ -1,0 +1,103 @@
+# =====================================================================
+# test_model_bench.py   block-run measurements of the model bench
+# =====================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import model_bench  # noqa: E402
+from tsb import spice  # noqa: E402
+
+NETLIST = """\
+* two drawn blocks and one other
+.subckt tsb_array VCM SUM OUT L0
+Cw0 SUM OUT 1.0f
+Cw1 OUT xcell0_t 0.5f
+Cw2 xcell0_t xcell0_b 3.2f
+Cw3 SUM VSS 220f
+Cw4 xcell1_t OUT 0.7f
+X3 xcell0_t xcell0_b cap_cmim l=36.5u w=36.5u
+.ends
+.subckt tsb_readamp VCM SUM OUT ZR
+Cw7 out sum 4e-16
+.ends
+.subckt tsb_other SUM OUT
+C1 SUM OUT 9f
+.ends
+"""
+
+
+# ---------------------------------------------------------------------
+# feedback capacitance
+# ---------------------------------------------------------------------
+def test_feedback_capacitance_counts_sum_and_top_plate_to_out():
+    total, parts = model_bench.feedback_capacitance(NETLIST)
+    assert total == pytest.approx(1.9e-15, rel=1e-9)
+    assert parts["tsb_array"] == pytest.approx(1.5e-15, rel=1e-9)
+    assert parts["tsb_readamp"] == pytest.approx(0.4e-15, rel=1e-9)
+
+
+def test_feedback_capacitance_of_a_schematic_is_zero():
+    total, parts = model_bench.feedback_capacitance(".subckt tsb_array SUM OUT\nX1 a b cap_cmim\n.ends\n")
+    assert total == 0 and parts == {"tsb_array": 0}
+
+
+def test_garbled_capacitor_fails():
+    with pytest.raises(spice.SpiceError, match="Cw0"):
+        model_bench.feedback_capacitance(NETLIST.replace("1.0f", "one"))
+
+
+# ---------------------------------------------------------------------
+# gain table and trim step
+# ---------------------------------------------------------------------
+def test_gain_table_known_answer():
+    vout = np.arange(0.3, 2.71, 0.05)
+    gain = 10 ** (np.where(vout < 1.5, 90.0, 80.0) / 20)
+    vin = np.cumsum(np.r_[0.0, -np.diff(vout) / gain[1:]])
+    table_vout, table_db = model_bench.gain_table(vout, vin)
+    assert table_db[2] == pytest.approx(90.0, abs=1e-6)
+    assert table_db[-3] == pytest.approx(80.0, abs=1e-6)
+
+
+def test_gain_table_refuses_a_non_inverting_sweep():
+    vout = np.linspace(0.3, 2.7, 9)
+    with pytest.raises(ValueError, match="inverting"):
+        model_bench.gain_table(vout, (vout - 1.2) * 1e-4)
+
+
+@pytest.mark.parametrize("vout, vin", [([0.3, 0.5], [0.0, -1e-5]), ([0.5, 0.3, 0.7], [0.0, -1e-5, -2e-5])])
+def test_gain_table_refuses_short_or_unordered_sweeps(vout, vin):
+    with pytest.raises(ValueError):
+        model_bench.gain_table(vout, vin)
+
+
+def test_lsb_from_end_codes_and_sign():
+    assert model_bench.lsb_mv({-15: -7.0, 0: 0.1, 15: 7.0}) == pytest.approx(14.0 / 30)
+    assert model_bench.lsb_mv({-15: 7.0, 0: 0.1, 15: -7.0}) == pytest.approx(-14.0 / 30)
+
+
+def test_offsets_are_read_by_condition_and_code():
+    log = "vos_0_0 = -7.1\nvos_0_15 = -0.45\nvos_0_30 = 6.2\nvos_1_0 = -7.0\nvos_1_15 = -0.4\nvos_1_30 = 6.1\n"
+    found = model_bench.offsets(log, 2)
+    assert found[1] == {-15: -7.0, 0: -0.4, 15: 6.1}
+    with pytest.raises(spice.SpiceError):
+        model_bench.offsets(log, 3)
+    with pytest.raises(spice.SpiceError):
+        model_bench.offsets(log.replace("-0.4", "nan"), 2)
+
+
+# ---------------------------------------------------------------------
+# mismatch header
+# ---------------------------------------------------------------------
+def test_mismatch_header_sections_and_seed(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.lib /k/cornerMOShv.lib mos_tt\n.lib /k/cornerRES.lib res_typ\n"
+                      ".lib /k/cornerCAP.lib cap_typ\n.option seed=1 method=gear reltol=1e-4\n")
+    text = model_bench.mismatch_header(header, 7)
+    assert ".lib /k/cornerMOShv.lib mos_tt_mismatch" in text
+    assert ".lib /k/cornerRES.lib res_typ_mismatch" in text
+    assert ".lib /k/cornerCAP.lib cap_typ\n" in text
+    assert "seed=7" in text and "seed=1" not in text
