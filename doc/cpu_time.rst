@@ -13,30 +13,38 @@ amplifier are extracted in ``signoff/tyresamplebank.toml``.
 
 The following table lists one run of each bench.
 
-=================  ======  ===================  ================  ==============
-Bench              Corner  CPU of one run, s    Runs in CI        CPU in CI, min
-=================  ======  ===================  ================  ==============
-function           tt      815                  5                 68
-inl                tt      462                  5                 39
-settle             tt      152                  5                 13
-droop              ff      231                  1                 4
-power              tt      118 (file times)     1                 2
-noise              tt      2                    2                 0.1
-loop               tt      2                    5                 0.2
-startup            tt      8                    10 and 10 (fault) 2.7
-offset, a sample   all     86 to 303            100               224
-select_timing      fs      about 420            3                 21
-trim_lsb           tt      4                    5                 0.3
-gain               tt      1                    5 and 3           0.1
-array_bus          tt      3                    3                 0.2
-seq_bench          tt      2                    1 and 1 (fault)   0.1
-seq_flow           tt      191                  1                 3.2
-=================  ======  ===================  ================  ==============
+=================  ======  ===================  ====================  ==============
+Bench              Corner  CPU of one run, s    Runs in CI            CPU in CI, min
+=================  ======  ===================  ====================  ==============
+function           tt      815                  5                     68
+function_cosim     tt      about 1000           1                     17
+inl                tt      462                  5                     39
+settle             tt      152                  5                     13
+droop              ff      231                  1                     4
+power              tt      118 (file times)     1                     2
+noise              tt      2                    2                     0.1
+loop               tt      2                    5                     0.2
+startup            tt      8                    10 and 10 (fault)     2.7
+offset, a sample   all     86 to 303            100                   224
+model              all     165 to 638           5                     25
+select_timing      fs      about 420            3                     21
+trim_lsb           tt      4                    5 and 5 (fault)       0.7
+gain               tt      1                    5 and 3               0.1
+array_bus          tt      3                    3                     0.2
+seq_bench          tt      2                    1 and 1 (fault)       0.1
+seq_flow           tt      191                  1                     3.2
+=================  ======  ===================  ====================  ==============
 
 The function figure is the 52-access deck (two cells read 16 times each). The inl deck runs on
 the read path of cell 0 (``benches/readpath0.spice``, written by ``benches/seqgen.py``), which
 took 714 CPU-seconds on the whole macro. The offset figures are the 100 samples of the CI run of
 commit c300d4f, 134 CPU-seconds a sample on average.
+
+The model figures are the five corners of ``signoff sim ... model``. The typical corner costs most
+(638 CPU-seconds), because it adds the grid of nine temperature and supply points and 20 mismatch
+seeds of DC runs for the Monte Carlo (``doc/model.rst``). function_cosim is the file time of its
+one ``signoff sim`` run on a loaded machine (16.7 minutes of wall time), and it costs about twice
+the function bench's time a simulated microsecond (design note 4.3).
 
 The two sequencer benches run once whatever the corner. The seq_flow figure is the user and
 system time of one ``signoff sim`` run of the stock flow on 2 cores, 2.2 minutes of wall time.
@@ -44,7 +52,7 @@ system time of one ``signoff sim`` run of the stock flow on 2 cores, 2.2 minutes
 2. Budget
 =========
 
-The whole run is the sum of the last column, about 378 CPU-minutes, spread over the cores by
+The whole run is the sum of the last column, about 420 CPU-minutes, spread over the cores by
 ``signoff run``. The clean-clone CI run of commit c300d4f took 60 minutes of wall time on 8 cores
 and 417 CPU-minutes of user time, 224 of them in the 100 offset samples (86 to 303 CPU-seconds a
 sample, 205 transients retried in all). That is above the 30 minutes that CI aims at and within

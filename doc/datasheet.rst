@@ -121,7 +121,8 @@ The project's SystemVerilog sequencer tsb_seq runs at 50 MHz and produces this t
 busy output, and an error flag that is set when a command arrives while busy and is refused. A
 reset holds CLK low for the full 15-cycle low time of a read before a command is accepted, since
 a read cut short leaves charge on SUM (design review S2). Its ports are listed in
-``doc/sequencer.rst``. The sequencer rows of section 6 are pending in the run given there.
+``doc/sequencer.rst``. The function_cosim row of section 6 is the whole macro driven by this
+sequencer through ngspice's d_cosim, with the ADC window taken from its adc_track output.
 
 6. Electrical characteristics
 =============================
@@ -164,9 +165,11 @@ amplifier 200 ns of reset at the new code before the next access.
 ---------------
 
 An error model of the macro (kT/C, amplifier noise, offset, trim, pedestal and droop, with
-parameters from block runs) runs the same procedure over 200 Monte Carlo parts. Its results are
-the model rows of the characteristics table in section 6, which the run given there does not
-have yet.
+parameters from block runs at each corner) runs the same procedure over 200 Monte Carlo parts. At
+the typical corner every part is within 1.5 mV at every temperature and supply after the trim,
+with a worst of 0.53 mV, against 2.74 mV before it (``doc/model.rst`` section 7). The same
+procedure on the transistors at typical, 20 seeds by ``make trim``, left at most 0.235 mV at
+27 C and 3.3 V and 0.595 mV over temperature and supply (``doc/trim_runs.rst``).
 
 8. Typical curves
 =================

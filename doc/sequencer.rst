@@ -144,6 +144,14 @@ write_high_ns   220       11 cycles
 read_high_ns    420       21 cycles
 ==============  ========  ===================================================================
 
+The bench ``function_cosim`` (``benches/function_cosim.sp``, written by ``benches/seqgen.py``)
+drives the whole macro this way at tt. The MCU side gives only reset and one command pulse for each
+access, and the sequencer's clock is a digital oscillator rising on every multiple of 20 ns. Every
+macro pin and the ADC's track switch come from the sequencer, and each read is taken 1 ns before
+its track window closes. Its 16 pattern reads are within 1.6 mV with no refused command (``signoff
+sim signoff/tyresamplebank.toml function_cosim --corner tt``). The run costs about twice the CPU of
+the same timing from PWL sources, so it is made at tt alone (design note 4.3).
+
 5. Testbench
 ============
 

@@ -126,6 +126,7 @@ and OpenROAD-flow-scripts under `$FLOW_HOME`.
 | `make plots RUN=build/signoff` | rewrites the layout pictures, and the datasheet curves from a signoff run, in `doc/` |
 | `make datasheet RUN=build/signoff` | rewrites the datasheet's characteristics table from a signoff run |
 | `make offset CORNER=tt SAMPLES=2` | the offset bench at one corner with a few samples |
+| `make trim` | the production trim on transistors at typical, 20 seeds (`doc/trim_runs.rst`) |
 | `make crossings` | block benches at the four corner crossings, outside CI (`doc/crossings.rst`) |
 | `make decks` | rewrites the generated whole-circuit decks from `benches/seqgen.py` |
 | `.venv/bin/python -m model PARAMS.json` | Monte Carlo trim and SNR of the error model from a parameter file (`doc/model.rst`) |
@@ -147,6 +148,6 @@ The test command is `make check`. Open items, with their best figures, are in `s
 | `benches/` | ngspice decks, post scripts, the offset command bench, `tsb/` measurement package |
 | `model/` | error model, production trim search, Monte Carlo trim and SNR on the model |
 | `signoff/` | sign-off configurations (whole circuit, block checks, the two drawn blocks), copy of the locked limits, open items |
-| `doc/` | design review, design notes, error model, offset runs, corner crossings, CPU time of each bench, layout pictures |
+| `doc/` | design review, design notes, error model, trim runs, offset runs, corner crossings, CPU time of each bench, layout pictures |
 | `doc/datasheet.rst` | datasheet, with its generated table (`doc/datasheet_table.rst`) and curves (`doc/plot_*.png`) |
 | `tests/` | unit tests, `cases/` (own inputs), `faults/` (planted patches) |
