@@ -20,6 +20,8 @@ WORDING = {
     "function_tt": ("Pattern errors", "16 values written and read back (error above 5 mV), and 2 cells read "
                     "16 times (drift above 1 mV)"),
     "function": ("Pattern errors", "the same pattern"),
+    "function_cosim": ("Pattern errors, sequencer in the loop", "16 values written and read back (error above "
+                       "5 mV), every pin and the ADC window from tsb_seq through d_cosim"),
     "noise": ("Input-referred noise of one write and read", "kT/C, summing-node reset and read noise, "
               "estimate from .noise"),
     "offset_trimmed": ("Offset after trim", "trimmed at 27 C and 3.3 V, then at -40, 27 and 125 C and 3.0, 3.3 "
@@ -58,7 +60,11 @@ WORDING = {
 }
 
 # rows that no run has measured yet, by their figure's bench
-PLANNED_SOURCE = {"model": "model", "seq_bench": "RTL", "seq_flow": "routed layout"}
+PLANNED_SOURCE = {"model": "model", "seq_bench": "RTL", "seq_flow": "routed layout", "function_cosim": "RTL"}
+
+# benches whose figure is not a transistor netlist's alone
+LOGIC_SOURCE = {"seq_bench": "RTL in Icarus", "seq_flow": "routed layout, kit's standard cells"}
+MODEL_SOURCE = {"model_agreement": "model against {}", "model_snr": "model, parameters from {}"}
 
 
 # ---------------------------------------------------------------------
@@ -210,12 +216,15 @@ def table_row(run, config, spec, values, pending, config_corners, all_corners):
     if mine:
         value, places = worst(mine, low, high)
         figure = f"{with_unit(number(value), unit)} at {where_text(places)}"
-        source = source_of(bench_folder(run, config, bench, value.where) for value in mine)
+        source = LOGIC_SOURCE.get(bench) or source_of(bench_folder(run, config, bench, value.where) for value in mine)
+        source = MODEL_SOURCE.get(name, "{}").format(source)
     else:
         if reason is None and not spec.get("stretch"):
             raise RunError(f"row {name} of {config} has no value in the run and no line in signoff/pending")
         figure = "not run"
         source = PLANNED_SOURCE.get(bench, "not run")
+    if name == "function_cosim":
+        source += ", tsb_seq RTL"
 
     if reason is not None:
         status = f"pending ({reason})"

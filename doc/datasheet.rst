@@ -14,7 +14,8 @@ A write samples the channels by bottom-plate sampling. The top-plate switch to V
 the input switch, so the charge it injects does not depend on the signal. A read places the cell
 around the read amplifier (flip-around), so the stored input appears at VOUT whatever the cell's
 capacitance, and the cell keeps its charge for the next read. Note that a cell of the extracted
-array read 16 times still moves, so the pattern rows of section 6 are pending.
+array still moves by about 1e-3 of its distance from VCM at each read, through 1.9 fF of wiring
+from SUM to OUT, so the pattern rows of section 6 are pending.
 
 The macro has the following features:
 
@@ -127,10 +128,11 @@ sequencer through ngspice's d_cosim, with the ADC window taken from its adc_trac
 6. Electrical characteristics
 =============================
 
-The tables below come from the clean-clone CI run of commit 75ce8bf, in which ``signoff run``
+The tables below come from the clean-clone CI run of commit 95da75c, in which ``signoff run``
 ran every configuration in ``signoff/``, and are written by ``make datasheet``. The source column
-names the blocks that were simulated from their extracted layout, and every other block was
-simulated from its schematic. A pending row is listed in ``signoff/pending`` with its reason.
+says whether a figure comes from the error model, the sequencer's RTL or routed layout, or the
+transistors, and names the blocks that were simulated from their extracted layout. Every other
+block was simulated from its schematic. A pending row is listed in ``signoff/pending`` with its reason.
 
 .. include:: datasheet_table.rst
 
@@ -174,33 +176,33 @@ procedure on the transistors at typical, 20 seeds by ``make trim``, left at most
 8. Typical curves
 =================
 
-The curves below are drawn by ``make plots`` from the same CI run of commit 75ce8bf as section 6.
+The curves below are drawn by ``make plots`` from the same CI run of commit 95da75c as section 6.
 
 .. figure:: plot_inl.png
 
-   Write-read INL at every corner, from the CI run of commit 75ce8bf on the extracted array and
+   Write-read INL at every corner, from the CI run of commit 95da75c on the extracted array and
    read amplifier.
 
 .. figure:: plot_settle.png
 
    A read settling into 4 pF at tt and at ss, the slowest corner, from the CI run of commit
-   75ce8bf on the extracted array and read amplifier.
+   95da75c on the extracted array and read amplifier.
 
 .. figure:: plot_noise.png
 
-   Noise terms at ss and ff at 125 C, estimated from .noise in the CI run of commit 75ce8bf on the
+   Noise terms at ss and ff at 125 C, estimated from .noise in the CI run of commit 95da75c on the
    extracted array and read amplifier.
 
 .. figure:: plot_offset.png
 
    Offset after trim of the 20 mismatch samples at tt over temperature and supply, from the CI
-   run of commit 75ce8bf on the extracted array with the read amplifier's schematic.
+   run of commit 95da75c on the extracted array with the read amplifier's schematic.
 
 9. Layout
 =========
 
 The array and the read amplifier are drawn by ``make layout`` and pass DRC and LVS in
-``signoff/tsb_array.toml`` and ``signoff/tsb_readamp.toml`` in the CI run of commit 75ce8bf.
+``signoff/tsb_array.toml`` and ``signoff/tsb_readamp.toml`` in the CI run of commit 95da75c.
 Every other block is a schematic. The array measures 290 by 397 um and the read amplifier 264 by
 140 um.
 

@@ -148,19 +148,19 @@ the model takes kT/C from C and the temperature.
 7. Results
 ==========
 
-The figures below come from ``signoff sim signoff/tyresamplebank.toml model`` at each corner on
-this machine, extracted array and amplifier, before the final CI run. The agreement compares the
-model with the transistors at the 17 points, and the SNR is the model's.
+The figures below come from the bench ``model`` in the clean-clone CI run of commit 95da75c,
+extracted array and amplifier. The agreement compares the model with the transistors at the 17
+points, and the SNR is the model's.
 
 ======  ===============  ===============  ==================  ==========  =========
 Corner  Gain error,      Gain error,      Largest model -     SNR, dB     CPU, s
         transistors      model            transistors, mV
 ======  ===============  ===============  ==================  ==========  =========
-tt      1.081e-3         0.985e-3         0.140               77.3        638
-ss      0.966e-3         0.896e-3         0.104               78.9        210
-ff      1.207e-3         1.102e-3         0.133               74.7        188
-sf      1.107e-3         1.059e-3         0.107               75.5        165
-fs      1.089e-3         0.983e-3         0.135               78.1        278
+tt      1.081e-3         0.985e-3         0.140               77.3        643
+ss      0.966e-3         0.898e-3         0.103               78.4        243
+ff      1.207e-3         1.101e-3         0.134               74.9        260
+sf      1.107e-3         1.059e-3         0.107               75.5        205
+fs      1.089e-3         0.983e-3         0.135               78.1        359
 ======  ===============  ===============  ==================  ==========  =========
 
 The model's gain error is 7 to 9% below the transistors', and that sets most of the difference.
@@ -182,6 +182,6 @@ Every part is within 1.5 mV at every point after the trim, with codes from -3 to
 of each part is the grid's, because the mismatch runs are DC runs of the amplifier and DAC alone.
 
 With the planted fault ``tests/faults/trim_unit_missing.patch`` applied to a copy, the same bench
-at tt gave a trim LSB of 0.4365 mV against 0.4677 mV, and the model's trimmed worst offset rose
+(``signoff sim ... model --corner tt``) gave a trim LSB of 0.4365 mV against 0.4677 mV, and the model's trimmed worst offset rose
 from 0.532 to 0.593 mV. Part of that rise is the mismatch draw, which moves with the deleted
 device (offset sigma 0.77 against 0.70 mV).

@@ -32,17 +32,19 @@ The macro contains the following blocks.
 ## 2. Results
 
 The figures below come from the clean-clone CI run (`.ci/run`, which calls `signoff run` on
-every configuration) of commit c300d4f, unless a row names another run. The array and the read
-amplifier are simulated from their extracted layouts, and every other block from its schematic.
-None comes from the error model (`model/`), which has no parameter file from block runs yet. The rows not met are listed in
+every configuration) of commit 95da75c. The array and the read amplifier are simulated from their
+extracted layouts, and every other block from its schematic. The model rows compare the error
+model (`model/`, parameters from block runs at each corner) with those transistors, and the
+sequencer rows come from its RTL in Icarus and its routed layout. The rows not met are listed in
 `signoff/pending`.
 
 The following table holds the rows of the specification and of the project's own checks.
 
 | Row | Limit | Figure, worst corner | Source | Corners run |
 |---|---|---|---|---|
-| Pattern errors, 16 cells, a 0.5 V and a 2.5 V cell read 16 times each | 0 | 2 errors at every corner: the two repeated cells move 11.6 to 22.1 mV over 16 reads | extracted array | all |
-| Input-referred noise of one write and read (estimate from .noise) | 150 uV | 130.6 uV at ff | extracted array and amplifier | ss, ff at 125 C |
+| Pattern errors, 16 cells, a 0.5 V and a 2.5 V cell read 16 times each | 0 | 2 errors at every corner: the two repeated cells move 11.6 to 22.1 mV over 16 reads, through 1.9 fF from SUM to OUT (design note 3.11) | extracted array and amplifier | all |
+| Pattern errors with tsb_seq driving every pin through d_cosim, 16 cells read once | 0 | 0 (worst read 1.6 mV) | extracted array and amplifier, sequencer RTL | tt |
+| Input-referred noise of one write and read (estimate from .noise) | 150 uV | 127.5 uV at ff | extracted array and amplifier | ss, ff at 125 C |
 | Offset after the 27 C trim, over temperature and supply | 1.5 mV | 0.595 mV at tt (sample 8 of 100) | extracted array, schematic amplifier | all, 20 samples each |
 | Offset before trim (printed) | none | 0.022 to 1.595 mV (100 samples) | extracted array, schematic amplifier | all, 20 samples each |
 | Trim residual at 27 C, 3.3 V (stretch) | 0.5 mV | 0.235 mV (20 samples) | extracted array, schematic amplifier | tt, 20 samples |
@@ -50,8 +52,11 @@ The following table holds the rows of the specification and of the project's own
 | Read settling to 0.5 mV into 4 pF | 400 ns | 256 ns at ss | extracted array and amplifier | all |
 | Droop, 100 us hold | 2 mV | 1.45 mV (0.048 mV before the array was drawn; the read shift of design note 3.10 is suspected) | extracted array and amplifier | ff, 125 C |
 | Phase margin, worst loop | 60 deg | 69.1 deg at fs | extracted amplifier | all |
-| Bias start-up after the supply reaches 90% | 10 us | 2.9 us at fs, -40 C | schematic | all, -40 and 125 C |
+| Bias start-up after the supply reaches 90% | 10 us | 2.9 us at fs, -40 C | schematic bias, extracted amplifier | all, -40 and 125 C |
 | Read-mode power | 2.4 mW | 1.49 mW | extracted array and amplifier | tt, 3.3 V |
+| Error model against transistors, 17 ramp points | 0.3 mV | 0.140 mV at tt | model against extracted array and amplifier | all |
+| Error model SNR of stored full-scale sine bursts (stretch) | 72 dB | 74.9 dB at ff | model | all |
+| Trimmed offset on the model, 200 Monte Carlo parts over temperature and supply (printed) | none | 0.532 mV worst, every part within 1.5 mV (0.70 mV untrimmed sigma) | model | tt |
 | Amplifier gain, OUT = 0.5 to 2.5 V (`signoff/tsb_readamp.toml`) | 86 dB | 89.2 dB at ff | extracted amplifier | tt, ss, ff |
 | Array bus loads (`signoff/tsb_array.toml`) | OUT 1.5 pF, SUM 0.35 pF | 320 fF, 261 fF | extracted array | tt, ss, ff |
 | Trim LSB at 27 C (`signoff/tsb_blocks.toml`) | 0.4 to 0.5 mV | 0.464 to 0.472 mV | schematic | all |
@@ -60,8 +65,8 @@ The following table holds the rows of the specification and of the project's own
 | Unaddressed switch gate, pins toggled at CLK fall | 0.3 V | 0.129 V at sf | schematic | tt, sf, fs |
 | Non-overlap and bottom-plate delay at the switch thresholds | 2 ns | 6.9 ns and 5.2 ns at fs | schematic | tt, sf, fs |
 | CLK fall to ZR closed again | 30 ns | 80 ns at sf (missed) | schematic | tt, sf, fs |
-| Sequencer testbench failures, and unknown outputs after reset (`signoff sim`, `doc/sequencer.rst`) | 0 and 0 | 0 and 0 | RTL in Icarus | tt (no corner bears on it) |
-| Sequencer routed at 20 ns: setup slack, hold slack, violations (`signoff sim`) | 0, 0, 0 | 14.10 ns at slow, 0.090 ns at fast, 0 | stock flow, ihp-sg13g2 standard cells | slow and fast Liberty |
+| Sequencer testbench failures, and unknown outputs after reset (`doc/sequencer.rst`) | 0 and 0 | 0 and 0 | RTL in Icarus | once (no corner bears on it) |
+| Sequencer routed at 20 ns: setup slack, hold slack, violations | 0, 0, 0 | 14.10 ns at slow, 0.090 ns at fast, 0 | stock flow, ihp-sg13g2 standard cells | slow and fast Liberty |
 
 The offset bench simulates the read path of cell 0 and runs its points at reltol 1e-3, with a
 read that has not settled at its strobe run again at 1e-4 (`doc/offset_runs.rst` sections 7
@@ -69,8 +74,10 @@ and 8). The drawn blocks pass DRC and LVS in `signoff/tsb_array.toml` and
 `signoff/tsb_readamp.toml`, whose pictures are `doc/layout_array.png` and
 `doc/layout_readamp.png`.
 
-The datasheet is `doc/datasheet.rst`. Its characteristics table and curves come from the CI run of
-commit 75ce8bf.
+The production trim on transistors at typical (`make trim`, 20 seeds) is recorded in
+`doc/trim_runs.rst`, and the model's block runs and Monte Carlo in `doc/model.rst`. The datasheet
+is `doc/datasheet.rst`. Its characteristics table and curves come from the CI run of commit
+95da75c.
 
 ## 3. Pins
 
