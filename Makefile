@@ -12,7 +12,11 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # main job: whole circuit at the typical corner
 all: function
 
-function: $(VENV)/.done
+# what every simulation needs: the python packages, the drawn blocks and the
+# sequencer for d_cosim
+SIM_INPUTS = $(VENV)/.done layout build/cosim/tsb_seq.vvp
+
+function: $(SIM_INPUTS)
 	signoff sim $(CONFIG) function --corner tt
 
 # python packages for the benches and tests
@@ -28,19 +32,19 @@ decks: $(VENV)/.done
 # one bench at one corner, e.g. make bench BENCH=loop CORNER=tt
 BENCH  ?= function
 CORNER ?= tt
-bench: $(VENV)/.done
+bench: $(SIM_INPUTS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # trim search and temperature-supply sweep, a few seeds at one corner
 SAMPLES ?= 2
-offset: $(VENV)/.done
+offset: $(SIM_INPUTS)
 	signoff sim $(CONFIG) offset --corner $(CORNER) --samples $(SAMPLES) -j 2
 
 # production trim on transistors at typical: the offset bench's search and
 # sweep for TRIM_SAMPLES mismatch seeds (doc/trim_runs.rst)
 TRIM_SAMPLES ?= 20
 JOBS         ?= 4
-trim: $(VENV)/.done layout
+trim: $(SIM_INPUTS)
 	signoff sim $(CONFIG) offset --corner tt --samples $(TRIM_SAMPLES) -j $(JOBS) --out build/trim
 
 # drawn blocks, one KLayout script each, GDS in build/gds
@@ -56,7 +60,7 @@ build/gds/%.gds: layout/%.py
 # block benches at the corner crossings the five corners miss, outside
 # CI; results are recorded in doc/crossings.rst
 CROSSINGS := ss_high,ff_low,ff_wcs,ss_bcs
-crossings: $(VENV)/.done
+crossings: $(SIM_INPUTS)
 	signoff sim benches/crossings.toml loop gain startup noise trim_lsb select_timing \
 	  --corner $(CROSSINGS) -j 2 --out build/crossings
 
@@ -96,7 +100,7 @@ check: test signoff pending
 test: $(VENV)/.done
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VENV)/.done layout build/cosim/tsb_seq.vvp
+signoff: $(SIM_INPUTS)
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
