@@ -32,7 +32,7 @@ LEAD_NS       = 40         # first access after the operating point
 TRACK_MV      = 5.0        # ADC cap against VOUT at the strobe
 SETTLED_MV    = 0.5        # VOUT over the last 50 ns before the strobe
 SETTLED_NS    = 50
-DRAW_MV       = 0.02       # untrimmed offset of the first and the last simulation
+DRAW_MV       = 0.02       # amplifier at code 0 in the first and the last operating point
 TEMP_C        = 0.01       # simulated temperature against the one asked for
 # rshunt (Ohm) and the points' reltol, the next pair after a failed transient
 SETTINGS      = (("1e13", "1e-3"), ("1e12", "1e-3"), ("1e13", "1e-4"), ("1e12", "1e-4"), ("3e13", "1e-4"))
@@ -95,6 +95,13 @@ def check_settled(before, at, strobe):
                                f"at {strobe} ns: read not settled")
 
 
+def check_draw(first, last):
+    """The amplifier's reset at code 0 must repeat, else the mismatch draw changed (1.1 mV apart in two tt seeds)."""
+    if abs(last - first) > DRAW_MV:
+        raise spice.SpiceError(f"amplifier at code 0 {first:+.4f} mV in the first operating point and {last:+.4f} mV "
+                               f"in the last: the mismatch draw did not hold")
+
+
 def describe(setting):
     return f"rshunt {setting[0]} Ohm, points at reltol {setting[1]}"
 
@@ -140,7 +147,9 @@ def testbench(header, netlist, root, dut_file, dut):
         "* unused cells' plates float.",
         "* Each point runs at reltol 1e-3, which takes a third of the CPU of 1e-4 and moves an",
         "* offset by at most 26 uV against 1e-5 (doc/offset_runs.rst).",
-        f".options method=gear trtol=20 klu rshunt={SETTINGS[0][0]} reltol={SETTINGS[0][1]}",
+        "* Direct Newton from the junction guesses never converges here, so the operating point",
+        "* goes straight to gmin stepping (101 Newton iterations fewer a point, same figures).",
+        f".options method=gear trtol=20 klu noopiter rshunt={SETTINGS[0][0]} reltol={SETTINGS[0][1]}",
         "",
         "* supply and common mode",
         f"vsup vdd 0 pwl(0 {TRIM_VDD})",
@@ -267,6 +276,10 @@ class Part:
         when = (rise - EDGE) * ns
         return (self.session.value_at("v(vout)", when) - self.session.value_at("v(vcm)", when)) * 1e3
 
+    def _start_mv(self):
+        """OUT against VCM in the operating point, pins at rest and ZR closed."""
+        return (self.session.value_at("v(vout)", 0) - self.session.value_at("v(vcm)", 0)) * 1e3
+
     def _start(self):
         self.cpu = cpu_seconds()
 
@@ -312,10 +325,29 @@ class Part:
         def read(code):
             found[code] = self.retry(self.point, TRIM_TEMP, TRIM_VDD, [code])[0]
             if len(found) == 1:
-                self.first_setting = self.setting
+                self.first_setting, self.draw_mv = self.setting, self.start_mv
             return found[code][0]
 
         return trim.search(read), found
+
+    def reset_op_mv(self, temp, vdd, code, setting=None):
+        """OUT against VCM in the operating point, the amplifier in reset.
+
+        A plain op fails without the cells' .ic lines, so this is the operating point
+        of a transient of two steps, which holds them.
+        """
+        if setting is not None:
+            self.setting = setting
+        self._start()
+        try:
+            self._use(SETTINGS[self.setting][1])
+            self._load(access_sequence(1, (code,), self.vin), temp, vdd)
+            self.session.transient(f"{TSTEP}n {2 * TSTEP}n 0 {TMAX}n")
+            self._check_condition(0)
+            return self._start_mv()
+        finally:
+            self.session.command("destroy all")
+            self._stop(f"{temp} C, {vdd} V, code {code:+d}, operating point")
 
     def set_input(self, vin):
         """Channel sources of the next transients."""
@@ -333,6 +365,7 @@ class Part:
             self._use(SETTINGS[self.setting][1])
             self._load(sequence, temp, vdd)
             self.session.transient(f"{TSTEP}n {last_strobe(sequence):g}n 0 {TMAX}n")
+            self.start_mv = self._start_mv()
             found = [(self._offset_mv(read), self._reset_mv(read)) for read in sequence.reads]
         finally:
             self.session.command("destroy all")
@@ -396,31 +429,29 @@ def measure(args, root):
             if abs(offset) > worst:
                 worst, where = abs(offset), (temp, vdd)
 
-    # one mismatch draw: code 0 read in the first and in the last simulation, with the same
-    # rshunt and reltol when that converges again
+    # one mismatch draw: the amplifier at code 0, 27 C and 3.3 V, in the first operating point and in
+    # the last simulation, which is an operating point alone
     try:
-        (second, reset_untrimmed), = part.point(TRIM_TEMP, TRIM_VDD, [0], part.first_setting)
+        draw_b = part.reset_op_mv(TRIM_TEMP, TRIM_VDD, 0, part.first_setting)
     except spice.StepLimit:
         raise
     except spice.SpiceError as problem:
         if not re.search(RETRIED, str(problem), re.I):
             raise
-        part.retries.append(f"{part.transients[-1][0]} failed again with "
-                            f"{describe(SETTINGS[part.first_setting])}")
-        (second, reset_untrimmed), = part.retry(part.point, TRIM_TEMP, TRIM_VDD, [0])
-    if abs(second - untrimmed) > DRAW_MV:
-        raise spice.SpiceError(f"untrimmed offset {untrimmed:+.4f} mV in the search and {second:+.4f} mV in the "
-                               f"last simulation: the mismatch draw did not hold")
+        part.retries.append(f"{part.transients[-1][0]} failed with {describe(SETTINGS[part.first_setting])}")
+        draw_b = part.retry(part.reset_op_mv, TRIM_TEMP, TRIM_VDD, 0)
+    check_draw(part.draw_mv, draw_b)
 
     print(f"trimmed_mv = {worst:.4f}")
     print(f"untrimmed_mv = {abs(untrimmed):.4f}")
     print(f"residual_mv = {abs(found.residual_mv):.4f}")
     print(f"trim_code = {found.code}")
     print(f"untrimmed_a_mv = {untrimmed:.4f}")
-    print(f"untrimmed_b_mv = {second:.4f}")
-    print(f"# worst trimmed point {where[0]} C, {where[1]} V; amplifier at code 0 {reset_untrimmed:+.4f} mV")
-    print(f"# untrimmed offset of the first and the last simulation differ by {(second - untrimmed) * 1e3:+.2f} uV "
-          f"(at most {DRAW_MV * 1e3:g} uV)")
+    print(f"draw_a_mv = {part.draw_mv:.4f}")
+    print(f"draw_b_mv = {draw_b:.4f}")
+    print(f"# worst trimmed point {where[0]} C, {where[1]} V; amplifier at code 0 {reads[0][1]:+.4f} mV before the read")
+    print(f"# amplifier at code 0 in the first and the last operating point differs by "
+          f"{(draw_b - part.draw_mv) * 1e3:+.2f} uV (at most {DRAW_MV * 1e3:g} uV)")
     for retry in part.retries:
         print(f"# {retry}")
     print(f"# {describe(SETTINGS[part.setting])} at the end")

@@ -26,9 +26,13 @@ def header(folder, seed=None):
 
 
 def standin(folder, offset_mv):
+    """The stand-in at offset_mv, its reset also carrying the mismatch pair as an amplifier would."""
     path = folder / "standin_top.spice"
     text = (CASES / "standin_top.spice").read_text()
-    path.write_text(text.replace(".param standin_offset_mv = 2.0", f".param standin_offset_mv = {offset_mv}"))
+    text = text.replace(".param standin_offset_mv = 2.0", f".param standin_offset_mv = {offset_mv}")
+    text = text.replace("Srest   VCM   VOUT IE VSS standin_switch",
+                        "Breset  RESET VSS V = v(VCM,VSS) + 0.1*v(PA,PB)\nSrest   RESET VOUT IE VSS standin_switch")
+    path.write_text(text)
     return path
 
 
@@ -59,7 +63,8 @@ def test_known_offset_without_mismatch(tmp_path):
 def test_mismatch_draw_repeats(tmp_path):
     done, found = bench(tmp_path, standin(tmp_path, 0.0), header(tmp_path, seed=5))
     assert done.returncode == 0, done.stderr
-    assert found["untrimmed_a_mv"] == pytest.approx(found["untrimmed_b_mv"], abs=1e-4)
+    assert found["draw_a_mv"] == pytest.approx(found["draw_b_mv"], abs=1e-4)
+    assert abs(found["draw_a_mv"]) > 0.05
     assert abs(found["untrimmed_a_mv"]) > 0.05
     assert found["trim_code"] * found["untrimmed_a_mv"] < 0
     assert found["residual_mv"] <= 0.225 + 0.01
@@ -137,3 +142,24 @@ def test_read_still_moving_fails_either_sign(before, at):
     offset = settled_module()
     with pytest.raises(offset.spice.SpiceError, match="read not settled"):
         offset.check_settled(before, at, 799)
+
+
+# ---------------------------------------------------------------------
+# mismatch draw
+# ---------------------------------------------------------------------
+@pytest.mark.parametrize("first, last", [(1.1346, 1.1346), (1.1346, 1.1500), (1.1500, 1.1346), (-1.555, -1.560)])
+def test_draw_within_twenty_microvolts_passes(first, last):
+    settled_module().check_draw(first, last)
+
+
+@pytest.mark.parametrize("first, last", [(1.1346, -1.5550), (-1.5550, 1.1346), (1.1346, 1.1600), (1.1600, 1.1346)])
+def test_changed_draw_fails_either_order(first, last):
+    offset = settled_module()
+    with pytest.raises(offset.spice.SpiceError, match="draw did not hold"):
+        offset.check_draw(first, last)
+
+
+def test_operating_point_skips_direct_newton(tmp_path):
+    deck = settled_module().testbench("header.spice", CASES / "no_cells.spice", ROOT, "top.spice", "tsb_top")
+    options = [line for line in deck.splitlines() if line.startswith(".options")]
+    assert len(options) == 1 and " noopiter " in f" {options[0]} "
