@@ -343,3 +343,75 @@ The clean-clone CI run of commit c300d4f, with the check, passed all 100 samples
 0.595 mV after trim (worst tt sample 8), 0.022 to 1.595 mV before, and at most 0.235 mV of
 residual at tt. Its one rejected read was that of sf sample 16.
 
+
+9. CPU time of one sample
+=========================
+
+A sample took 111 to 168 CPU-seconds on a loaded machine (tt, ss and ff, two samples each, 14 to
+17 transients). Alone, one point (tt sample 1, 27 C, 3.3 V, code 0, 1e13 Ohm, reltol 1e-3) takes
+5.2 to 5.6 CPU-seconds and 2528 Newton iterations. 425 of them are the operating point, where
+direct Newton fails after 101 iterations and dynamic gmin stepping follows, and the transient
+accepts 341 time points and rejects 116. The points below were run through ``Part.point`` on the
+header and extracted cells of that sample.
+
+9.1 Changes kept
+----------------
+
+The deck sets ``noopiter``, so the operating point starts with gmin stepping. Each point then
+takes 101 Newton iterations fewer (2528 to 2427), and the three points tried (27 C and 3.3 V at
+code 0, -40 C and 3.0 V and 125 C and 3.6 V at code -2, both rshunt values) read the same offset
+and amplifier term to 0.1 uV.
+
+The last simulation of a sample is no longer a write and a read at code 0. It is the operating
+point of a two-step transient at code 0, 27 C and 3.3 V, and the bench compares OUT against VCM
+there (the amplifier in reset) with the same quantity in the operating point of the search's first
+point. The two must agree within 20 uV. A plain ``op`` is not used, because without the cells'
+``.ic`` lines it fails ("timestep too small" in its transient fallback). Two tt seeds put this
+term 2.7 mV apart, so a changed draw is seen.
+
+9.2 Changes tried and not kept
+------------------------------
+
+The following table lists what was measured and why it was left out.
+
+=====================================  =======================================================
+Change                                 Result
+=====================================  =======================================================
+Points of one temperature in one       A cycle after a 1 us supply ramp and settling cost
+held transient, supply moved between   6.0 CPU-seconds against 5.7 from its own operating
+write-read cycles                      point. The amplifier term moved 15 to 33 uV from the
+                                       per-point value, and the offset up to 75 uV (125 C,
+                                       3.6 V), because the select latches and the ADC cap
+                                       keep the previous read's state.
+Search cycles in one held transient,   No cheaper than one point each, and a failed time step
+trim edges of 100 ns                   loses the cycles before it. Offsets matched the
+                                       per-point ones within 2 uV at equal settings.
+``cshunt=1e-16`` in the deck           Same Newton iterations (2487 against 2528), offsets
+                                       moved by 9 to 43 uV, and two of six points still
+                                       failed a time step. Set with ``option`` in a running
+                                       session it has no effect.
+=====================================  =======================================================
+
+The same point at reltol 1e-3 reads +0.2568 mV with 1e13 Ohm and +0.3210 mV with 1e12 Ohm
+(-40 C, 3.0 V, code -2, tt sample 1), with the same amplifier term, so at 1e-3 the bench
+resolves about 65 uV on a single point, not the 26 uV of section 2.
+
+9.3 Runs before and after
+-------------------------
+
+Each run is ``signoff sim signoff/tyresamplebank.toml offset --corner C --samples 2 -j 2``
+(seeds 1 and 2). The before runs are of commit 5f6492c. The following table lists each sample's
+figures, in mV, and its own CPU count. The before tt run was made on a more loaded machine, so
+its CPU times are not comparable with the others.
+
+======  ====  ====================================  ====================================  ============
+Corner  Seed  Trimmed / untrimmed / residual, code  Same, after                           CPU, s
+        (before)                                                                          before, after
+======  ====  ====================================  ====================================  ============
+tt      1     0.2568 / 1.1726 / 0.1553, -2          0.2568 / 1.1726 / 0.1553, -2          168, 96
+tt      2     0.3773 / 1.5162 / 0.1662, +3          0.3773 / 1.5162 / 0.1662, +3          158, 93
+======  ====  ====================================  ====================================  ============
+
+The samples retried the same transients before and after. The last simulation took 1.2 and
+1.7 CPU-seconds against 7 to 8 for the write and read it replaces, and the amplifier term at
+code 0 repeated to 0.01 uV (+1.1345 and -1.5552 mV).
