@@ -401,16 +401,18 @@ resolves about 65 uV on a single point, not the 26 uV of section 2.
 
 Each run is ``signoff sim signoff/tyresamplebank.toml offset --corner C --samples 2 -j 2``
 (seeds 1 and 2). The before runs are of commit 5f6492c. The following table lists each sample's
-figures, in mV, and its own CPU count. The before tt run was made on a more loaded machine, so
-its CPU times are not comparable with the others.
+trimmed, untrimmed and residual offset in mV with its code, and its own CPU count in seconds
+before and after. The before runs were made on a more loaded machine, so the CPU times differ by more than
+the changes save (about 10%, from the counts of section 9.1).
 
-======  ====  ====================================  ====================================  ============
-Corner  Seed  Trimmed / untrimmed / residual, code  Same, after                           CPU, s
-        (before)                                                                          before, after
-======  ====  ====================================  ====================================  ============
-tt      1     0.2568 / 1.1726 / 0.1553, -2          0.2568 / 1.1726 / 0.1553, -2          168, 96
-tt      2     0.3773 / 1.5162 / 0.1662, +3          0.3773 / 1.5162 / 0.1662, +3          158, 93
-======  ====  ====================================  ====================================  ============
+======  ====  ===========================  ===========================  ==========  ==========
+Corner  Seed  Before                       After                        CPU before  CPU after
+======  ====  ===========================  ===========================  ==========  ==========
+tt      1     0.2568, 1.1726, 0.1553, -2   0.2568, 1.1726, 0.1553, -2   168         96
+tt      2     0.3773, 1.5162, 0.1662, +3   0.3773, 1.5162, 0.1662, +3   158         93
+ss      1     0.2701, 1.2460, 0.2422, -2   0.2701, 1.2460, 0.2422, -2   135         78
+ss      2     0.3906, 1.4625, 0.1061, +3   0.3906, 1.4625, 0.1061, +3   132         79
+======  ====  ===========================  ===========================  ==========  ==========
 
 The samples retried the same transients before and after. The last simulation took 1.2 and
 1.7 CPU-seconds against 7 to 8 for the write and read it replaces, and the amplifier term at
