@@ -412,8 +412,10 @@ tt      1     0.2568, 1.1726, 0.1553, -2   0.2568, 1.1726, 0.1553, -2   168     
 tt      2     0.3773, 1.5162, 0.1662, +3   0.3773, 1.5162, 0.1662, +3   158         93
 ss      1     0.2701, 1.2460, 0.2422, -2   0.2701, 1.2460, 0.2422, -2   135         78
 ss      2     0.3906, 1.4625, 0.1061, +3   0.3906, 1.4625, 0.1061, +3   132         79
+ff      1     0.2512, 1.1335, 0.1280, -2   0.2512, 1.1335, 0.1280, -2   111         103
+ff      2     0.3587, 1.5954, 0.2225, +4   0.3587, 1.5954, 0.2225, +4   124         105
 ======  ====  ===========================  ===========================  ==========  ==========
 
 The samples retried the same transients before and after. The last simulation took 1.2 and
 1.7 CPU-seconds against 7 to 8 for the write and read it replaces, and the amplifier term at
-code 0 repeated to 0.01 uV (+1.1345 and -1.5552 mV).
+code 0 repeated to 0.01 uV in every sample (+1.1345 and -1.5552 mV at tt).
