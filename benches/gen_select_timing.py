@@ -6,6 +6,9 @@ from pathlib import Path
 
 # CLK low must outlast the closing sequence (up to 67 ns) and IDLE
 T, HIGH, T0 = 150, 40, 20
+
+# steps between edges are set by the truncation error, not by tstep
+TMAX = 5
 seq = [  # WR RD D1 D0 C1 C0
     (1, 0, 0, 0, 0, 0),   # write row 0
     (1, 0, 0, 1, 0, 0),   # write row 1
@@ -51,9 +54,11 @@ w('''*=====================================================================
 .include cells/tsb_array.spice
 .include cells/tsb_clkgen.spice
 .include cells/tsb_select.spice
-* A looser reltol stalls the step size where many nodes switch. The
-* operating point needs both the shunt and the cells' initial values.
-.options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 itl4=50 rshunt=1e12
+* reltol 1e-3 stops with "timestep too small" at fs even with cshunt. The
+* 0.1 fF of cshunt on every node moves no figure by more than the bench
+* resolves (doc/select_timing.rst). The operating point needs both the
+* shunt and the cells' initial values.
+.options method=gear reltol=3e-4 abstol=1e-10 vntol=1e-5 itl4=50 rshunt=1e12 cshunt=1e-16
 
 *---------------------------------------------------------------------
 * supplies
@@ -129,7 +134,7 @@ save {rt}
 save {rb}
 save {rbn}
 save win0 win1 win2 win3 win4 i(vdd)
-tran 1n {stop}n
+tran 1n {stop}n 0 {TMAX}n
 let vh = vsupply / 2
 let vlo = 0.4
 let vhi = vsupply - 0.4
@@ -356,4 +361,7 @@ end
 .endc
 .end
 ''')
-(Path(__file__).resolve().parent / 'select_timing.sp').write_text(''.join(out))
+text = ''.join(out)
+
+if __name__ == '__main__':
+    (Path(__file__).resolve().parent / 'select_timing.sp').write_text(text)
