@@ -117,42 +117,96 @@ class Blocks:
         return "extracted" if block in self.given else "schematic"
 
 
-def amplifier_deck(blocks, vdd, vcm, header=None, grid=None):
+def amplifier_deck(blocks, vdd, vcm, header=None):
     """Servo deck of the amplifier with the trim DAC: gain table, offset and trim codes.
 
     The amplifier drives OUT to SUM + shift through a 1 GOhm servo, so SUM - VCM
     is the input that holds OUT there, and at a shift of zero OUT = SUM as in
     the reset. Every trim pin has its own source so the codes can be stepped.
-    With a grid of (temp, vdd) pairs only the offsets are run, at each pair.
     """
-    lines = ["model bench: read amplifier and trim DAC, DC", *blocks.includes(header),
-             GRID_OPTIONS if grid else SWEEP_OPTIONS, "",
-             f"VDD    vdd   0     {vdd}",
-             "XBIAS  vbp   vbn   vdd   0     tsb_bias",
-             f"VCM    vcm   0     {vcm}",
-             "XTRIM  vcm   t4 t3 t2 t1 t0  vbp vbn ta tb vdd 0 tsb_trimdac",
-             "XAMP   vcm   sum   out   0     vbp   ta    tb    vdd   0     tsb_readamp",
-             "COUT   out   0     4.5p",
-             "VSHIFT out   shift dc 0",
-             "RDC    shift sum   1e9",
-             "CSUM   sum   0     1n"]
+    lines = ["model bench: read amplifier and trim DAC, DC", *blocks.includes(header), SWEEP_OPTIONS, "",
+             *servo_lines(vdd, vcm)]
     lines += [f"VT{bit}    t{bit}    0     0" for bit in range(5)]
     lines += ["", ".control", "set noaskquit"]
-    for index, (temp, supply) in enumerate(grid or [(None, vdd)]):
-        if temp is not None:
-            lines += [f"option temp={temp}", f"alter vdd dc = {supply}"]
-        for code in CODES:
-            for bit, level in zip((4, 3, 2, 1, 0), offset.trim.pin_levels(code)):
-                lines.append(f"alter vt{bit} dc = {level * supply:g}")
-            lines += ["op", "let vos = (v(out) - v(vcm)) * 1e3", f'echo "vos_{index}_{code + 15} = $&vos"']
-    if grid is None:
-        lines += [f"alter vt{bit} dc = 0" for bit in range(5)]
-        start, stop, step = SWEEP_OUT
-        lines += [f"dc vshift {start - vcm:.4f} {stop - vcm + step / 2:.4f} {step}",
-                  "let vin = v(sum) - v(vcm)",
-                  "wrdata gain_sweep.txt v(out) vin"]
+    for code in CODES:
+        for bit, level in zip((4, 3, 2, 1, 0), offset.trim.pin_levels(code)):
+            lines.append(f"alter vt{bit} dc = {level * vdd:g}")
+        lines += ["op", "let vos = (v(out) - v(vcm)) * 1e3", f'echo "vos_0_{code + 15} = $&vos"']
+    lines += [f"alter vt{bit} dc = 0" for bit in range(5)]
+    start, stop, step = SWEEP_OUT
+    lines += [f"dc vshift {start - vcm:.4f} {stop - vcm + step / 2:.4f} {step}",
+              "let vin = v(sum) - v(vcm)",
+              "wrdata gain_sweep.txt v(out) vin",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def servo_lines(vdd, vcm):
+    return [f"VDD    vdd   0     {vdd}",
+            "XBIAS  vbp   vbn   vdd   0     tsb_bias",
+            f"VCM    vcm   0     {vcm}",
+            "XTRIM  vcm   t4 t3 t2 t1 t0  vbp vbn ta tb vdd 0 tsb_trimdac",
+            "XAMP   vcm   sum   out   0     vbp   ta    tb    vdd   0     tsb_readamp",
+            "COUT   out   0     4.5p",
+            "VSHIFT out   shift dc 0",
+            "RDC    shift sum   1e9",
+            "CSUM   sum   0     1n"]
+
+
+def grid_deck(blocks, vdd, vcm, header=None):
+    """Offsets at the trim codes over the grid, one supply sweep a temperature and code.
+
+    An op from scratch needs dynamic gmin stepping, about 0.4 s each, while a DC
+    sweep starts every point after its first from the point before. Each trim
+    pin follows VCODE (-1, 0 and +1 for the three codes) as a fraction of the
+    supply. A sweep over the codes as well stopped in a transient op for one
+    mismatch seed, so only the supply is swept. The offsets agree with separate
+    ops within 0.1 uV.
+    """
+    supplies = sorted(GRID_SUPPLIES)
+    steps = np.diff(supplies)
+    if len(supplies) < 2 or np.ptp(steps) > 1e-9:
+        raise spice.SpiceError("the grid's supplies must be equally spaced")
+    lines = ["model bench: read amplifier and trim DAC over temperature and supply, DC",
+             *blocks.includes(header), GRID_OPTIONS, "", *servo_lines(vdd, vcm),
+             "VCODE  code  0     0"]
+    for number, bit in enumerate((4, 3, 2, 1, 0)):
+        low, middle, high = (offset.trim.pin_levels(code)[number] for code in CODES)
+        lines.append(f"BT{bit}    t{bit}    0     v = v(vdd) * (v(code) < -0.5 ? {low} : "
+                     f"(v(code) > 0.5 ? {high} : {middle}))")
+    lines += ["", ".control", "set noaskquit"]
+    index = 0
+    for temp in GRID_TEMPS:
+        lines.append(f"option temp={temp}")
+        for step, code in enumerate(CODES):
+            lines += [f"alter vcode dc = {step - 1}",
+                      f"dc vdd {supplies[0]:g} {supplies[-1] + steps[0] / 2:g} {steps[0]:g}",
+                      "let vos = (v(out) - v(vcm)) * 1e3",
+                      "let supply = v(vdd)"]
+            for number, supply in enumerate(supplies):
+                name = f"{index + number}_{code + 15}"
+                lines += [f"let vos_{name} = vos[{number}]", f"let supply_{name} = supply[{number}]",
+                          f'echo "vos_{name} = $&vos_{name}"', f'echo "supply_{name} = $&supply_{name}"']
+        index += len(supplies)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def grid_points():
+    """(temp, vdd) of the grid in the order of grid_deck."""
+    return [(temp, supply) for temp in GRID_TEMPS for supply in sorted(GRID_SUPPLIES)]
+
+
+def check_supplies(log, grid):
+    """Every grid point's offset must come from the supply it is listed at."""
+    names = [f"supply_{index}_{code + 15}" for index in range(len(grid)) for code in CODES]
+    values = spice.parse_values(log, names)
+    for index, (temp, supply) in enumerate(grid):
+        for code in CODES:
+            found = values[f"supply_{index}_{code + 15}"]
+            if abs(found - supply) > 1e-6:
+                raise spice.SpiceError(f"grid point {index} ({temp} C, code {code:+d}) swept at {found:g} V, "
+                                       f"not {supply:g} V")
 
 
 def offsets(log, count):
@@ -251,7 +305,19 @@ def ramp_point(part, temp, vdd, vin):
 # ---------------------------------------------------------------------
 # bench
 # ---------------------------------------------------------------------
-def run(args, root):
+class Steps:
+    """CPU seconds of the bench's steps, this process and its ngspice children."""
+
+    def __init__(self):
+        self.done, self.mark = [], offset.cpu_seconds()
+
+    def end(self, what):
+        now = offset.cpu_seconds()
+        self.done.append((what, now - self.mark))
+        self.mark = now
+
+
+def run(args, root, steps):
     corner, temp, vdd, vcm = condition()
     folder = Path(args.folder)
     blocks = Blocks(folder, args.header, args.netlist, root)
@@ -268,6 +334,7 @@ def run(args, root):
     lsb = lsb_mv(by_code)
     print(f"# amplifier: offset {vos:+.4f} mV, gain {gain_db.min():.1f} to {gain_db.max():.1f} dB "
           f"over OUT {gain_vout[0]:.2f} to {gain_vout[-1]:.2f} V; trim LSB {lsb:.4f} mV")
+    steps.end("amplifier DC sweep and trim codes")
 
     # noise terms and capacitances
     noise_folder = folder / "noise"
@@ -281,6 +348,7 @@ def run(args, root):
     print(f"# read loop {terms['c_cell_pf'] * 1e3:.2f} fF at 10 Hz, SUM to OUT "
           + ", ".join(f"{name} {value * 1e15:.3f} fF" for name, value in feedback_parts.items())
           + f" from the netlist, so C = {cell_f * 1e15:.2f} fF; C_SUM {sum_f * 1e15:.1f} fF")
+    steps.end("noise deck")
 
     # read path: cell write, reads and hold, then the ramp
     part = offset.open_part(folder / "path", args.header, args.netlist, root, args.top, False, args.max_points)
@@ -293,6 +361,7 @@ def run(args, root):
           f"pedestal {pedestal:+.4f} mV, read shift {read_shift * 1e3:+.1f} uV a read, "
           f"{held_change * 1e3:+.1f} uV over {(holds[-1] - holds[REREADS - 1]) * 1e6:.1f} us, "
           f"leak {leak * 1e12:+.2f} pA")
+    steps.end("cell write, reads and hold")
 
     parameters = {
         "corner": corner, "source": f"array {sources['tsb_array']}, amplifier {sources['tsb_readamp']}",
@@ -306,9 +375,11 @@ def run(args, root):
 
     # grid and mismatch at the typical corner, for the Monte Carlo trim
     if corner == "tt" and not args.no_grid:
-        grid = [(t, v) for t in GRID_TEMPS for v in GRID_SUPPLIES]
-        log, _ = spice.run_deck(amplifier_deck(blocks, vdd, vcm, grid=grid), folder / "grid", name="grid")
+        grid = grid_points()
+        log, _ = spice.run_deck(grid_deck(blocks, vdd, vcm), folder / "grid", name="grid")
+        check_supplies(log, grid)
         nominal = offsets(log, len(grid))
+        steps.end("grid, DC")
         entries = []
         for index, (t, v) in enumerate(grid):
             if (t, v) == (temp, vdd):
@@ -321,19 +392,22 @@ def run(args, root):
                             "pedestal_mv": point_pedestal, "lsb_mv": lsb_mv(nominal[index])})
             print(f"# grid {t:4d} C, {v} V: amplifier {nominal[index][0]:+.4f} mV, "
                   f"pedestal {point_pedestal:+.4f} mV, LSB {entries[-1]['lsb_mv']:.4f} mV")
+        steps.end(f"grid, {len(grid) - 1} pedestal transients")
         samples = []
         for seed in SEEDS:
             header = folder / "mismatch" / f"header_{seed}.spice"
             header.parent.mkdir(parents=True, exist_ok=True)
             header.write_text(mismatch_header(args.header, seed))
-            log, _ = spice.run_deck(amplifier_deck(blocks, vdd, vcm, header=header, grid=grid),
-                                    folder / "mismatch", name=f"seed_{seed}")
+            log, _ = spice.run_deck(grid_deck(blocks, vdd, vcm, header=header), folder / "mismatch",
+                                    name=f"seed_{seed}")
+            check_supplies(log, grid)
             drawn = offsets(log, len(grid))
             samples.append([{"temp": t, "vdd": v, "vos_mv": drawn[index][0], "lsb_mv": lsb_mv(drawn[index])}
                             for index, (t, v) in enumerate(grid)])
         spread = np.std([sample[4]["vos_mv"] for sample in samples])
         print(f"# mismatch: {len(samples)} seeds of the amplifier and trim DAC, offset sigma {spread:.3f} mV "
               f"at 27 C, 3.3 V")
+        steps.end(f"mismatch, {len(samples)} seeds of DC runs")
         parameters["grid"] = entries
         parameters["mismatch"] = samples
 
@@ -354,6 +428,7 @@ def run(args, root):
     print(f"# transistors: gain error {-slope * 1e-3:.3e}; model: {float(model.gain_error(params, 2.5)):.3e} at 2.5 V")
     print("# model against transistors (read path of cell 0), 17 points, largest difference:")
     print(f"max_error_mv = {worst:.4f}")
+    steps.end(f"ramp, {len(RAMP)} transients")
     return params, part
 
 
@@ -364,17 +439,23 @@ def main():
     parser.add_argument("--no-grid", action="store_true", help="leave out the typical corner's grid and mismatch")
     args = offset.resolved(parser, root)
     start = offset.cpu_seconds()
+    steps = Steps()
     try:
-        params, part = run(args, root)
+        params, part = run(args, root, steps)
         for line in report(params, MODEL_PARTS, MODEL_SEED):
             print(line)
+        steps.end("model, Monte Carlo and SNR")
     except (spice.SpiceError, ValueError, model.ModelError) as problem:
         print(f"model bench failed: {problem}", file=sys.stderr)
         sys.stdout.flush()
         sys.stderr.flush()
         os._exit(1)
     for what, seconds in part.transients:
+        print(f"# cpu {seconds:6.1f} s  transient {what}")
+    for what, seconds in steps.done:
         print(f"# cpu {seconds:6.1f} s  {what}")
+    for retry in part.retries:
+        print(f"# {retry}")
     print(f"# cpu {offset.cpu_seconds() - start:6.1f} s  bench")
     sys.stdout.flush()
     os._exit(0)

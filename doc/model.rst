@@ -185,3 +185,34 @@ With the planted fault ``tests/faults/trim_unit_missing.patch`` applied to a cop
 (``signoff sim ... model --corner tt``) gave a trim LSB of 0.4365 mV against 0.4677 mV, and the model's trimmed worst offset rose
 from 0.532 to 0.593 mV. Part of that rise is the mismatch draw, which moves with the deleted
 device (offset sigma 0.77 against 0.70 mV).
+
+8. Bench cost
+=============
+
+The bench prints a ``# cpu`` line for each of its steps and for each transient of the read path.
+The following table gives the steps of one run at the typical corner on the shared 8-core machine,
+from the run folder's file times before the change and from those lines after it.
+
+=====================================  ===============  ===============
+Step                                   Before, CPU s    After, CPU s
+=====================================  ===============  ===============
+amplifier DC sweep and trim codes      3                2
+noise deck                             28               25
+cell write, three reads and hold       60               49
+grid, DC                               13               4
+grid, 8 pedestal transients            87               61
+mismatch, 20 seeds of DC runs          263              84
+ramp, 17 transients, and the model     139              125
+whole bench                            593              350
+=====================================  ===============  ===============
+
+Every op of the grid and mismatch decks needs dynamic gmin stepping (about 0.4 s), so these decks
+take each temperature and code as one DC sweep over the three supplies, and a point after the
+first starts from the point before. The offsets agree with separate ops within 0.1 uV. A sweep
+over the codes as well stopped in a transient op at one mismatch seed, so only the supply is
+swept. The other corners run neither deck, and their cost is unchanged (205 to 359 CPU-seconds
+in the CI run of commit 95da75c).
+
+The 17 ramp points were also tried as write-read cycles in one transient. The channel sources'
+PWL for 17 writes is longer than ngspice's command line, and ``alter`` failed with "missing }",
+so every point still runs from its own operating point.

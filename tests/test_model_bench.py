@@ -101,3 +101,42 @@ def test_mismatch_header_sections_and_seed(tmp_path):
     assert ".lib /k/cornerRES.lib res_typ_mismatch" in text
     assert ".lib /k/cornerCAP.lib cap_typ\n" in text
     assert "seed=7" in text and "seed=1" not in text
+
+
+# ---------------------------------------------------------------------
+# grid sweep
+# ---------------------------------------------------------------------
+def grid_log(shift=0.0):
+    lines = []
+    for index, (temp, supply) in enumerate(model_bench.grid_points()):
+        for code in model_bench.CODES:
+            lines.append(f"supply_{index}_{code + 15} = {supply + (shift if index == 4 else 0.0)}")
+    return "\n".join(lines) + "\n"
+
+
+def test_grid_points_in_temperature_then_supply_order():
+    grid = model_bench.grid_points()
+    assert len(grid) == 9
+    assert grid[0] == (-40, 3.0) and grid[4] == (27, 3.3) and grid[8] == (125, 3.6)
+    assert grid[1] == (-40, 3.3) and grid[3] == (27, 3.0)
+
+
+def test_grid_supplies_checked():
+    model_bench.check_supplies(grid_log(), model_bench.grid_points())
+    with pytest.raises(spice.SpiceError, match="grid point 4"):
+        model_bench.check_supplies(grid_log(0.3), model_bench.grid_points())
+    with pytest.raises(spice.SpiceError):
+        model_bench.check_supplies(grid_log().replace("supply_8_30", "supply_8_x"), model_bench.grid_points())
+
+
+def test_grid_deck_pins_follow_the_code_source(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt tsb_readamp a\n.ends\n")
+    blocks = model_bench.Blocks(tmp_path, tmp_path / "header.spice", netlist, tmp_path)
+    deck = model_bench.grid_deck(blocks, 3.3, 1.2)
+    assert "BT4    t4    0     v = v(vdd) * (v(code) < -0.5 ? 1 : (v(code) > 0.5 ? 0 : 0))" in deck
+    assert "BT0    t0    0     v = v(vdd) * (v(code) < -0.5 ? 1 : (v(code) > 0.5 ? 1 : 0))" in deck
+    assert deck.count("dc vdd 3 3.75 0.3") == 9
+    assert deck.count("alter vcode dc = -1") == 3
+    assert "let vos_4_15 = vos[1]" in deck and "let vos_8_30 = vos[2]" in deck and "let vos_3_0 = vos[0]" in deck
+
