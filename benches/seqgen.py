@@ -363,7 +363,9 @@ def cosim_deck():
                    "function_cosim.sp", "pattern test, tsb_seq through d_cosim")
     lines += seq.supplies_and_inputs() + [""] + command_sources(seq) + [""] + sequencer(seq.adc_start)
     lines += [""] + trim_sources(0) + [""] + dut()
-    lines += ["", transient(2, stop), "", ".control",
+    # The sequencer's pin edges reach the analog side through bridges, which set no
+    # breakpoint, so a step longer than 2 ns lands across an edge and stops the run.
+    lines += ["", transient(2, stop, 2), "", ".control",
               "save v(adc) v(xdut.sum) v(vcm) v(adcg) v(error) v(busy)",
               "run",
               "", "* ADC value of every read, taken 1 ns before the sequencer's track window closes",

@@ -2,89 +2,121 @@
 Tyresamplebank CPU time of the benches
 =====================================================================
 
-1. Measured runs
-================
+1. Yardstick
+============
 
-Each bench was run at one corner with ``signoff sim`` on this machine (8 cores, one ngspice thread
-a run, other runs in parallel). The time is that of the bench's own processes, from
-``/usr/bin/time``, from the offset bench's own count, or from the run folder's file times where
-noted. Whole-circuit decks use ``method=gear reltol=1e-4 trtol=20 klu``. The array and the read
-amplifier are extracted in ``signoff/tyresamplebank.toml``.
+Machines of the kind that runs CI differ about twofold in speed, so every CPU figure below is
+given beside a yardstick run made on the same machine on the same day: ``signoff sim
+signoff/tyresamplebank.toml settle --corner tt`` on an idle machine, user and system time of the
+whole command from ``/usr/bin/time``. A figure from another machine is read by the ratio of the
+two yardsticks.
 
-The following table lists one run of each bench.
+The following table lists the yardstick runs on record.
 
-=================  ======  ===================  ====================  ==============
-Bench              Corner  CPU of one run, s    Runs in CI            CPU in CI, min
-=================  ======  ===================  ====================  ==============
-function           tt      815                  5                     68
-function_cosim     tt      about 1000           1                     17
-inl                tt      462                  5                     39
-settle             tt      152                  5                     13
-droop              ff      231                  1                     4
-power              tt      118 (file times)     1                     2
-noise              tt      2                    2                     0.1
-loop               tt      2                    5                     0.2
-startup            tt      8                    10 and 10 (fault)     2.7
-offset, a sample   all     86 to 303            100                   224
-model              all     205 to 643           5                     29
-select_timing      fs      about 420            3                     21
-trim_lsb           tt      4                    5 and 5 (fault)       0.7
-gain               tt      1                    5 and 3               0.1
-array_bus          tt      3                    3                     0.2
-seq_bench          tt      2                    1 and 1 (fault)       0.1
-seq_flow           tt      191                  1                     3.2
-=================  ======  ===================  ====================  ==============
+=======  ==========================  ==================  ===================================
+Machine  Yardstick, settle at tt     Ratio to machine A  Where the machine's figures are
+=======  ==========================  ==================  ===================================
+A        152 CPU-s                   1.0                 CI runs of c300d4f and 95da75c
+B        317 CPU-s                   2.1                 design review R27 (clean clone of 5f6492c)
+C        182 CPU-s                   1.2                 section 2, and the CI run of this table
+=======  ==========================  ==================  ===================================
 
-The function figure is the 52-access deck (two cells read 16 times each). The inl deck runs on
-the read path of cell 0 (``benches/readpath0.spice``, written by ``benches/seqgen.py``), which
-took 714 CPU-seconds on the whole macro. The offset figures are the 100 samples of the CI run of
-commit c300d4f, 134 CPU-seconds a sample on average.
+CPU time also rises when the machine is loaded. The function bench at tt took 1338 CPU-s on
+machine C beside six other simulations, which is 1.64 times its 815 CPU-s on machine A, against
+1.2 for the idle yardstick. Figures measured beside other runs are marked as loaded.
 
-The model figures are the five corners of the CI run of commit 95da75c. The typical corner costs
-most (643 CPU-seconds), because it adds the grid of nine temperature and supply points and 20 mismatch
-seeds of DC runs for the Monte Carlo (``doc/model.rst``). function_cosim is the file time of its
-one ``signoff sim`` run on a loaded machine (16.7 minutes of wall time), and it costs about twice
-the function bench's time a simulated microsecond (design note 4.3).
+2. Bench runs
+=============
 
-The two sequencer benches run once whatever the corner. The seq_flow figure is the user and
-system time of one ``signoff sim`` run of the stock flow on 2 cores, 2.2 minutes of wall time.
+Each bench was run at one corner with ``signoff sim`` (one ngspice thread a run). The time is
+that of the bench's own processes. The array and the read amplifier are extracted in
+``signoff/tyresamplebank.toml``. "Before" is commit 5f6492c, "after" is the commit of this table.
 
-2. Budget
-=========
+The following table lists one run of each bench before and after, with the runs in one CI run and
+the CPU they take there. Figures from machine A are scaled by 1.2 where a machine C figure is
+missing, and marked so.
 
-The whole run is the sum of the last column, about 424 CPU-minutes, spread over the cores by
-``signoff run``. The clean-clone CI run of commit 95da75c, with the model, function_cosim and
-sequencer benches, took 78 minutes of wall time on 8 cores and 456 CPU-minutes of user and
-system time. The run of commit c300d4f before them took 60 minutes and 417 CPU-minutes, 224 of
-them in the 100 offset samples (86 to 303 CPU-seconds a sample, 205 transients retried in all).
-That is above the 30 minutes that CI aims at and within
-its 120-minute limit. The CI run of the previous offset bench (search by re-reads at reltol 1e-4,
-about 300 CPU-seconds a sample) took 96 minutes. The budget of about 200 CPU-minutes is not met,
-and a 2-core machine would not finish in 120 minutes.
+=================  ======  ==================  ==================  ============  ==============
+Bench              Corner  Before, CPU-s       After, CPU-s        Runs in CI    CPU in CI, min
+=================  ======  ==================  ==================  ============  ==============
+function           tt      1338 (C, loaded)    1199 (C, loaded)    5             100
+function_cosim     tt      about 1200 (A x1.2) see section 4       1             20
+inl                tt      554 (A x1.2)        see section 4       5             46
+settle             tt      182 (C)             unchanged           5             15
+droop              ff      277 (A x1.2)        see section 4       1             4.6
+power              tt      142 (A x1.2)        unchanged deck      1             2.4
+offset, a sample   tt      158 to 168 (C)      93 to 96 (C)        100           165
+offset, a sample   ss      132 to 135 (C)      78 to 79 (C)
+offset, a sample   ff      111 to 124 (C)      103 to 105 (C)
+model              tt      600 (C)             355 (C)             5             about 25
+select_timing      tt      428 (C)             247 (C)             3             13
+select_timing      sf      about 500           264 (C)
+select_timing      fs      about 500           280 (C, ngspice)
+startup            tt      10 (A x1.2)         unchanged           10 and 10     3.3
+trim_lsb, gain,    tt      under 5 each        unchanged           about 30      1
+loop, noise,
+array_bus
+seq_bench          tt      2                   unchanged           2             0.1
+seq_flow           tt      230 (A x1.2)        unchanged           1             3.8
+=================  ======  ==================  ==================  ============  ==============
 
-The offset bench is more than half of the run. It cuts the select to cell 0's drivers, runs its
-points at reltol 1e-3 and ends them after the strobe, and it is still about twice its planned one
-CPU-minute a sample, mostly in device evaluation of about 470 transistors and in transients that
-fail a time step and are run again. The two drawn blocks' DRC, LVS and extraction take under a
-minute together. The planted faults sit on the start-up row (10 runs of 8 s), the array's LVS,
-the trim LSB row (5 runs of 4 s) and the sequencer's testbench.
+The function figures are the 52-access deck before and after its largest step was set to 20 ns.
+Both runs were made side by side on machine C, and every read agrees within 10 uV. The offset
+figures are two samples a corner before and after the changes of ``doc/offset_runs.rst`` section
+9, with every printed figure unchanged. The model and select_timing figures come from
+``doc/model.rst`` section 8 and ``doc/select_timing.rst``, with every figure within the bench's
+resolution.
 
-3. Attempts on the budget
-=========================
+3. Changes and their effect
+===========================
 
-The following table lists what has been done to the two largest benches, with the run that
-measured it.
+The following table lists what was done to cut the CPU time, with the run that measured it.
 
 ==  ===============================================  ===================================  ==========================
-No  Change                                           CPU after                            Run
+No  Change                                           Effect                               Run
 ==  ===============================================  ===================================  ==========================
 1   offset: select cut to cell 0's drivers           25.0 to 12.9 s a point (schematic)   ``doc/offset_runs.rst`` 2
 2   offset: search by re-reads of one write          168 to 318 s a sample (extracted)    ``doc/offset_runs.rst`` 5, 6
 3   offset: points at reltol 1e-3 ending after the   119 to 231 s a sample (extracted)    ``doc/offset_runs.rst`` 7
     strobe, search by write-read cycles
 4   inl: read path of cell 0                         714 to 462 s at tt (extracted)       ``signoff sim ... inl``
+5   access decks: largest step 20 ns, not the        function 1338 to 1199 s at tt        section 2
+    2 ns that ngspice takes from tstep
+6   offset: no direct Newton before gmin stepping,   about 10% a sample                   ``doc/offset_runs.rst`` 9
+    draw check from an operating point
+7   model: grid and mismatch offsets from DC         600 to 355 s at tt                   ``doc/model.rst`` 8
+    sweeps over the supply
+8   select_timing: reltol 3e-4, 0.1 fF node shunt,   428 to 247 s at tt                   ``doc/select_timing.rst``
+    5 ns largest step
 ==  ===============================================  ===================================  ==========================
 
-The whole run stays about twice the budget, and the row ``ci:cpu_minutes`` of
-``signoff/pending`` keeps it open.
+The following changes were tried and not kept, each because a figure moved or a run failed.
 
+- The access decks at reltol 3e-4 and 5e-4 with a 0.1 fF shunt on every node (``cshunt``) took
+  half the CPU on the first 7.7 us of the function deck at tt, with reads within 25 uV. At 5e-4 the
+  function deck then stopped with "timestep too small" on VCM at ss and ff, function_cosim at tt,
+  and inl at tt (on CLK). At reltol 3e-4 and 1e-3 without the shunt, the first read's end stopped
+  the same way at tt. On the short ff deck at 5e-4 a larger gmin (1e-10) ran through, which was
+  not followed up.
+- The offset bench's points at one temperature in one transient, and its search in one
+  transient, saved little and moved figures by up to 75 uV (``doc/offset_runs.rst`` 9.2).
+- The model bench's ramp in one transient passed a PWL longer than ngspice's command line
+  (``doc/model.rst`` 8).
+
+4. Budget
+=========
+
+Every bench run must stay within 10 CPU-minutes on the machine that measures it, or set its own
+``minutes`` in its configuration at three times its slowest measured run, with the reason. The
+whole of ``.ci/run`` must stay within 250 CPU-minutes and 45 minutes of wall time on 8 cores.
+
+The function bench takes about 1200 to 1340 CPU-s a corner on machine C, above the 600 s a run.
+Its configuration sets ``minutes = 67``, three times its slowest run, and function_cosim sets its
+own from its run recorded below. The other benches are within 600 s a run on machine C.
+
+The sum of the last column of section 2 is about 400 CPU-minutes on machine C, against 250, so
+``ci:cpu_minutes`` stays in ``signoff/pending``. The offset bench (165) and the function bench
+(100) are two thirds of it, and both are bound by the transient points at the access edges (about
+800 accepted points an access at reltol 1e-4 on the whole circuit, and 170 at 1e-3 on the read
+path). The next cut must come from a looser reltol that runs through at every corner, which
+needs the cause of the time-step failures on VCM found first.

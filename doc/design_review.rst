@@ -7,7 +7,8 @@ Tyresamplebank design review
 
 The plan was reviewed before any circuit was drawn, by reading cases through it by hand from the
 kit's model files. A second reading of the plan added two cases (S1, S2). The first whole-circuit
-cut was then read and run again (R12 to R19), and each of those findings names the run that
+cut was then read and run again (R12 to R19), the drawn core was read and run again
+(R20, R26, R27), and each of those findings names the run that
 covers it. Each finding below has
 its failing case, its severity, the fix that is now in the circuit or the benches, and the test or
 run that covers it. A covering bench that has not met its figure yet is listed in
@@ -196,3 +197,22 @@ The following table holds every finding with its fix and its covering test.
        in both layouts, and the read shift at VCM (82 uV) must be halved (design note 3.11).
      - ``model`` (model_agreement) and ``function`` in ``signoff/tyresamplebank.toml``, whose
        rows stay open in ``signoff/pending``.
+   * - R26
+     - ``make`` on a fresh clone stopped with "there is no file build/gds/tsb_array.gds", because
+       only ``make check`` drew the layout. ``make bench``, ``make offset`` and ``make crossings``
+       failed the same way.
+     - major
+     - Every target that simulates depends on the Python packages, the drawn blocks and the
+       sequencer built for d_cosim.
+     - ``tests/test_make.py`` runs ``make -n`` of each simulating target in a copy of the tracked
+       files alone and finds both layout scripts in its plan before the simulation.
+   * - R27
+     - On a machine about twice as slow (settle at tt 317 CPU-s against 152), the function bench
+       at tt and ss and function_cosim at tt gave no value after signoff's 30 minutes, and the
+       whole check took 139 minutes.
+     - serious
+     - A yardstick run beside every CPU figure, the access decks' largest step set to 20 ns, the
+       offset, model and select_timing benches cut by 10 to 42%, and ``minutes`` set on the
+       function benches at three times their slowest run. The whole run is still above its
+       250 CPU-minute budget and stays open in ``signoff/pending``.
+     - ``doc/cpu_time.rst`` and the CI run recorded there.

@@ -48,10 +48,10 @@ which leaves the amplifier 200 ns of reset at the new code.
 2. Each of the other eight points of -40, 125 and 27 C by 3.0, 3.6 and 3.3 V is one transient from
    its own operating point, a write and a read at the code found. The point at 27 C and 3.3 V is
    the search's own read at that code.
-3. The last simulation reads code 0 at 27 C and 3.3 V again, with the rshunt and reltol of the
-   search's first read. It must equal that read within 20 uV, else the run fails, which shows
-   that the draw held through every change of temperature and supply. When it does not converge
-   again it runs through the retries below, and the two reads then differ by up to about 10 uV.
+3. The last simulation is the operating point at code 0, 27 C and 3.3 V again, with the
+   amplifier in reset. OUT against VCM there must equal the same value in the search's first
+   operating point within 20 uV, else the run fails, which shows that the draw held through every
+   change of temperature and supply (section 9).
 
 A point's transient ends 2 ns after its last strobe, since the closing sequence after it does not
 touch the figure. A run also fails when the ADC cap is more than 5 mV from VOUT at the strobe, or

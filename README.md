@@ -36,7 +36,9 @@ every configuration) of commit 95da75c. The array and the read amplifier are sim
 extracted layouts, and every other block from its schematic. The model rows compare the error
 model (`model/`, parameters from block runs at each corner) with those transistors, and the
 sequencer rows come from its RTL in Icarus and its routed layout. The rows not met are listed in
-`signoff/pending`.
+`signoff/pending`. Since that run, the access decks, the offset, model and select_timing benches
+were made cheaper, and their single-corner runs before and after agree within each bench's
+resolution (`doc/cpu_time.rst`). The whole check has not been run again on those changes.
 
 The following table holds the rows of the specification and of the project's own checks.
 
@@ -126,7 +128,7 @@ and OpenROAD-flow-scripts under `$FLOW_HOME`.
 
 | Command | What it does |
 |---|---|
-| `make` | whole-circuit function bench at the typical corner |
+| `make` | whole-circuit function bench at the typical corner, about 20 CPU-minutes |
 | `make check` | unit tests, `signoff run` on every configuration in `signoff/`, then the open items |
 | `make bench BENCH=loop CORNER=ss` | one bench at one corner |
 | `make layout` | draws the array and the read amplifier into `build/gds/` with KLayout and the kit's PCells |
@@ -140,6 +142,10 @@ and OpenROAD-flow-scripts under `$FLOW_HOME`.
 | `make seq` | the sequencer's testbench in Icarus |
 | `make flow` | the sequencer through the stock OpenROAD flow, timed at the slow and fast corners |
 | `make cosim` | builds the sequencer for ngspice's d_cosim and runs its smoke deck |
+
+Every target that simulates first builds what the benches need (the Python packages, the drawn
+blocks and the sequencer for d_cosim), so each works on a fresh clone. The CPU time of each bench,
+beside a yardstick run on the same machine, is in `doc/cpu_time.rst`.
 
 The test command is `make check`. Open items, with their best figures, are in `signoff/pending`.
 
