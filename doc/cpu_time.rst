@@ -40,11 +40,11 @@ missing, and marked so.
 Bench              Corner  Before, CPU-s       After, CPU-s        Runs in CI    CPU in CI, min
 =================  ======  ==================  ==================  ============  ==============
 function           tt      1338 (C, loaded)    1199 (C, loaded)    5             100
-function_cosim     tt      about 1200 (A x1.2) see section 4       1             20
-inl                tt      554 (A x1.2)        see section 4       5             46
+function_cosim     tt      about 1200 (A x1.2) 1260 (C, loaded)    1             21
+inl                ss      554 (A x1.2, tt)    464 (C, loaded)     5             39
 settle             tt      182 (C)             unchanged           5             15
-droop              ff      277 (A x1.2)        see section 4       1             4.6
-power              tt      142 (A x1.2)        unchanged deck      1             2.4
+droop              ff      277 (A x1.2)        181 (C, loaded)     1             3
+power              tt      142 (A x1.2)        not run after       1             2.4
 offset, a sample   tt      158 to 168 (C)      93 to 96 (C)        100           165
 offset, a sample   ss      132 to 135 (C)      78 to 79 (C)
 offset, a sample   ff      111 to 124 (C)      103 to 105 (C)
@@ -61,7 +61,12 @@ seq_flow           tt      230 (A x1.2)        unchanged           1            
 =================  ======  ==================  ==================  ============  ==============
 
 The function figures are the 52-access deck before and after its largest step was set to 20 ns.
-Both runs were made side by side on machine C, and every read agrees within 10 uV. The offset
+Both runs were made side by side on machine C, and every read agrees within 10 uV. After the
+change the deck ran at ss, ff, sf and fs in 1293, 1179, 1164 and 1402 CPU-s (loaded), each with
+the 2 errors of ``signoff/pending`` and the 2.5 V cell falling 21.7 to 22.1 mV over 16 reads, as
+before. inl at ss gave 0.0353 mV and droop at ff 1.442 mV (1.45 mV in the CI run of 95da75c).
+function_cosim keeps its 2 ns largest step, because a longer step lands across a sequencer edge,
+which sets no breakpoint, and stopped the run with "timestep too small" at 3.02 us. The offset
 figures are two samples a corner before and after the changes of ``doc/offset_runs.rst`` section
 9, with every printed figure unchanged. The model and select_timing figures come from
 ``doc/model.rst`` section 8 and ``doc/select_timing.rst``, with every figure within the bench's
@@ -110,11 +115,11 @@ Every bench run must stay within 10 CPU-minutes on the machine that measures it,
 ``minutes`` in its configuration at three times its slowest measured run, with the reason. The
 whole of ``.ci/run`` must stay within 250 CPU-minutes and 45 minutes of wall time on 8 cores.
 
-The function bench takes about 1200 to 1340 CPU-s a corner on machine C, above the 600 s a run.
-Its configuration sets ``minutes = 67``, three times its slowest run, and function_cosim sets its
-own from its run recorded below. The other benches are within 600 s a run on machine C.
+The function bench takes 1160 to 1400 CPU-s a corner on machine C, above the 600 s a run, so its
+configuration sets ``minutes = 70``, three times its slowest run. function_cosim took 1260 CPU-s
+and sets ``minutes = 63``. The other benches are within 600 s a run on machine C.
 
-The sum of the last column of section 2 is about 400 CPU-minutes on machine C, against 250, so
+The sum of the last column of section 2 is about 390 CPU-minutes on machine C, against 250, so
 ``ci:cpu_minutes`` stays in ``signoff/pending``. The offset bench (165) and the function bench
 (100) are two thirds of it, and both are bound by the transient points at the access edges (about
 800 accepted points an access at reltol 1e-4 on the whole circuit, and 170 at 1e-3 on the read
