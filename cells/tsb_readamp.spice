@@ -39,5 +39,13 @@ XRZ    TB    CZ   VSS   rsil w=1u l=120u                      ; 0.85 kOhm, about
 XCC    CZ    OUT  cap_cmim w=68u l=68u                        ; 6.9 pF, sets the read noise
 
 * reset switch
-XZR    OUT   ZR   SUM   VSS  sg13_hv_nmos w=1u   l=0.45u
+* A T-switch, so that in a read only ZM, clamped to VCM, lies between OUT
+* and SUM. Each half passes about half its channel charge to ZM, which
+* shares it back through both, so SUM takes the charge of one whole XZRS
+* whatever the size of XZRO. XZRS is sized for the charge that WT cancels.
+XZRS   ZM    ZR   SUM   VSS  sg13_hv_nmos w=0.5u l=0.45u      ; charge on SUM and its supply slope
+XZRO   OUT   ZR   ZM    VSS  sg13_hv_nmos w=2u   l=0.45u      ; series resistance of the reset loop
+XZM    ZM    ZRN  VCM   VSS  sg13_hv_nmos w=1u   l=0.45u      ; holds ZM at VCM in a read
+XZIN   ZRN   ZR   VSS   VSS  sg13_hv_nmos w=1u   l=0.45u      ; ZR complement
+XZIP   ZRN   ZR   VDD   VDD  sg13_hv_pmos w=1u   l=0.45u      ; weak pMOS, trips low after the halves open
 .ends tsb_readamp

@@ -29,7 +29,11 @@ MOS = {
     "XLDB":  ("nmosHV",  48.0,  6.0,   2, 2),
     "XDRV":  ("nmosHV", 128.0,  2.0,  16, 1),
     "XSRC":  ("pmosHV", 160.0,  2.0,  16, 1),
-    "XZR":   ("nmosHV",   1.0,  0.45,  1, 1),
+    "XZRS":  ("nmosHV",   0.5,  0.45,  1, 1),
+    "XZRO":  ("nmosHV",   2.0,  0.45,  1, 1),
+    "XZM":   ("nmosHV",   1.0,  0.45,  1, 1),
+    "XZIN":  ("nmosHV",   1.0,  0.45,  1, 1),
+    "XZIP":  ("pmosHV",   1.0,  0.45,  1, 1),
 }
 
 # resistors: PCell, w, l, straight segments in series
@@ -354,13 +358,23 @@ rect(pair.cell, "Metal2", -2.5, tail_y - BUS / 2, 0, tail_y + BUS / 2)
 put(pair.cell, kit("via_stack", b_layer="Metal1", t_layer="Metal2", vn_columns=1, vn_rows=2), -2.0, tail_y)
 
 # ---------------------------------------------------------------------
-# Second stage, local bias and reset switch
+# Second stage, local bias
 # ---------------------------------------------------------------------
 stage = row("stage", [
     unit("XDRV", "TB", "VSS", "OUT", ["VSS", "OUT"]),
     unit("XLN", "LN", "VSS", "LN", ["VSS", "LN"]),
     unit("XLM", "LNF", "VSS", "VBPL", ["VSS", "VBPL"])], base=vss_y)
-switch = row("switch", [unit("XZR", "ZR", "SUM", "OUT", ["SUM", "OUT"])])
+
+# ---------------------------------------------------------------------
+# Reset switch, a T with its middle clamped to VCM
+# ---------------------------------------------------------------------
+# The two halves face each other with their ZM strips, so the SUM and
+# OUT strips are shielded from each other and the buses never overlap.
+order = ["SUM", "ZM", "OUT"]
+tswitch = row("tswitch", [unit("XZRS", "ZR", "SUM", "ZM", order), unit("XZRO", "ZR", "ZM", "OUT", order)])
+clamp = row("clamp", [unit("XZM", "ZRN", "VCM", "ZM", ["VCM", "ZM"])])
+inverter_n = row("inverter_n", [unit("XZIN", "ZR", "VSS", "ZRN", ["VSS", "ZRN"])])
+inverter_p = row("inverter_p", [unit("XZIP", "ZR", "VDD", "ZRN", ["VDD", "ZRN"])], pmos=True)
 
 # ---------------------------------------------------------------------
 # pMOS sources and bypass devices
@@ -399,7 +413,20 @@ RIGHT = 2.0 + max(part.width for part in bypass.values()) + 2.0
 p_loads = loads.place(LOADS_X, 0)
 p_pair = pair.place(PAIR_X, PAIR_Y, mirror=True)
 p_stage = stage.place(STAGE_X, 0)
-p_switch = switch.place(2.0, PAIR_Y - gate_y["SUM"] - finger("XZR") - BUS_GAP)
+
+# The switch sits right of the pair on the SUM bus's own track, away
+# from every OUT wire but the one at its far side.
+TSW_X = PAIR_X + pair.width + 7.0
+CLAMP_Y = PAIR_Y - 6.7
+INVERTER_X = TSW_X + 8.0
+p_tswitch = tswitch.place(TSW_X, PAIR_Y - gate_y["SUM"] - finger("XZRO") - BUS_GAP)
+p_clamp = clamp.place(TSW_X, CLAMP_Y)
+p_inverter_n = inverter_n.place(TSW_X + 3.0, CLAMP_Y)
+p_inverter_p = inverter_p.place(INVERTER_X, CLAMP_Y)
+
+# clamp and inverter nMOS under one ThickGateOx (TGO.e)
+rect(top, "ThickGateOx", TSW_X - 0.8, CLAMP_Y - 1.3, TSW_X + 3.0 + inverter_n.width + 0.8, CLAMP_Y + 1.8)
+
 p_sources = sources.place(3.0, SOURCES_Y, mirror=True)
 p_tb, p_lb = (part.place(2.0, y) for part, y in zip(bypass.values(), BYPASS_Y))
 
@@ -444,11 +471,7 @@ tap(top, "ptap1", STAGE_X - 1.0, STRAP_Y - TAP / 2, STAGE_X + stage.width + 1.0,
 for x in (STAGE_X + 1.0, STAGE_X + stage.width - 1.0):
     via(top, x, STRAP_Y, "Metal1", "Metal2", 2, 1, "VSS")
 
-# The switch is over 20 um from the rings (LU.b), so it gets its own tie.
-switch_tap = ("Metal1", "VSS", tap(top, "ptap1", 4.3, PAIR_Y - 1.5, 5.3, PAIR_Y + 1.5))
-SWITCH_TIE = 4.8
-rect(top, "Metal2", SWITCH_TIE - 0.3, STRAP_Y - 0.3, ring_bottom.left + 0.5, STRAP_Y + 0.3, "VSS")
-link(switch_tap, ("Metal2", "VSS", db.DBox(SWITCH_TIE - 0.3, STRAP_Y - 0.3, SWITCH_TIE + 0.3, STRAP_Y + 0.3)), SWITCH_TIE)
+rect(top, "Metal2", ring_bottom.left, STRAP_Y - 0.3, ring_bottom.left + 0.5, STRAP_Y + 0.3, "VSS")
 label("VSS", "Metal2", ring_bottom.left + 0.5, STRAP_Y)
 
 strap = ("Metal2", "VSS", db.DBox(STRAP_END - 0.3, STRAP_Y - 0.3, STRAP_END + 0.3, STRAP_Y + 0.3))
@@ -466,15 +489,9 @@ tail_bus, tail_drain = p_pair.pin("TAIL", "Metal2"), p_sources.pin("TAIL", "Meta
 link(tail_bus, tail_drain, (max(tail_bus[2].left, tail_drain[2].left) + min(tail_bus[2].right, tail_drain[2].right)) / 2)
 
 sum_bus = p_pair.pin("SUM", "Metal2")[2]
-switch_sum = p_switch.pin("SUM", "Metal2")[2]
-rect(top, "Metal2", switch_sum.left, sum_bus.bottom, sum_bus.left + 0.5, sum_bus.top, "SUM")
-label("SUM", "Metal2", switch_sum.left + 0.2, sum_bus.center().y)
 vcm_bus = p_pair.pin("VCM", "Metal2")[2]
 rect(top, "Metal2", vcm_bus.right - 0.5, vcm_bus.bottom, vcm_bus.right + 4.0, vcm_bus.top, "VCM")
 label("VCM", "Metal2", vcm_bus.right + 3.5, vcm_bus.center().y)
-zr_bar = p_switch.pin("ZR", "Metal1")[2]
-rect(top, "Metal1", 0, zr_bar.bottom, zr_bar.left + 0.2, zr_bar.top, "ZR")
-label("ZR", "Metal1", 0.2, zr_bar.center().y)
 for net in ("TA", "TB"):
     bus = p_loads.pin(net, "Metal2")[2]
     label(net, "Metal2", bus.left + 0.2, bus.center().y)
@@ -496,11 +513,80 @@ trunk("CZ", CC_Y + 5.0, (rz_pins[1], rz_pins[1][2].center().x), (cz_pin, CC_X - 
 cc_top = CC_Y + CAP["XCC"][1]
 out_tab = ("Metal5", "OUT", rect(top, "Metal5", CC_X - 4.5, cc_top - 4.0, CC_X + 1.0, cc_top))
 drain_out = p_stage.pin("OUT", "Metal2")
-source_out = p_sources.pin("OUT", "Metal2")
-switch_out = p_switch.pin("OUT", "Metal2")
-trunk("OUT", OUT_Y, (switch_out, switch_out[2].center().x), (source_out, source_out[2].center().x),
-      (drain_out, drain_out[2].center().x), (out_tab, CC_X - 2.5))
+
+# OUT comes down right of the reset switch, clear of the pair
+OUT_X = TSW_X + 19.0
+trunk("OUT", OUT_Y, (drain_out, OUT_X), (out_tab, CC_X - 2.5))
 label("OUT", "Metal4", CC_X - 2.5, OUT_Y)
+
+# ---------------------------------------------------------------------
+# Reset switch wiring
+# ---------------------------------------------------------------------
+switch_sum = p_tswitch.pin("SUM", "Metal2")[2]
+rect(top, "Metal2", sum_bus.right - 0.5, sum_bus.bottom, switch_sum.right, sum_bus.top, "SUM")
+label("SUM", "Metal2", switch_sum.left - 2.0, sum_bus.center().y)
+
+switch_out = p_tswitch.pin("OUT", "Metal2")[2]
+out_stub = ("Metal2", "OUT", rect(top, "Metal2", switch_out.left, switch_out.bottom, OUT_X + 0.3, switch_out.top, "OUT"))
+land(out_stub, OUT_X)
+
+# XSRC's drains join past the pair's end and drop onto the switch's far
+# side, so no OUT wire crosses the pair.
+source_out = p_sources.pin("OUT", "Metal2")[2]
+SOURCE_DROP = switch_out.right + 0.9
+source_end = ("Metal2", "OUT", rect(top, "Metal2", source_out.right - 0.5, source_out.bottom, SOURCE_DROP + 0.2,
+                                    source_out.top, "OUT"))
+link(source_end, out_stub, SOURCE_DROP)
+
+zm_top, zm_clamp = p_tswitch.pin("ZM", "Metal2"), p_clamp.pin("ZM", "Metal2")
+link(zm_clamp, zm_top, zm_clamp[2].center().x)
+
+# VCM to the clamp, and a VCM line over the SUM wire
+# Past the VCM bus's end, XSRC's drain bus looks down onto the SUM wire
+# to the switch (27 aF), so a VCM line runs between them.
+vcm_clamp = p_clamp.pin("VCM", "Metal2")[2]
+VCM_DROP = vcm_bus.right + 3.6
+SHIELD_Y = PAIR_Y - well_bottom + 0.5
+rect(top, "Metal2", vcm_bus.right - 0.5, SHIELD_Y - 0.2, switch_out.right + 0.2, SHIELD_Y + 0.2, "VCM")
+rect(top, "Metal2", VCM_DROP - 0.2, vcm_clamp.bottom, vcm_clamp.right, vcm_clamp.top, "VCM")
+riser("VCM", VCM_DROP, SHIELD_Y, vcm_clamp.center().y)
+for y in (SHIELD_Y, vcm_bus.center().y, vcm_clamp.center().y):
+    via(top, VCM_DROP, y, "Metal2", "Metal3", net="VCM")
+
+# ZR in Metal1 between the clamp and the inverter
+switch_gate = p_tswitch.pin("ZR", "Metal1")[2]
+inverter_gate = p_inverter_n.pin("ZR", "Metal1")[2]
+pmos_gate = p_inverter_p.pin("ZR", "Metal1")[2]
+ZR_X = TSW_X + 2.18
+rect(top, "Metal1", ZR_X - 0.18, inverter_gate.bottom, ZR_X + 0.18, switch_gate.top, "ZR")
+rect(top, "Metal1", ZR_X - 0.18, inverter_gate.bottom, pmos_gate.left + 0.2, inverter_gate.top, "ZR")
+label("ZR", "Metal1", ZR_X, switch_gate.center().y)
+
+# ZRN runs under the clamp row in Metal1
+clamp_gate = p_clamp.pin("ZRN", "Metal1")[2]
+ZRN_Y = CLAMP_Y - 2.2
+rect(top, "Metal1", clamp_gate.left + 0.1, ZRN_Y - 0.2, clamp_gate.left + 0.46, clamp_gate.top, "ZRN")
+zrn_line = ("Metal1", "ZRN", rect(top, "Metal1", clamp_gate.left + 0.1, ZRN_Y - 0.2, INVERTER_X + 1.2, ZRN_Y + 0.2, "ZRN"))
+for pin in (p_inverter_n.pin("ZRN", "Metal2"), p_inverter_p.pin("ZRN", "Metal2")):
+    link(pin, zrn_line, pin[2].center().x)
+
+# The switch devices are over 20 um from the substrate rings (LU.b), so
+# they get a tie of their own on the second stage's VSS bus.
+switch_tap = ("Metal1", "VSS", tap(top, "ptap1", TSW_X, ZRN_Y - 1.6, TSW_X + 5.0, ZRN_Y - 0.6))
+inverter_vss = p_inverter_n.pin("VSS", "Metal2")
+stage_vss = p_stage.pin("VSS", "Metal2")
+vss_x = inverter_vss[2].center().x
+link(stage_vss, inverter_vss, vss_x)
+land(switch_tap, vss_x)
+
+# inverter pMOS in a well of its own, tied to the source row's VDD bus
+well_x0, well_x1 = INVERTER_X - 1.2, INVERTER_X + 2.6
+rect(top, "NWell", well_x0, CLAMP_Y - 1.8, well_x1, CLAMP_Y + 6.4)
+well_tap = ("Metal1", "VDD", tap(top, "ntap1", well_x0 + 0.5, CLAMP_Y + 4.9, well_x1 - 0.5, CLAMP_Y + 5.9))
+pmos_vdd = p_inverter_p.pin("VDD", "Metal2")
+vdd_x = pmos_vdd[2].center().x
+link(pmos_vdd, p_sources.pin("VDD", "Metal2"), vdd_x)
+land(well_tap, vdd_x)
 
 # ---------------------------------------------------------------------
 # Bias
