@@ -7,7 +7,7 @@
 A read charges every capacitance from OUT to SUM (and to the read cell's
 top plate) to VOUT - VCM, and that charge stays behind when RT opens, so
 the cell loses e = C_FB / C of its distance from VCM each read. This
-bench drives OUT with 1 V AC at 1 MHz and holds SUM at VCM through a
+bench drives OUT with 1 V AC at 100 kHz and holds SUM at VCM through a
 source whose current it measures; C_FB is the quadrature current over
 omega, less the read cell's own T-to-B current.
 
@@ -17,7 +17,7 @@ array    cell 0 selected (RT0, RB0 and RBN0 on), every other switch off.
          MIM device, measured on a reference cap_cmim of the same size in
          the same run, plus the netlist's capacitors from T to B. V_T - V_B
          and C_TB are exact to the solver's precision, so the subtraction
-         holds well under 1 aF (a 2 pF cell carries 12.6 uA, 1 aF 6.3 pA).
+         holds well under 1 aF (a 2 pF cell carries 1.26 uA, 1 aF 0.63 pA).
 readamp  ZR off, and the first stage's outputs TA and TB held at their
          operating point by sources, so only the wiring and ZR that the
          closed loop sees from OUT to SUM are counted, not the open-loop
@@ -35,7 +35,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from tsb import spice  # noqa: E402
 
-FREQ = 1e6                 # Hz, a read's edges, well above the floating plates' leakage corners
+# At 1 MHz the drop across RT0 lifts T by about 2 mV in phase with OUT, and T's
+# 6 fF to VSS then reads as 10 aF of C_FB. That error falls with f squared, and
+# 100 kHz still keeps the floating plates' coupling above their leakage at 125 C.
+FREQ = 1e5                 # Hz
 OMEGA = 2 * math.pi * FREQ
 CELL_SIDE = "36.5u"        # cells/tsb_cell.spice
 LINE_LEVEL = 1.5           # V on the channel lines, mid-scale

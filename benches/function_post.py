@@ -6,7 +6,9 @@
 
 Each line is `label kind written_v read_v`, kind `pattern` (a cell read
 once against the value written) or `repeat` (a cell read again and
-again, told apart by its written value). Prints the figure `errors` and its parts.
+again, told apart by its written value). Prints the figure `errors` and its parts,
+and from the repeated cells the read loss e (ppm of V - VCM a read) and the
+shift s0 of a cell at VCM (uV a read), from step(V) = s0 - e (V - VCM).
 """
 
 import os
@@ -73,6 +75,39 @@ def count_errors(reads, repeats=True):
     return {"errors": errors, **result}
 
 
+def read_steps(reads):
+    """{written V: mean change a read} of each repeated cell, from a straight-line fit."""
+    cells = {}
+    for _, kind, written_v, read_v in reads:
+        if kind == "repeat":
+            cells.setdefault(written_v, []).append(read_v)
+    steps = {}
+    for written_v, values in cells.items():
+        count = len(values)
+        if count < 2:
+            raise ValueError(f"cell written at {written_v:g} V has {count} read")
+        middle = (count - 1) / 2
+        steps[written_v] = (sum((k - middle) * value for k, value in enumerate(values))
+                            / sum((k - middle) ** 2 for k in range(count)))
+    return steps
+
+
+def read_loss(steps, vcm):
+    """(e, s0) from step(V) = s0 - e (V - VCM), least squares over the repeated cells.
+
+    e is the fraction of its distance from VCM that a cell loses a read, s0
+    the shift a read of a cell at VCM, in V.
+    """
+    if len(steps) < 2:
+        raise ValueError("the read loss needs repeated cells at two written values")
+    xs = [written_v - vcm for written_v in steps]
+    ys = list(steps.values())
+    mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+    return -slope, mean_y - slope * mean_x
+
+
 def cell_report(reads):
     """Each cell's read error and its pedestal about the cells' mean, and each repeated
     cell's mean step a read, signed, in mV."""
@@ -96,6 +131,14 @@ def cell_report(reads):
 def main(argv):
     repeats = "--pattern-only" not in argv
     argv = [word for word in argv if word != "--pattern-only"]
+    vcm_text = os.environ.get("SIGNOFF_VCM")
+    if "--vcm" in argv:
+        index = argv.index("--vcm")
+        vcm_text = argv[index + 1] if index + 1 < len(argv) else None
+        del argv[index:index + 2]
+    if repeats and vcm_text is None:
+        print("function_post: --vcm or SIGNOFF_VCM is needed for the read loss", file=sys.stderr)
+        return 1
     folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
     path = folder / "function_reads.txt"
     if not path.is_file():
@@ -104,6 +147,10 @@ def main(argv):
     try:
         reads = parse(path.read_text())
         result = count_errors(reads, repeats)
+        if repeats:
+            loss, shift = read_loss(read_steps(reads), float(vcm_text))
+            result["read_loss_ppm"] = loss * 1e6
+            result["read_shift0_uv"] = shift * 1e6
     except ValueError as error:
         print(f"function_post: {path}: {error}", file=sys.stderr)
         return 1

@@ -107,9 +107,57 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_file_prints_errors(tmp_path, capsys):
-    (tmp_path / "function_reads.txt").write_text(reads_text([(0.5, 0.52)], [1.5, 1.5]))
-    assert function_post.main([str(tmp_path)]) == 0
-    assert "errors = 1" in capsys.readouterr().out
+    (tmp_path / "function_reads.txt").write_text(reads_text([(0.5, 0.52)], [1.5, 1.5], [0.5, 0.5]))
+    assert function_post.main(["--vcm", "1.2", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "errors = 1" in out
+    assert "read_loss_ppm = " in out
+
+
+# ---------------------------------------------------------------------
+# read loss e and shift s0
+# ---------------------------------------------------------------------
+def drifting(written, loss, shift, vcm=1.2, count=16):
+    step = shift - loss * (written - vcm)
+    return [written + k * step for k in range(count)]
+
+
+@pytest.mark.parametrize("order", [(0.5, 2.5), (2.5, 0.5)])
+def test_read_loss_known_answer_in_both_orders(order):
+    lines = []
+    for written in order:
+        lines += [f"c{written} repeat {written} {value:.9f}" for value in drifting(written, 1e-3, 80e-6)]
+    loss, shift = function_post.read_loss(function_post.read_steps(function_post.parse("\n".join(lines))), 1.2)
+    assert loss == pytest.approx(1e-3, abs=1e-6)
+    assert shift == pytest.approx(80e-6, abs=0.5e-6)
+
+
+def test_read_loss_signs_of_a_gain_and_a_negative_shift():
+    # cells moving away from VCM: a gain, e below zero
+    loss, shift = function_post.read_loss({0.5: -20e-6 - 50e-6 * 0.7, 2.5: -20e-6 + 50e-6 * 1.3}, 1.2)
+    assert loss == pytest.approx(-50e-6, abs=1e-9)
+    assert shift == pytest.approx(-20e-6, abs=1e-9)
+
+
+def test_read_loss_needs_two_written_values():
+    with pytest.raises(ValueError, match="two written values"):
+        function_post.read_loss({0.5: 1e-4}, 1.2)
+
+
+def test_read_loss_needs_vcm(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VCM", raising=False)
+    (tmp_path / "function_reads.txt").write_text(reads_text([(0.5, 0.5)], [1.5, 1.5], [0.5, 0.5]))
+    assert function_post.main([str(tmp_path)]) == 1
+
+
+def test_printed_loss_and_shift(tmp_path, capsys):
+    lines = [f"c{w} repeat {w} {value:.9f}" for w in (0.5, 2.5) for value in drifting(w, 1.1e-3, 78e-6)]
+    lines.append("p0 pattern 1.0 1.0")
+    (tmp_path / "function_reads.txt").write_text("\n".join(lines) + "\n")
+    assert function_post.main(["--vcm", "1.2", str(tmp_path)]) == 0
+    values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(values["read_loss_ppm"]) == pytest.approx(1100, abs=1)
+    assert float(values["read_shift0_uv"]) == pytest.approx(78, abs=0.5)
 
 
 def test_pattern_only_run_counts_pattern_reads():
@@ -130,4 +178,4 @@ def test_pattern_only_flag(tmp_path, capsys):
     (tmp_path / "function_reads.txt").write_text(reads_text([(0.5, 0.501), (2.5, 2.4995)], []))
     assert function_post.main(["--pattern-only", str(tmp_path)]) == 0
     assert "errors = 0" in capsys.readouterr().out
-    assert function_post.main([str(tmp_path)]) == 1
+    assert function_post.main(["--vcm", "1.2", str(tmp_path)]) == 1
