@@ -2,7 +2,7 @@
 # =====================================================================
 # seqgen.py   pin sequences and deck writer for whole-circuit benches
 # =====================================================================
-"""Writes the whole-circuit benches (function, inl, settle, power, droop).
+"""Writes the whole-circuit benches (function, inl, settle, power, droop, supply_step).
 
 Run `python3 benches/seqgen.py` from the project root after changing the
 timing or the patterns; the decks it writes say that they are generated.
@@ -486,11 +486,21 @@ def power_deck():
 HOLD_NS = 100000
 
 
+# Each read takes e (V - VCM) + s0 from its cell, so the hold is read net of
+# one read: cells 0 and 1 are read twice back to back for the read's own step,
+# cells 2 and 3, written with them, once before and once after the hold. The
+# reads are ordered so that each pair's ADC cap starts from the same levels.
+DROOP_READS = (("low_read1", 0), ("low_read2", 0), ("high_read1", 1), ("high_read2", 1),
+               ("low_before", 2), ("high_before", 3))
+DROOP_AFTER = (("high_after", 3), ("low_turn", 0), ("low_after", 2))
+
+
 def droop_deck():
-    seq = Sequence(vin_start=(0.5, 2.5, 0.5, 2.5), adc_start=1.5)
+    seq = Sequence(vin_start=(0.5, 2.5, 0.5, 2.5), adc_start=2.5)
     seq.write(0, [0.5, 2.5, 0.5, 2.5])
-    seq.read(0, 0, label="low_before")
-    seq.read(0, 1, label="high_before")
+    for label, channel in DROOP_READS:
+        seq.read(0, channel, label=label)
+
     # opposite line levels while the row holds
     hold_start = seq.t
     for channel, value in enumerate([2.5, 0.5, 2.5, 0.5]):
@@ -498,28 +508,94 @@ def droop_deck():
     seq.t = hold_start + HOLD_NS
     for channel, value in enumerate([0.5, 2.5, 0.5, 2.5]):
         seq._set_vin(channel, seq.t - 200, value)
-    seq.read(0, 0, label="low_after")
-    seq.read(0, 1, label="high_after")
+    for label, channel in DROOP_AFTER:
+        seq.read(0, channel, label=label)
     stop = seq.end()
 
     lines = header("tyresamplebank droop: 100 us hold against the opposite line levels",
-                   "droop.sp", "hold droop at 125 C")
+                   "droop.sp", "hold droop at 125 C, net of a read")
     lines += seq.sources() + [""] + trim_sources(0) + [""] + dut() + [""] + seq.adc()
     lines += ["", transient(5, stop), "", ".control",
               "save v(adc)",
               "run"]
     for row, channel, rise, fall, strobe, label in seq.reads:
         lines.append(f"meas tran {label} find v(adc) at={strobe:g}n")
-    lines += ["let low_mv = abs(low_after - low_before) * 1000",
-              "let high_mv = abs(high_after - high_before) * 1000",
+    lines += ["let read_low_mv = (low_read2 - low_read1) * 1000",
+              "let read_high_mv = (high_read2 - high_read1) * 1000",
+              "let low_mv = abs(low_after - low_before - (low_read2 - low_read1)) * 1000",
+              "let high_mv = abs(high_after - high_before - (high_read2 - high_read1)) * 1000",
               "let droop_mv = low_mv",
               "if high_mv > droop_mv",
               "  let droop_mv = high_mv",
               "end",
+              "echo \"read_step_low_mv = $&read_low_mv\"",
+              "echo \"read_step_high_mv = $&read_high_mv\"",
               "echo \"droop_low_mv = $&low_mv\"",
               "echo \"droop_high_mv = $&high_mv\"",
               "echo \"droop_mv = $&droop_mv\"",
               ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------
+# Supply-step bench
+# ---------------------------------------------------------------------
+STEP_V = 0.01          # VSS, then VDD, through 1 Ohm
+STEP_AFTER = 2         # cycles after CLK rise, once ZR is open
+STEP_HOLD = 5          # cycles after CLK fall, in the reset after the read
+STEP_READS = (("warm", None), ("vss_read", "vss"), ("vss_next", None), ("vdd_read", "vdd"), ("vdd_next", None))
+
+
+def step_pwl(level, windows):
+    points = [f"0n {{{level}}}"]
+    for start, stop in windows:
+        points += [f"{start:g}n {{{level}}}", f"{start + EDGE_NS:g}n {{{level}+step}}",
+                   f"{stop:g}n {{{level}+step}}", f"{stop + EDGE_NS:g}n {{{level}}}"]
+    return "PWL(" + " ".join(points) + ")"
+
+
+def supply_step_deck():
+    seq = Sequence(adc_start=2.5)
+    seq.write(0, [2.5, 0.5, 0.5, 0.5])
+    for label, _ in STEP_READS:
+        seq.read(0, 0, label=label)
+    stop = seq.end()
+    windows = {"vss": [], "vdd": []}
+    for (_, _, rise, fall, _, label), (_, supply) in zip(seq.reads, STEP_READS):
+        if supply:
+            windows[supply].append((rise + STEP_AFTER * CYCLE_NS, fall + STEP_HOLD * CYCLE_NS))
+
+    lines = header("tyresamplebank supply_step: 10 mV supply steps during a read",
+                   "supply_step.sp", "supply steps between ZR opening and the strobe", top=READ_PATH)
+    lines += ["* The read references VCM, so a step of VSS or VDD against it must not reach",
+              "* VOUT. The same sequence runs without and with the steps, and each read is",
+              "* compared with itself. The cell's next read shows what the step left behind.", ""]
+    sources = seq.sources()
+    sources[1:2] = [".param step=0",
+                    f"VDDSRC    vdds  0     {step_pwl('vdd', windows['vdd'])}",
+                    "RVDD      vdds  vdd   1",
+                    f"VSSSRC    vsss  0     {step_pwl('0', windows['vss'])}",
+                    "RVSS      vsss  vss   1"]
+    body = dut(readpath.NAME)
+    body[1] = body[1].replace("XDUT vdd 0 ", "XDUT vdd vss ")
+    lines += sources + [""] + trim_sources(0) + [""] + body + [""] + seq.adc()
+    lines += ["", transient(2, stop), "", ".control", "save v(adc)", "run"]
+    labels = [label for label, _ in STEP_READS[1:]]
+    for row, channel, rise, fall, strobe, label in seq.reads[1:]:
+        lines.append(f"meas tran {label} find v(adc) at={strobe:g}n")
+        lines.append(f"set base_{label} = \"$&{label}\"")
+    # vectors stay with the first run's plot, so the base values travel as variables
+    lines += [f"alterparam step={STEP_V:g}", "reset", "run"]
+    for row, channel, rise, fall, strobe, label in seq.reads[1:]:
+        lines.append(f"meas tran {label} find v(adc) at={strobe:g}n")
+    lines.append("let supply_step_mv = 0")
+    for label in labels:
+        lines += [f"let {label}_mv = ({label} - $base_{label}) * 1000",
+                  f"echo \"{label}_mv = $&{label}_mv\"",
+                  f"if abs({label}_mv) > supply_step_mv",
+                  f"  let supply_step_mv = abs({label}_mv)",
+                  "end"]
+    lines += ["echo \"supply_step_mv = $&supply_step_mv\"", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -545,6 +621,7 @@ DECKS = {
     "benches/settle.sp": settle_deck,
     "benches/power.sp": power_deck,
     "benches/droop.sp": droop_deck,
+    "benches/supply_step.sp": supply_step_deck,
 }
 
 
