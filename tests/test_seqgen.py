@@ -47,3 +47,85 @@ def test_empty_cells_name_the_extracted_or_the_schematic_nets():
     assert ".ic v(xdut.xarray.xcell15_t)=1.2 v(xdut.xarray.xcell15_b)=1.5" in flat
     assert ".ic v(xdut.xarray.xcell0.t)=1.2 v(xdut.xarray.xcell0.b)=1.5" in nested
     assert not any("xcell3.t" in line for line in flat)
+
+
+# ---------------------------------------------------------------------
+# droop and supply-step decks
+# ---------------------------------------------------------------------
+def control_arithmetic(deck, values, tmp_path):
+    """Runs the deck's control lines after its measures on given read values."""
+    import shutil
+    import subprocess
+    if shutil.which("ngspice") is None:
+        pytest.skip("ngspice is not on PATH")
+    control = deck.split(".control", 1)[1].split(".endc", 1)[0].splitlines()
+    kept = [line for line in control if line.strip() and not line.startswith(("save", "run", "meas"))]
+    lets = [f"let {name} = {value!r}" for name, value in values.items()]
+    text = "\n".join(["arithmetic", ".control", "set noaskquit", *lets, *kept, ".endc", ".end"]) + "\n"
+    (tmp_path / "deck.sp").write_text(text)
+    out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
+    return {line.split(" = ")[0].strip(): float(line.split(" = ")[1]) for line in out.splitlines() if " = " in line}
+
+
+def droop_values(low_hold_mv, high_hold_mv):
+    """Reads with a 1.0 mV and -1.5 mV step a read, and the given hold changes on top."""
+    return {"low_read1": 0.5, "low_read2": 0.501, "high_read1": 2.5, "high_read2": 2.4985,
+            "low_before": 0.5002, "low_after": 0.5012 + low_hold_mv / 1e3,
+            "high_before": 2.4991, "high_after": 2.4976 + high_hold_mv / 1e3, "low_turn": 0.502}
+
+
+@pytest.mark.parametrize("low, high", [(0.3, -0.1), (-0.1, 0.3)])
+def test_droop_is_net_of_a_read_and_takes_the_worse_in_both_orders(low, high, tmp_path):
+    values = control_arithmetic(seqgen.droop_deck(), droop_values(low, high), tmp_path)
+    assert values["read_step_low_mv"] == pytest.approx(1.0, abs=1e-9)
+    assert values["read_step_high_mv"] == pytest.approx(-1.5, abs=1e-9)
+    assert values["droop_low_mv"] == pytest.approx(abs(low), abs=1e-9)
+    assert values["droop_high_mv"] == pytest.approx(abs(high), abs=1e-9)
+    assert values["droop_mv"] == pytest.approx(0.3, abs=1e-9)
+
+
+def test_droop_pairs_start_from_the_same_adc_level():
+    sequence_levels = {0: 0.5, 1: 2.5, 2: 0.5, 3: 2.5}
+    order = [channel for _, channel in seqgen.DROOP_READS + seqgen.DROOP_AFTER]
+    labels = [label for label, _ in seqgen.DROOP_READS + seqgen.DROOP_AFTER]
+    previous = {}
+    level = 2.5
+    for label, channel in zip(labels, order):
+        previous[label] = level
+        level = sequence_levels[channel]
+    for kind in ("low", "high"):
+        assert previous[f"{kind}_read1"] == previous[f"{kind}_before"]
+        assert previous[f"{kind}_read2"] == previous[f"{kind}_after"]
+
+
+def test_supply_steps_sit_inside_their_reads():
+    deck = seqgen.supply_step_deck()
+    sequence = seqgen.Sequence(adc_start=2.5)
+    sequence.write(0, [2.5, 0.5, 0.5, 0.5])
+    for label, _ in seqgen.STEP_READS:
+        sequence.read(0, 0, label=label)
+    reads = {read[5]: read for read in sequence.reads}
+    for supply, label in (("VSSSRC", "vss_read"), ("VDDSRC", "vdd_read")):
+        line = next(line for line in deck.splitlines() if line.startswith(supply))
+        times = [float(word[:-1]) for word in line.split("PWL(")[1].split() if word.endswith("n")]
+        start, stop = times[2], times[4]
+        _, _, rise, fall, strobe, _ = reads[label]
+        assert rise + seqgen.ADC_START * seqgen.CYCLE_NS < start < strobe < fall < stop
+        following = sequence.reads[sequence.reads.index(reads[label]) + 1]
+        assert stop + seqgen.EDGE_NS < following[2]
+    assert "XDUT vdd vss " in deck
+
+
+@pytest.mark.parametrize("first, second", [(0.04, -0.07), (-0.07, 0.04)])
+def test_supply_step_takes_the_largest_change_in_both_orders(first, second, tmp_path):
+    deck = seqgen.supply_step_deck()
+    base = {"vss_read": 2.4971, "vss_next": 2.4957, "vdd_read": 2.4944, "vdd_next": 2.4930}
+    # the control code compares the second run with variables set from the first
+    text = deck.replace("alterparam step=0.01", "").replace("reset", "")
+    for name, value in base.items():
+        text = text.replace(f'set base_{name} = "$&{name}"', f'set base_{name} = "{value!r}"')
+    moved = dict(base, vss_read=base["vss_read"] + first / 1e3, vdd_next=base["vdd_next"] + second / 1e3)
+    values = control_arithmetic(text, moved, tmp_path)
+    assert values["vss_read_mv"] == pytest.approx(first, abs=1e-6)
+    assert values["vdd_next_mv"] == pytest.approx(second, abs=1e-6)
+    assert values["supply_step_mv"] == pytest.approx(0.07, abs=1e-6)
