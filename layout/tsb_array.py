@@ -16,10 +16,10 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 # ---------------------------------------------------------------------
 ACTIV, GATPOLY, CONT, METAL1, PSD = (1, 0), (5, 0), (6, 0), (8, 0), (14, 0)
 METAL2, METAL3, NWELL, THICKOX = (10, 0), (30, 0), (31, 0), (44, 0)
-METAL4 = (50, 0)
-METAL5, TOPMETAL1 = (67, 0), (126, 0)
-TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
-PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
+METAL4, VIA3 = (50, 0), (49, 0)
+METAL5, VIA4, TOPMETAL1 = (67, 0), (66, 0), (126, 0)
+TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25)}
+PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2), METAL4: (50, 2)}
 
 # ---------------------------------------------------------------------
 # Floorplan, um
@@ -27,8 +27,6 @@ PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
 PITCH_X, PITCH_Y = 48.0, 64.0
 COLUMNS, ROWS     = 4, 4                 # cells; the dummy ring adds one on each side
 STRIP_Y           = 12.8                 # transistor strip above the row's track band
-DEVICE_Y          = STRIP_Y + 2.5        # bottom of every active area
-GATE_Y            = DEVICE_Y - 0.67      # gate contacts, below the devices
 NODE_Y            = STRIP_Y + 11.0       # T and B bars and their stacks
 CAP_X, CAP_Y      = 0.6, 26.4            # MIM origin, Metal5 plate 0.6 beyond
 CAP_SIDE          = 36.5
@@ -39,24 +37,32 @@ LEFT_EDGE         = -3.0
 CHANNEL = {
     "VDD":    (39.0, 0.6),
     "L":      (40.4, 0.3),
-    "OUT":    (41.6, 0.3),
-    "VCM":    (42.8, 0.3),
+    "VCM":    (41.6, 0.3),
+    "OUT":    (42.8, 0.3),
     "VSS":    (44.2, 0.6),
-    "SUM":    (45.6, 0.3),
-    "SHIELD": (47.0, 0.6),               # VSS, second side of SUM
 }
 
-# strip runs on Metal3, y above STRIP_Y; SUM on Metal4 over a VSS shield
-RUN_Y = {"L": 7.3, "OUT": 8.1, "VCM": 8.9, "SUM": 9.9}
+# strip runs on Metal3 at the foot of the strip, y above STRIP_Y
+RUN_Y = {"OUT": 2.8, "L": 3.7}
 
-# devices: name, kind, w, l, active x, left and right terminals
+# SUM tube along each row over the strip: SUM on Metal4 between Metal4
+# walls, Metal3 floor and Metal5 roof, all on VCM
+SUM_Y      = 6.69                        # above STRIP_Y, on RT's source stack
+SUM_WIDTH  = 0.2
+TUBE_GAP   = 0.8                         # SUM to walls, floor hole edge
+WALL       = 0.3
+EAVES      = 1.0                         # floor and roof beyond the walls of a row
+TRUNK_X    = 46.1                        # in the last column's channel, clear of the dummy tab
+VIA_SIZE, VIA_STEP = 0.19, 2.0
+
+# devices: name, kind, w, l, active x and y above STRIP_Y, left and right terminals
 DEVICES = [
-    ("WT",  "nmosHV", "1.7u", "0.45u", 3.0,  "VCM", "T"),
-    ("RT",  "nmosHV", "1.2u", "0.45u", 5.5,  "T",   "SUM"),
-    ("WB",  "nmosHV", "2u",   "0.45u", 9.0,  "L",   "B"),
-    ("RB",  "nmosHV", "2u",   "0.45u", 11.5, "B",   "OUT"),
-    ("WBN", "pmosHV", "4u",   "0.4u",  19.5, "L",   "B"),
-    ("RBN", "pmosHV", "4u",   "0.4u",  22.5, "B",   "OUT"),
+    ("WT",  "nmosHV", "1.7u", "0.45u", 3.0,  2.5, "VCM", "T"),
+    ("RT",  "nmosHV", "1.2u", "0.45u", 5.5,  5.8, "T",   "SUM"),  # raised so SUM climbs straight into the tube
+    ("WB",  "nmosHV", "2u",   "0.45u", 9.0,  2.5, "L",   "B"),
+    ("RB",  "nmosHV", "2u",   "0.45u", 11.5, 2.5, "B",   "OUT"),
+    ("WBN", "pmosHV", "4u",   "0.4u",  19.5, 2.5, "L",   "B"),
+    ("RBN", "pmosHV", "4u",   "0.4u",  22.5, 2.5, "B",   "OUT"),
 ]
 
 # gate lines of a row, top track first
@@ -70,6 +76,10 @@ def track_y(gate, column):
     else:
         index = 3 + 3 * column + CELL_LINES.index(gate)
     return TRACK_TOP - TRACK_PITCH * index
+
+
+def gate_y(y_device):
+    return STRIP_Y + y_device - 0.67      # gate contacts, below the device
 
 
 # ---------------------------------------------------------------------
@@ -150,45 +160,52 @@ def draw_cell():
 
     # devices with their gate contacts
     ends = {}
-    for name, kind, width, length, x, left, right in DEVICES:
-        place(cell, pcell(kind, w=width, l=length, ng="1"), x, DEVICE_Y)
+    for name, kind, width, length, x, y, left, right in DEVICES:
+        y_device, y_gate = STRIP_Y + y, gate_y(y)
+        place(cell, pcell(kind, w=width, l=length, ng="1"), x, y_device)
         poly_right = 0.79 if kind == "nmosHV" else 0.74
-        box(cell, GATPOLY, x + 0.34, GATE_Y - 0.28, x + poly_right, DEVICE_Y)
+        box(cell, GATPOLY, x + 0.34, y_gate - 0.28, x + poly_right, y_device)
         xg = gate_x(kind, x)
-        box(cell, CONT, xg - 0.08, GATE_Y - 0.08, xg + 0.08, GATE_Y + 0.08)
-        via(cell, "Metal1", "Metal2", xg, GATE_Y)
-        top = DEVICE_Y + float(width[:-1])
+        box(cell, CONT, xg - 0.08, y_gate - 0.08, xg + 0.08, y_gate + 0.08)
+        via(cell, "Metal1", "Metal2", xg, y_gate)
+        top = y_device + float(width[:-1])
         for side, net in ((0, left), (1, right)):
-            xt = terminal_x(kind, x, side)
-            ends.setdefault(net, []).append(xt)
-            y_end = STRIP_Y + RUN_Y[net] if net in RUN_Y else NODE_Y + 0.15
-            box(cell, METAL1, xt - 0.08, top - 0.1, xt + 0.08, y_end)
+            ends.setdefault(net, []).append((terminal_x(kind, x, side), top))
 
-    # runs to the channel lines
+    # OUT and L runs to their channel lines
     for net, level in RUN_Y.items():
         y = STRIP_Y + level
-        metal, name = (METAL4, "Metal4") if net == "SUM" else (METAL3, "Metal3")
-        for xt in ends[net]:
-            via(cell, "Metal1", name, xt, y)
+        for xt, _ in ends[net]:
+            via(cell, "Metal1", "Metal3", xt, y)
         x_line = CHANNEL[net][0]
-        hline(cell, metal, min(ends[net]), x_line, y, 0.3)
-        via(cell, "Metal2", name, x_line, y)
+        hline(cell, METAL3, min(xt for xt, _ in ends[net]), x_line, y, 0.3)
+        via(cell, "Metal2", "Metal3", x_line, y)
 
-    # VSS under the SUM run, which would otherwise couple to the VCM run
-    y_sum = STRIP_Y + RUN_Y["SUM"]
-    hline(cell, METAL3, ends["SUM"][0] + 0.7, CHANNEL["VSS"][0], y_sum, 0.6)
-    via(cell, "Metal2", "Metal3", CHANNEL["VSS"][0], y_sum)
+    # SUM straight up from RT into the tube
+    (x_sum, _), = ends["SUM"]
+    via(cell, "Metal1", "Metal4", x_sum, STRIP_Y + SUM_Y)
 
-    # top plate T down to WT and RT
-    t_left, t_right = ends["T"]
-    hline(cell, METAL1, t_left - 0.08, t_right + 0.08, NODE_Y, 0.3)
-    x_t = (t_left + t_right) / 2
+    # WT's VCM side up to the tube floor
+    (x_vcm, top), = ends["VCM"]
+    y_vcm = STRIP_Y + SUM_Y - 0.6
+    box(cell, METAL1, x_vcm - 0.08, top - 0.1, x_vcm + 0.08, y_vcm)
+    via(cell, "Metal1", "Metal3", x_vcm, y_vcm)
+
+    # top plate T: RT's drain over to WT's, then up under the tube to TopMetal1
+    (x_t, top_wt), (x_rt, top_rt) = sorted(ends["T"])
+    y_join = top_rt + 0.2
+    box(cell, METAL1, x_rt - 0.08, top_rt - 0.1, x_rt + 0.08, y_join + 0.15)
+    hline(cell, METAL1, x_t - 0.08, x_rt + 0.08, y_join, 0.3)
+    box(cell, METAL1, x_t - 0.08, top_wt - 0.1, x_t + 0.08, NODE_Y + 0.15)
     via(cell, "Metal1", "TopMetal1", x_t, NODE_Y)
     box(cell, TOPMETAL1, x_t - 0.82, NODE_Y, x_t + 0.82, CAP_Y + 0.6)
 
     # bottom plate B, one stack for each pair of switches
     b_ends = sorted(ends["B"])
-    for left, right in (b_ends[0:2], b_ends[2:4]):
+    for pair in (b_ends[0:2], b_ends[2:4]):
+        for xt, top in pair:
+            box(cell, METAL1, xt - 0.08, top - 0.1, xt + 0.08, NODE_Y + 0.15)
+        left, right = pair[0][0], pair[1][0]
         hline(cell, METAL1, left - 0.08, right + 0.08, NODE_Y, 0.3)
         x_b = (left + right) / 2
         via(cell, "Metal1", "Metal5", x_b, NODE_Y)
@@ -218,6 +235,80 @@ def draw_dummy():
 
 
 # ---------------------------------------------------------------------
+# SUM tube
+# ---------------------------------------------------------------------
+def region(*boxes):
+    result = db.Region()
+    for x1, y1, x2, y2 in boxes:
+        result.insert(db.DBox(x1, y1, x2, y2).to_itype(layout.dbu))
+    return result
+
+
+def grown(shapes, distance):
+    return shapes.sized(round(distance / layout.dbu), round(distance / layout.dbu), 5)
+
+
+def stitch(top, walls, via_layer, lines):
+    # single vias along the wall centre lines, kept where the wall holds them whole
+    holder = grown(walls, -0.05)
+    half = VIA_SIZE / 2
+    placed = []
+    for (x1, y1), (x2, y2) in lines:
+        steps = int(max(abs(x2 - x1), abs(y2 - y1)) / VIA_STEP)
+        for k in range(steps + 1):
+            x = round((x1 + (x2 - x1) * k / max(steps, 1)) / 0.005) * 0.005
+            y = round((y1 + (y2 - y1) * k / max(steps, 1)) / 0.005) * 0.005
+            if any(abs(x - u) < 1.0 and abs(y - v) < 1.0 for u, v in placed):
+                continue
+            cut = region((x - half, y - half, x + half, y + half))
+            if (cut - holder).is_empty():
+                top.shapes(layout.layer(*via_layer)).insert(cut)
+                placed.append((x, y))
+
+
+def draw_tube(top):
+    half = SUM_WIDTH / 2
+    x_trunk = COLUMNS * PITCH_X + TRUNK_X
+    y_port = -6.0
+    rows = [(d + 1) * PITCH_Y + STRIP_Y + SUM_Y for d in range(ROWS)]
+    x_stack = terminal_x("nmosHV", 5.5, 1)
+    x_first = PITCH_X - 2.0                 # every cell sees the tube pass over WT
+
+    # SUM itself, with the stacks' pads
+    trunk = region((x_trunk - half, y_port, x_trunk + half, rows[-1] + half))
+    pads, runs = db.Region(), db.Region()
+    for y in rows:
+        runs += region((x_first, y - half, x_trunk + half, y + half))
+        for c in range(COLUMNS):
+            x = (c + 1) * PITCH_X + x_stack
+            pads += region((x - 0.35, y - 0.305, x + 0.35, y + 0.305))
+    sum_metal = (trunk + runs + pads).merged()
+    top.shapes(layout.layer(*METAL4)).insert(sum_metal)
+    label(top, METAL4, "SUM", x_trunk - half, y_port, x_trunk + half, y_port + 0.3)
+
+    # walls, floor and roof on VCM, open only at the port
+    keep = region((-20.0, y_port + 1.0, (COLUMNS + 3) * PITCH_X, (ROWS + 2) * PITCH_Y))
+    outer = grown(sum_metal, TUBE_GAP + WALL) & keep
+    walls = outer - grown(sum_metal, TUBE_GAP)
+    eaves = round(EAVES / layout.dbu)
+    cover = (outer + grown(runs + pads, TUBE_GAP + WALL).sized(0, eaves, 5)) & keep
+    top.shapes(layout.layer(*METAL4)).insert(walls)
+    top.shapes(layout.layer(*METAL3)).insert(cover - grown(pads, TUBE_GAP))
+    top.shapes(layout.layer(*METAL5)).insert(cover)
+
+    offset = half + TUBE_GAP + WALL / 2
+    lines = []
+    for y in rows:
+        for side in (-offset, offset):
+            lines.append(((x_first - 1.0, y + side), (x_trunk + offset, y + side)))
+    for side in (-offset, offset):
+        lines.append(((x_trunk + side, y_port + 1.2), (x_trunk + side, rows[-1] + offset)))
+    stitch(top, walls, VIA3, lines)
+    stitch(top, walls, VIA4, lines)
+    return rows
+
+
+# ---------------------------------------------------------------------
 # Array
 # ---------------------------------------------------------------------
 def draw_array():
@@ -234,22 +325,31 @@ def draw_array():
             inside = 1 <= i <= COLUMNS and 1 <= j <= ROWS
             place(top, cell if inside else dummy, i * PITCH_X, j * PITCH_Y)
 
-    # VSS and shield lines in every column, joined below the array
+    # VSS lines in every column, joined below the array on Metal2
     for i in range(COLUMNS + 2):
-        for net in ("VSS", "SHIELD"):
-            vline(top, METAL2, line_x(i, net), -4.5, height, CHANNEL[net][1])
-            for y in (-1.8, -4.2):
-                via(top, "Metal2", "Metal3", line_x(i, net), y)
+        vline(top, METAL2, line_x(i, "VSS"), -4.5, height, CHANNEL["VSS"][1])
     for y in (-1.8, -4.2):
-        hline(top, METAL3, line_x(0, "VSS") - 0.35, line_x(COLUMNS + 1, "SHIELD") + 0.35, y, 0.6)
-    label(top, METAL3, "VSS", line_x(0, "VSS") - 0.35, -4.5, line_x(0, "VSS") + 0.35, -3.9)
+        hline(top, METAL2, line_x(0, "VSS") - 0.3, line_x(COLUMNS + 1, "VSS") + 0.3, y, 0.6)
+    label(top, METAL2, "VSS", line_x(0, "VSS") - 0.3, -4.5, line_x(0, "VSS") + 0.3, -3.9)
 
-    # SUM runs down between its shields to a joiner below the array
+    # SUM tube, tied to the VCM lines where it crosses them
+    rows = draw_tube(top)
     for i in range(1, COLUMNS + 1):
-        vline(top, METAL2, line_x(i, "SUM"), -3.15, (ROWS + 1) * PITCH_Y, 0.3)
-        via(top, "Metal2", "Metal3", line_x(i, "SUM"), -3.0)
-    hline(top, METAL3, line_x(1, "SUM") - 0.35, line_x(COLUMNS, "SUM") + 0.35, -3.0, 0.3)
-    label(top, METAL3, "SUM", line_x(1, "SUM") - 0.35, -3.15, line_x(1, "SUM") + 0.35, -2.85)
+        for y in rows:
+            via(top, "Metal2", "Metal3", line_x(i, "VCM"), y)
+
+    # VCM lid over the OUT and VCM lines, off the track bands and the
+    # strips' own Metal3 runs, so no plate or SUM edge sees OUT
+    lids = []
+    for d in range(ROWS):
+        base = (d + 1) * PITCH_Y
+        end = height + 1.2 if d == ROWS - 1 else base + PITCH_Y + 0.4
+        lids += [(base + STRIP_Y + SUM_Y, base + 24.7), (base + 25.55, end)]
+    for i in range(1, COLUMNS + 1):
+        x_vcm = line_x(i, "VCM")
+        for y1, y2 in lids:
+            box(top, METAL3, x_vcm - 0.35, y1, line_x(i, "OUT") + 0.7, y2)
+            via(top, "Metal2", "Metal3", x_vcm, y2 - 0.5)
 
     # OUT, VCM and VDD joined above the array, L lines to the top edge
     joins = {"OUT": height + 2.0, "VCM": height + 4.0, "VDD": height + 6.0}
@@ -269,10 +369,10 @@ def draw_array():
         reach = {}
         for c in range(COLUMNS):
             x_cell = (c + 1) * PITCH_X
-            for name, kind, _, _, x, _, _ in DEVICES:
+            for name, kind, _, _, x, y_device, _, _ in DEVICES:
                 xg = x_cell + gate_x(kind, x)
                 y = base + track_y(name, c)
-                vline(top, METAL2, xg, y - 0.3, base + GATE_Y, 0.3)
+                vline(top, METAL2, xg, y - 0.3, base + gate_y(y_device), 0.3)
                 via(top, "Metal2", "Metal3", xg, y)
                 net = f"{name}{d}" if name in ROW_LINES else f"{name}{4 * d + c}"
                 reach[net] = (max(reach.get(net, (0, 0))[0], xg + 0.35), y)
