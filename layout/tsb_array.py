@@ -47,18 +47,19 @@ RUN_Y = {"OUT": 2.8, "L": 3.7}
 
 # SUM tube along each row over the strip: SUM on Metal4 between Metal4
 # walls, Metal3 floor and Metal5 roof, all on VCM
-SUM_Y      = 6.69                        # above STRIP_Y, on RT's source stack
+SUM_Y      = 7.69                        # above STRIP_Y, on RT's source stack
 SUM_WIDTH  = 0.2
 TUBE_GAP   = 0.8                         # SUM to walls, floor hole edge
 WALL       = 0.3
-EAVES      = 1.0                         # floor and roof beyond the walls of a row
+EAVES      = (1.8, 1.25)                 # floor and roof beyond a row's walls, below and above
+HOLE       = 0.3                         # floor opening around SUM's stack
 TRUNK_X    = 46.1                        # in the last column's channel, clear of the dummy tab
 VIA_SIZE, VIA_STEP = 0.19, 2.0
 
 # devices: name, kind, w, l, active x and y above STRIP_Y, left and right terminals
 DEVICES = [
     ("WT",  "nmosHV", "1.7u", "0.45u", 3.0,  2.5, "VCM", "T"),
-    ("RT",  "nmosHV", "1.2u", "0.45u", 5.5,  5.8, "T",   "SUM"),  # raised so SUM climbs straight into the tube
+    ("RT",  "nmosHV", "1.2u", "0.45u", 5.5,  6.8, "T",   "SUM"),  # raised so SUM climbs straight into the tube
     ("WB",  "nmosHV", "2u",   "0.45u", 9.0,  2.5, "L",   "B"),
     ("RB",  "nmosHV", "2u",   "0.45u", 11.5, 2.5, "B",   "OUT"),
     ("WBN", "pmosHV", "4u",   "0.4u",  19.5, 2.5, "L",   "B"),
@@ -185,16 +186,21 @@ def draw_cell():
     (x_sum, _), = ends["SUM"]
     via(cell, "Metal1", "Metal4", x_sum, STRIP_Y + SUM_Y)
 
+    # VCM guard between SUM's stack and WB's B side, tied to the floor
+    x_guard = 8.2
+    vline(cell, METAL1, x_guard, STRIP_Y + 4.9, STRIP_Y + SUM_Y + 1.9, 0.3)
+    via(cell, "Metal1", "Metal3", x_guard, STRIP_Y + SUM_Y + 1.6)
+
     # WT's VCM side up to the tube floor
     (x_vcm, top), = ends["VCM"]
     y_vcm = STRIP_Y + SUM_Y - 0.6
     box(cell, METAL1, x_vcm - 0.08, top - 0.1, x_vcm + 0.08, y_vcm)
     via(cell, "Metal1", "Metal3", x_vcm, y_vcm)
 
-    # top plate T: RT's drain over to WT's, then up under the tube to TopMetal1
+    # top plate T: RT's drain over to WT's at RT's foot, away from SUM's
+    # stack, then up under the tube to TopMetal1
     (x_t, top_wt), (x_rt, top_rt) = sorted(ends["T"])
-    y_join = top_rt + 0.2
-    box(cell, METAL1, x_rt - 0.08, top_rt - 0.1, x_rt + 0.08, y_join + 0.15)
+    y_join = top_rt - 1.2 + 0.2
     hline(cell, METAL1, x_t - 0.08, x_rt + 0.08, y_join, 0.3)
     box(cell, METAL1, x_t - 0.08, top_wt - 0.1, x_t + 0.08, NODE_Y + 0.15)
     via(cell, "Metal1", "TopMetal1", x_t, NODE_Y)
@@ -290,10 +296,14 @@ def draw_tube(top):
     keep = region((-20.0, y_port + 1.0, (COLUMNS + 3) * PITCH_X, (ROWS + 2) * PITCH_Y))
     outer = grown(sum_metal, TUBE_GAP + WALL) & keep
     walls = outer - grown(sum_metal, TUBE_GAP)
-    eaves = round(EAVES / layout.dbu)
-    cover = (outer + grown(runs + pads, TUBE_GAP + WALL).sized(0, eaves, 5)) & keep
+    cover = outer.dup()
+    reach = TUBE_GAP + WALL + 0.305
+    for y in rows:
+        cover += region((x_first - TUBE_GAP - WALL, y - reach - EAVES[0],
+                         x_trunk + TUBE_GAP + WALL, y + reach + EAVES[1]))
+    cover = cover.merged() & keep
     top.shapes(layout.layer(*METAL4)).insert(walls)
-    top.shapes(layout.layer(*METAL3)).insert(cover - grown(pads, TUBE_GAP))
+    top.shapes(layout.layer(*METAL3)).insert(cover - grown(pads, HOLE))
     top.shapes(layout.layer(*METAL5)).insert(cover)
 
     offset = half + TUBE_GAP + WALL / 2
@@ -344,7 +354,7 @@ def draw_array():
     for d in range(ROWS):
         base = (d + 1) * PITCH_Y
         end = height + 1.2 if d == ROWS - 1 else base + PITCH_Y + 0.4
-        lids += [(base + STRIP_Y + SUM_Y, base + 24.7), (base + 25.55, end)]
+        lids += [(base + STRIP_Y + RUN_Y["OUT"] + 0.555, base + 24.7), (base + 25.55, end)]
     for i in range(1, COLUMNS + 1):
         x_vcm = line_x(i, "VCM")
         for y1, y2 in lids:
