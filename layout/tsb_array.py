@@ -45,8 +45,8 @@ CHANNEL = {
 # strip runs on Metal3 at the foot of the strip, y above STRIP_Y
 RUN_Y = {"OUT": 2.8, "L": 3.7}
 
-# SUM tube along each row over the strip: SUM on Metal4 between Metal4
-# walls, Metal3 floor and Metal5 roof, all on VCM
+# SUM tube over each row's strip, SUM on Metal4 between Metal4 walls over
+# a Metal3 floor and under a Metal5 roof, all on VCM
 SUM_Y      = 7.69                        # above STRIP_Y, on RT's source stack
 SUM_WIDTH  = 0.2
 TUBE_GAP   = 0.8                         # SUM to walls, floor hole edge
@@ -81,6 +81,10 @@ def track_y(gate, column):
 
 def gate_y(y_device):
     return STRIP_Y + y_device - 0.67      # gate contacts, below the device
+
+
+def device(name):
+    return next(entry for entry in DEVICES if entry[0] == name)
 
 
 # ---------------------------------------------------------------------
@@ -171,37 +175,36 @@ def draw_cell():
         via(cell, "Metal1", "Metal2", xg, y_gate)
         top = y_device + float(width[:-1])
         for side, net in ((0, left), (1, right)):
-            ends.setdefault(net, []).append((terminal_x(kind, x, side), top))
+            ends.setdefault(net, []).append((terminal_x(kind, x, side), y_device, top))
 
     # OUT and L runs to their channel lines
     for net, level in RUN_Y.items():
         y = STRIP_Y + level
-        for xt, _ in ends[net]:
+        for xt, _, _ in ends[net]:
             via(cell, "Metal1", "Metal3", xt, y)
         x_line = CHANNEL[net][0]
-        hline(cell, METAL3, min(xt for xt, _ in ends[net]), x_line, y, 0.3)
+        hline(cell, METAL3, min(xt for xt, _, _ in ends[net]), x_line, y, 0.3)
         via(cell, "Metal2", "Metal3", x_line, y)
 
     # SUM straight up from RT into the tube
-    (x_sum, _), = ends["SUM"]
+    (x_sum, _, _), = ends["SUM"]
     via(cell, "Metal1", "Metal4", x_sum, STRIP_Y + SUM_Y)
 
     # VCM guard between SUM's stack and WB's B side, tied to the floor
-    x_guard = 8.2
+    x_guard = (x_sum + min(xt for xt, _, _ in ends["B"])) / 2
     vline(cell, METAL1, x_guard, STRIP_Y + 4.9, STRIP_Y + SUM_Y + 1.9, 0.3)
     via(cell, "Metal1", "Metal3", x_guard, STRIP_Y + SUM_Y + 1.6)
 
     # WT's VCM side up to the tube floor
-    (x_vcm, top), = ends["VCM"]
+    (x_vcm, _, top), = ends["VCM"]
     y_vcm = STRIP_Y + SUM_Y - 0.6
     box(cell, METAL1, x_vcm - 0.08, top - 0.1, x_vcm + 0.08, y_vcm)
     via(cell, "Metal1", "Metal3", x_vcm, y_vcm)
 
-    # top plate T: RT's drain over to WT's at RT's foot, away from SUM's
-    # stack, then up under the tube to TopMetal1
-    (x_t, top_wt), (x_rt, top_rt) = sorted(ends["T"])
-    y_join = top_rt - 1.2 + 0.2
-    hline(cell, METAL1, x_t - 0.08, x_rt + 0.08, y_join, 0.3)
+    # top plate T, joined at RT's foot away from SUM's stack, then up
+    # under the tube to TopMetal1
+    (x_t, _, top_wt), (x_rt, foot_rt, _) = sorted(ends["T"])
+    hline(cell, METAL1, x_t - 0.08, x_rt + 0.08, foot_rt + 0.2, 0.3)
     box(cell, METAL1, x_t - 0.08, top_wt - 0.1, x_t + 0.08, NODE_Y + 0.15)
     via(cell, "Metal1", "TopMetal1", x_t, NODE_Y)
     box(cell, TOPMETAL1, x_t - 0.82, NODE_Y, x_t + 0.82, CAP_Y + 0.6)
@@ -209,7 +212,7 @@ def draw_cell():
     # bottom plate B, one stack for each pair of switches
     b_ends = sorted(ends["B"])
     for pair in (b_ends[0:2], b_ends[2:4]):
-        for xt, top in pair:
+        for xt, _, top in pair:
             box(cell, METAL1, xt - 0.08, top - 0.1, xt + 0.08, NODE_Y + 0.15)
         left, right = pair[0][0], pair[1][0]
         hline(cell, METAL1, left - 0.08, right + 0.08, NODE_Y, 0.3)
@@ -277,7 +280,8 @@ def draw_tube(top):
     x_trunk = COLUMNS * PITCH_X + TRUNK_X
     y_port = -6.0
     rows = [(d + 1) * PITCH_Y + STRIP_Y + SUM_Y for d in range(ROWS)]
-    x_stack = terminal_x("nmosHV", 5.5, 1)
+    _, kind, _, _, x_rt, _, _, _ = device("RT")
+    x_stack = terminal_x(kind, x_rt, 1)
     x_first = PITCH_X - 2.0                 # every cell sees the tube pass over WT
 
     # SUM itself, with the stacks' pads
@@ -348,8 +352,8 @@ def draw_array():
         for y in rows:
             via(top, "Metal2", "Metal3", line_x(i, "VCM"), y)
 
-    # VCM lid over the OUT and VCM lines, off the track bands and the
-    # strips' own Metal3 runs, so no plate or SUM edge sees OUT
+    # VCM lid over the OUT and VCM lines between the track bands. Without
+    # it every top plate couples to the OUT lines across the channel.
     lids = []
     for d in range(ROWS):
         base = (d + 1) * PITCH_Y
