@@ -570,6 +570,9 @@ def supply_step_deck():
     lines += ["* The read references VCM, so a step of VSS or VDD against it must not reach",
               "* VOUT. The same sequence runs without and with the steps, and each read is",
               "* compared with itself. The cell's next read shows what the step left behind.", ""]
+    # With VSS a node of its own, KLU's operating point found a singular matrix
+    # and failed at tt on the drawn blocks; the sparse solver converges.
+    lines[lines.index(OPTIONS)] = OPTIONS.replace(" klu", "")
     sources = seq.sources()
     sources[1:2] = [".param step=0",
                     f"VDDSRC    vdds  0     {step_pwl('vdd', windows['vdd'])}",
