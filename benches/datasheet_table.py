@@ -57,6 +57,12 @@ WORDING = {
     "amp_gain": ("Read amplifier gain", "OUT from 1.2 V to 0.5 V and to 2.5 V, lower of the two"),
     "array_out_cap": ("OUT bus capacitance", "every switch open"),
     "array_sum_cap": ("SUM bus capacitance", "every switch open, amplifier input aside"),
+    "array_feedback_cap": ("Array feedback capacitance outside the cell", "cell 0 selected, OUT to SUM at "
+                           "100 kHz, the cell's own plate pair taken out"),
+    "amp_feedback_cap": ("Amplifier feedback capacitance", "OUT to SUM at 100 kHz, first stage held at its "
+                         "operating point, ZR open"),
+    "supply_step": ("Read change from a supply step", "VSS, then VDD, stepped 10 mV through 1 Ohm during a "
+                    "read, that read and the cell's next read"),
 }
 
 # rows that no run has measured yet, by their figure's bench

@@ -19,6 +19,7 @@ Machine  Yardstick, settle at tt     Ratio to machine A  Where the machine's fig
 A        152 CPU-s                   1.0                 CI runs of c300d4f and 95da75c
 B        317 CPU-s                   2.1                 design review R27 (clean clone of 5f6492c)
 C        182 CPU-s                   1.2                 section 2, and the CI run of this table
+D        136 CPU-s                   0.89                section 2.1
 =======  ==========================  ==================  ===================================
 
 CPU time also rises when the machine is loaded. The function bench at tt took 1338 CPU-s on
@@ -71,6 +72,29 @@ figures are two samples a corner before and after the changes of ``doc/offset_ru
 9, with every printed figure unchanged. The model and select_timing figures come from
 ``doc/model.rst`` section 8 and ``doc/select_timing.rst``, with every figure within the bench's
 resolution.
+
+2.1 Benches of the redrawn core
+-------------------------------
+
+The droop deck now reads two cells twice back to back and two across the hold, and three
+benches were added with the redrawn array and amplifier. Each was run alone with ``signoff sim``
+on machine D beside up to three other simulations, with the yardstick run in the same hour.
+
+The following table lists their runs.
+
+=====================  ======  =============  ============  ==============
+Bench                  Corner  CPU-s          Runs in CI    CPU in CI, min
+=====================  ======  =============  ============  ==============
+droop                  ff      185 (D)        1             3.1
+supply_step            tt      145 (D)        1             2.4
+feedback_cap, array    tt      3 (D)          3             0.2
+feedback_cap, readamp  tt      3 (D)          3             0.2
+droop under the fault  ff      164, wall (D)  1             2.7
+cell_top_leak
+=====================  ======  =============  ============  ==============
+
+The supply-step deck runs on the sparse solver, because KLU's operating point failed with VSS
+on a node of its own. Read on machine C, these benches add about 10 CPU-minutes to a whole run.
 
 3. Changes and their effect
 ===========================

@@ -170,6 +170,32 @@ below 0.1 fF for 16 reads of a 2.5 V cell to stay within 1 mV, which needs SUM s
 in both drawn blocks, and the read shift at VCM must also be halved. Neither is done, so the
 function rows stay open. The model carries C_FB as a term of its own (``doc/model.rst``).
 
+3.12 Read loss after the redraw
+------------------------------
+
+The array's SUM now runs in a tube of VCM metal, and the amplifier's reset switch is a T-switch
+whose middle node is clamped to VCM in a read (``doc/array_cfb.rst``, ``doc/readamp_cfb.rst``).
+The function bench prints the read loss e and the shift s0 of a cell at VCM, solved from its two
+repeated cells as s0 - e(V - VCM) a read.
+
+The following table lists the attempts at the function rows with their figures at tt, from
+``signoff sim signoff/tyresamplebank.toml function --corner tt`` on the extracted array and
+amplifier, and the blocks' effective C_FB from ``feedback_cap`` at 100 kHz.
+
+=======  ==========================================  ============  =========  =========  ======
+Attempt  Design                                      C_FB, fF      e, ppm     s0, uV     Errors
+=======  ==========================================  ============  =========  =========  ======
+1        first drawn blocks (design note 3.11)       2.152, 0.414  1117       +78        2
+2        SUM tube in the array, T-switch ZR          0.024, 0.001  44         -28.8      1
+=======  ==========================================  ============  =========  =========  ======
+
+C_FB is given for the array and then the amplifier. In attempt 1, e and s0 are solved from the
+record of note 3.10 (the 0.5 V cell +12.9 mV and the 2.5 V cell -20.6 mV over 15 steps). In
+attempt 2 the 0.5 V cell moves +0.03 mV over 16 reads and the 2.5 V cell -1.29 mV, against the
+1 mV of the row. The redraw took e down by a factor of 25, but the two blocks' 0.025 fF account
+for only 12.5 ppm of the 44 ppm left, so most of the loss now comes from a term that is not a
+capacitance to OUT.
+
 4. Whole circuit
 ================
 

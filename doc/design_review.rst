@@ -8,7 +8,7 @@ Tyresamplebank design review
 The plan was reviewed before any circuit was drawn, by reading cases through it by hand from the
 kit's model files. A second reading of the plan added two cases (S1, S2). The first whole-circuit
 cut was then read and run again (R12 to R19), the drawn core was read and run again
-(R20, R26, R27), and each of those findings names the run that
+(R20 to R27), and each of those findings names the run that
 covers it. Each finding below has
 its failing case, its severity, the fix that is now in the circuit or the benches, and the test or
 run that covers it. A covering bench that has not met its figure yet is listed in
@@ -187,16 +187,56 @@ The following table holds every finding with its fix and its covering test.
        (channel at VCM), 1.0 V for the nMOS halves and 2.0 V for the pMOS halves of WB and RB.
      - ``select_timing`` in ``signoff/tsb_blocks.toml`` at tt, sf and fs.
    * - R20
-     - The read loop holds a second feedback capacitor. SUM and the read cell's top plate see
-       1.9 fF to OUT in the drawn blocks (1.5 fF in the array, 0.4 fF in the amplifier), charged
-       to VOUT - VCM in every read and kept when RT opens. Each read moves the cell by about
-       1e-3 of its distance from VCM, and the write-read ramp has a gain error of 1.08e-3.
+     - The read loop holds a second feedback capacitor. SUM and the read cell's top plate saw
+       1.9 fF to OUT in the first drawn blocks, charged to VOUT - VCM in every read and kept when
+       RT opens. Each read moved the cell by about 1e-3 of its distance from VCM.
      - serious
-     - Found by the model bench, which carries C_FB as a term of the gain error and of the read
-       shift. No fix is in the circuit yet. C_FB must fall below 0.1 fF by shielding SUM from OUT
-       in both layouts, and the read shift at VCM (82 uV) must be halved (design note 3.11).
-     - ``model`` (model_agreement) and ``function`` in ``signoff/tyresamplebank.toml``, whose
-       rows stay open in ``signoff/pending``.
+     - SUM in a VCM tube in the array and ZR as a T-switch in the amplifier (R21). The function
+       bench at tt on the extracted blocks now gives a read loss e of 44 ppm against 1117 ppm,
+       and one error where there were two (design note 3.12).
+     - ``function`` and ``function_tt`` in ``signoff/tyresamplebank.toml``, open in
+       ``signoff/pending`` with three attempts in design note 3.12.
+   * - R21
+     - The read loss had more paths than the SUM-to-OUT line: 1.47 fF SUM to OUT, 0.33 fF from
+       the read cell's B to SUM, 0.06 fF from its T to OUT and 0.36 fF through the 15 floating
+       plate pairs in the array, and 0.42 fF in the amplifier.
+     - serious
+     - SUM runs on Metal4 in a tube of VCM walls, floor and roof, OUT and L at the far side of
+       the strip, a VCM lid over the OUT lines, and ZR is a T-switch whose middle node is
+       clamped to VCM in a read. The effective C_FB fell to 0.024 fF in the array and
+       0.001 fF in the amplifier at 100 kHz (``doc/array_cfb.rst``, ``doc/readamp_cfb.rst``).
+     - ``feedback_cap`` rows ``array_feedback_cap`` (at most 0.04 fF) and ``amp_feedback_cap``
+       (at most 0.01 fF) at tt, ss and ff in the blocks' own configurations, with
+       ``tests/test_feedback_cap.py`` on stand-in netlists. The function bench prints e and s0.
+   * - R22
+     - A cell at VCM moved about +80 uV a read, which alone fails the 16-read limit.
+     - serious
+     - With the redrawn blocks the shift solved from the function bench at tt is -28.8 uV a
+       read. Its cancellation is recorded as an attempt in design note 3.12.
+     - ``read_shift0_uv`` printed by ``function`` at every corner, open with the function rows.
+   * - R23
+     - The droop figure held one read's loss, about 1.4 mV of the 1.45 mV recorded.
+     - major
+     - Cells 0 and 1 are read twice back to back for one read's own step, cells 2 and 3 before
+       and after the 100 us hold, and the droop is the hold's change net of that step. At ff and
+       125 C it gives 0.033 mV on the extracted blocks.
+     - ``droop`` at ff and 125 C, and the planted fault ``cell_top_leak``
+       (``tests/faults/cell_top_leak.patch``, an off nMOS from cell 2's top plate to VSS), which
+       the droop row catches.
+   * - R24
+     - Noise at ff, 3.0 V, 125 C gave 162 uV against 150 uV, on the schematic blocks.
+     - serious
+     - See ``doc/noise_low_supply.rst``.
+     - ``make crossings`` (``noise`` at ``ff_low``), outside CI.
+   * - R25
+     - SUM had 222 fF of its 262 fF to VSS through its shields, so a VSS step against VCM
+       reached VOUT as 0.12 V/V. No deck moved VSS.
+     - major
+     - Every shield of SUM returns to VCM. SUM's capacitance to VSS with cell 0 selected fell
+       to 15.7 fF, and a 10 mV VSS step moves the read by 0.137 mV at tt against 1.29 mV.
+     - ``supply_step`` in ``signoff/tyresamplebank.toml`` at tt, which steps VSS and then VDD by
+       10 mV through 1 Ohm during a read (``benches/supply_step.sp``, tests of the deck in
+       ``tests/test_seqgen.py``).
    * - R26
      - ``make`` on a fresh clone stopped with "there is no file build/gds/tsb_array.gds", because
        only ``make check`` drew the layout. ``make bench``, ``make offset`` and ``make crossings``
