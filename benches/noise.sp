@@ -6,7 +6,7 @@ tyresamplebank noise: sampling, reset and read terms from .noise
 * frozen or passed in one phase, from .noise, and the total is an
 * estimate. Spectra start at 1 kHz because slower noise stays put over a
 * write and read and is part of the offset. A noiseless resistor gives
-* the read loop its DC point.
+* the read loop and the open SUM their DC point.
 .include cells/tsb_array.spice
 
 * The open cells' plates have no DC path, and at -40 C not even leakage, so the
@@ -41,8 +41,16 @@ Xarray    vcm sum out l0 l1 l2 l3
 
 * ADC, and the test current for the capacitances
 Cadc      out   0     4p
-Rdc       out   sum   1e12 noisy=0
+Rdc       out   sum   1e9   noisy=0
 ISUM      0     sum   dc 0 ac 0
+
+* Rdc holds SUM at the point ZR leaves it, as in the product between ZR
+* opening and the read. At 1 TOhm the hot leakage railed the amplifier and
+* C_SUM followed the pair's steering. 1 GOhm is 0.4% of the SUM admittance
+* at 100 kHz and puts the read loop's DC pole at 80 Hz, below the spectra.
+* The nodeset starts the loop there, so that the operating point converges
+* without ngspice's transient fallback.
+.nodeset v(sum)={vcm} v(out)={vcm}
 
 * switch gates, set per phase
 .param write=0 reset=0 read=0
