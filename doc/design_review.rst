@@ -226,8 +226,12 @@ The following table holds every finding with its fix and its covering test.
    * - R24
      - Noise at ff, 3.0 V, 125 C gave 162 uV against 150 uV, on the schematic blocks.
      - serious
-     - See ``doc/noise_low_supply.rst``.
-     - ``make crossings`` (``noise`` at ``ff_low``), outside CI.
+     - The crossings ran on the schematic blocks, whose SUM has no wiring and keeps collecting
+       noise above 1 GHz. They now run on the extracted array and amplifier, and the bench holds
+       SUM through 1 GOhm with a nodeset, so that its operating point converges directly and is
+       not railed. ff_low gives 139.7 uV, ff 137.9 uV (``doc/noise_low_supply.rst``).
+     - ``make crossings`` (``noise`` at ``ff_low``), outside CI, and ``noise`` at ss and ff at
+       125 C in ``signoff/tyresamplebank.toml``.
    * - R25
      - SUM had 222 fF of its 262 fF to VSS through its shields, so a VSS step against VCM
        reached VOUT as 0.12 V/V. No deck moved VSS.

@@ -131,6 +131,10 @@ ff      0.434 to 0.494      200.9 to 209.4      127.5 to 131.1
 
 The noise frozen on SUM in reset rises by 3 to 4% with the series resistance.
 
+These figures come from the bench as it was then. The bench now holds SUM through 1 GOhm with a
+nodeset, so the pair is balanced at every corner, and C_SUM reads 0.544 to 0.557 pF
+(``doc/noise_low_supply.rst``).
+
 5. Design failure
 =================
 
