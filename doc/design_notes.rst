@@ -187,6 +187,7 @@ Attempt  Design                                      C_FB, fF      e, ppm     s0
 =======  ==========================================  ============  =========  =========  ======
 1        first drawn blocks (design note 3.11)       2.152, 0.414  1117       +78        2
 2        SUM tube in the array, T-switch ZR          0.024, 0.001  44         -28.8      1
+3        attempt 2, XSRC 320u/4u, XZRS 0.52 um       0.024, 0.000  52.3       +1.6       0
 =======  ==========================================  ============  =========  =========  ======
 
 C_FB is given for the array and then the amplifier. In attempt 1, e and s0 are solved from the
@@ -195,6 +196,30 @@ attempt 2 the 0.5 V cell moves +0.03 mV over 16 reads and the 2.5 V cell -1.29 m
 1 mV of the row. The redraw took e down by a factor of 25, but the two blocks' 0.025 fF account
 for only 12.5 ppm of the 44 ppm left, so most of the loss now comes from a term that is not a
 capacitance to OUT.
+
+A check deck outside the benches writes cell 0 of the read path (extracted array and amplifier)
+at 2.5 V and at 0.5 V and reads it four times after each write. At tt it gives e = 35 ppm and
+s0 = -30.5 uV for attempt 2. During a read SUM sits 1.0 to 1.3 mV below its reset level and
+moves by -151 uV for every volt of output, a closed-loop gain of about 6600 against the 93.8 dB
+of the gain row at DC. SUM's capacitance keeps that charge when RT opens, and a fit of e against
+this slope leaves at most 12 ppm for C_FB. s0 is the balance of XZRS's charge on SUM against
+RT's charge on T, and it moves by about 1.5 uV for every nanometre of XZRS width.
+
+Attempt 3 doubled the output resistance of the second stage's source XSRC at the same current
+(320u/4u, 32 fingers) and widened XZRS to 0.52 um. The check deck gave e = 23.2 ppm and
+s0 = -6.2 uV at tt, but -92 uV at ss, because XZRS's charge and RT's follow the corners
+differently. The function bench at tt then counted no errors, with the 0.5 V cell +0.57 mV and
+the 2.5 V cell -0.99 mV over 16 reads, against 1 mV. Its e rose to 52.3 ppm where the check deck
+predicted a fall. The function bench alternates reads of the two cells and the check deck does
+not, so a term that depends on the previous read's output level is left, possibly the slow
+recovery of note 1.4 with XSRC's larger drain. XDRV at 4 um as well gave e = 5.4 ppm in the check
+deck but a phase margin of 58.6 to 59.9 degrees at fs, ss and ff. Attempt 3 was not kept in the
+circuit, because it meets the 2.5 V cell's limit by 10 uV at tt only and misses s0 at ss, and
+because offset, settle and noise were not run on it. With XSRC changed alone, the phase margins were 66.4 to
+68.8 degrees (``loop`` at every corner).
+
+The next attempt needs a ZR and RT gate-high level that does not follow VDD, so that the two
+charges track over the corners, and more second-stage gain with the compensation redone.
 
 4. Whole circuit
 ================
