@@ -544,6 +544,7 @@ STEP_V = 0.01          # VSS, then VDD, through 1 Ohm
 STEP_AFTER = 2         # cycles after CLK rise, once ZR is open
 STEP_HOLD = 5          # cycles after CLK fall, in the reset after the read
 STEP_READS = (("warm", None), ("vss_read", "vss"), ("vss_next", None), ("vdd_read", "vdd"), ("vdd_next", None))
+VDD_REFERENCE = "vss_next"   # last read before the VDD step
 
 
 def step_pwl(level, windows):
@@ -592,8 +593,13 @@ def supply_step_deck():
     for row, channel, rise, fall, strobe, label in seq.reads[1:]:
         lines.append(f"meas tran {label} find v(adc) at={strobe:g}n")
     lines.append("let supply_step_mv = 0")
+    # The cell keeps what the VSS step left in it, so the VDD rows are taken
+    # net of the change of the last read before the VDD step.
     for label in labels:
-        lines += [f"let {label}_mv = ({label} - $base_{label}) * 1000",
+        change = f"({label} - $base_{label})"
+        if label.startswith("vdd"):
+            change = f"({change} - ({VDD_REFERENCE} - $base_{VDD_REFERENCE}))"
+        lines += [f"let {label}_mv = {change} * 1000",
                   f"echo \"{label}_mv = $&{label}_mv\"",
                   f"if abs({label}_mv) > supply_step_mv",
                   f"  let supply_step_mv = abs({label}_mv)",

@@ -129,3 +129,19 @@ def test_supply_step_takes_the_largest_change_in_both_orders(first, second, tmp_
     assert values["vss_read_mv"] == pytest.approx(first, abs=1e-6)
     assert values["vdd_next_mv"] == pytest.approx(second, abs=1e-6)
     assert values["supply_step_mv"] == pytest.approx(0.07, abs=1e-6)
+
+
+@pytest.mark.parametrize("left, own", [(-0.10, -0.03), (0.03, 0.10)])
+def test_supply_step_vdd_rows_are_net_of_what_vss_left(left, own, tmp_path):
+    deck = seqgen.supply_step_deck()
+    base = {"vss_read": 2.4971, "vss_next": 2.4957, "vdd_read": 2.4944, "vdd_next": 2.4930}
+    text = deck.replace("alterparam step=0.01", "").replace("reset", "")
+    for name, value in base.items():
+        text = text.replace(f'set base_{name} = "$&{name}"', f'set base_{name} = "{value!r}"')
+    moved = {"vss_read": base["vss_read"] + left / 1e3, "vss_next": base["vss_next"] + left / 1e3,
+             "vdd_read": base["vdd_read"] + (left + own) / 1e3, "vdd_next": base["vdd_next"] + left / 1e3}
+    values = control_arithmetic(text, moved, tmp_path)
+    assert values["vss_next_mv"] == pytest.approx(left, abs=1e-6)
+    assert values["vdd_read_mv"] == pytest.approx(own, abs=1e-6)
+    assert values["vdd_next_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert values["supply_step_mv"] == pytest.approx(max(abs(left), abs(own)), abs=1e-6)
