@@ -237,7 +237,9 @@ The following table holds every finding with its fix and its covering test.
        reached VOUT as 0.12 V/V. No deck moved VSS.
      - major
      - Every shield of SUM returns to VCM. SUM's capacitance to VSS with cell 0 selected fell
-       to 15.7 fF, and a 10 mV VSS step moves the read by 0.137 mV at tt against 1.29 mV.
+       to 15.7 fF, and a 10 mV VSS step moves the read by 0.137 mV at tt against 1.29 mV. The
+       rest is the substrate under SUM and T, the unselected RT gates and the amplifier's mirror
+       node (``doc/supply_step.rst``), and the row stays open.
      - ``supply_step`` in ``signoff/tyresamplebank.toml`` at tt, which steps VSS and then VDD by
        10 mV through 1 Ohm during a read (``benches/supply_step.sp``, tests of the deck in
        ``tests/test_seqgen.py``).

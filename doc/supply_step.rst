@@ -18,24 +18,26 @@ the cell keeps it when RT opens, so the next read shows it too. One fF from a st
 or T moves the read by 5 uV. The read also carries the amplifier's direct response to the step,
 which has gone by the next read.
 
-The bench misses its limit of 0.1 mV on every row. The circuit and layout are unchanged, and
-this note records where the charge comes from.
+The cell keeps what the VSS step leaves in it through the two VDD reads, so the bench takes
+the VDD rows net of the change of the VSS next read. The bench misses its limit of 0.1 mV on the
+VSS read, and this note records where the charge comes from.
 
 2. Bench figures
 ================
 
 The following table lists ``signoff sim signoff/tyresamplebank.toml supply_step --corner tt`` at
 commit 17ae286, on the extracted array and amplifier with the bias, trim and clock generator
-from their schematics.
+from their schematics. Its VDD rows were then the rows of the whole step, and the net rows of
+the present bench are given beside them.
 
-==========  ===========  =========
-Row         Limit, mV    tt, mV
-==========  ===========  =========
-vss_read    0.1          -0.137
-vss_next    0.1          -0.101
-vdd_read    0.1          -0.134
-vdd_next    0.1          -0.120
-==========  ===========  =========
+==========  ===========  =========  ===========
+Row         Limit, mV    tt, mV     Net, mV
+==========  ===========  =========  ===========
+vss_read    0.1          -0.137     -0.137
+vss_next    0.1          -0.101     -0.101
+vdd_read    0.1          -0.134     -0.033
+vdd_next    0.1          -0.120     -0.019
+==========  ===========  =========  ===========
 
 3. Shares of the step
 =====================
@@ -129,8 +131,8 @@ would do, reads -123, -86, -120 and -106 uV. The shield alone thus leaves 0.123 
 6. Open work
 ============
 
-The rows meet the limit once the VSS step leaves about 40 uV less in the read and 35 uV less in
-the cell, since the VDD rows then follow. The SUM to TA shield gives 14 uV of it. The unselected
+The rows meet the limit once the VSS step leaves about 40 uV less in the read and 2 uV less in
+the cell. The SUM to TA shield gives 14 uV of it. The unselected
 RT gates must stay at VSS to hold their switches off, so their 4.5 fF can only shrink with RT's
 overlap on SUM. The remaining 15.4 fF is the array's junction and wiring capacitance to the
 substrate at SUM and the read cell's T node.
