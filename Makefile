@@ -5,6 +5,11 @@ CONFIG   := signoff/tyresamplebank.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV     := .venv
 PYTHON   := $(VENV)/bin/python
+# the Python with the klayout module for the layout scripts: PYTHON_EXE, or
+# python3 as found before the venv, which has no klayout, goes first on PATH
+ifeq ($(origin KLAYOUT_PYTHON),undefined)
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),$(shell command -v python3))
+endif
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all function check test signoff pending decks bench offset crossings layout plots datasheet seq flow cosim trim clean
@@ -48,7 +53,6 @@ trim: $(SIM_INPUTS)
 	signoff sim $(CONFIG) offset --corner tt --samples $(TRIM_SAMPLES) -j $(JOBS) --out build/trim
 
 # drawn blocks, one KLayout script each, GDS in build/gds
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/tsb_*.py))
 
 layout: $(LAYOUTS)

@@ -5,11 +5,11 @@ Tyresamplebank design review
 1. Scope
 ========
 
-The plan was reviewed before any circuit was drawn, by reading cases through it by hand from the
+The plan was reviewed before any circuit was drawn, by reading cases through it against the
 kit's model files. A second reading of the plan added two cases (S1, S2). The first whole-circuit
 cut was then read and run again (R12 to R19), the drawn core was read and run again
 (R20 to R27), and each of those findings names the run that
-covers it. Each finding below has
+covers it. A clean-clone run without ``PYTHON_EXE`` added S3. Each finding below has
 its failing case, its severity, the fix that is now in the circuit or the benches, and the test or
 run that covers it. A covering bench that has not met its figure yet is listed in
 ``signoff/pending``.
@@ -262,3 +262,14 @@ The following table holds every finding with its fix and its covering test.
        function benches at three times their slowest run. The whole run is still above its
        250 CPU-minute budget and stays open in ``signoff/pending``.
      - ``doc/cpu_time.rst`` and the CI run recorded there.
+   * - S3
+     - With ``PYTHON_EXE`` unset, ``make`` ran the layout scripts with ``python3``, which the
+       Makefile's PATH resolves to the venv's Python, which has no klayout module. ``.ci/run``
+       checked ``python3`` before the venv was made and passed, and ``make check`` then stopped
+       with "No module named 'klayout'" (clean-clone run of 3b22ecd with ``PYTHON_EXE`` left
+       out of the environment).
+     - major
+     - The Makefile resolves ``python3`` to its full path before it puts the venv in front of
+       PATH.
+     - ``tests/test_make.py`` runs ``make -n layout`` without ``PYTHON_EXE`` and requires the
+       python3 that PATH gives, outside the venv.

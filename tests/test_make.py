@@ -1,6 +1,7 @@
 #=====================================================================
 # test_make.py   simulation targets on a fresh clone
 #=====================================================================
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -55,3 +56,17 @@ def test_cosim_built_before_bench(fresh):
 def test_unknown_target_fails(fresh):
     done = subprocess.run(["make", "-n", "no_such_target"], cwd=fresh, capture_output=True, text=True)
     assert done.returncode != 0
+
+
+def test_layout_python_outside_venv(fresh):
+    """Without PYTHON_EXE the layout scripts run on the python3 that PATH gives before the
+    venv, which has no klayout, is put in front of it."""
+    env = {key: value for key, value in os.environ.items() if key != "PYTHON_EXE"}
+    done = subprocess.run(["make", "-n", "layout"], cwd=fresh, capture_output=True, text=True,
+                          env=env)
+    assert done.returncode == 0, done.stderr
+    drawing = [line for line in done.stdout.splitlines() if "layout/tsb_array.py" in line]
+    assert drawing, done.stdout
+    interpreter = drawing[0].split()[0]
+    assert interpreter == shutil.which("python3", path=env["PATH"])
+    assert ".venv" not in interpreter
