@@ -62,6 +62,10 @@ def test_layout_python_outside_venv(fresh):
     """Without PYTHON_EXE the layout scripts run on the python3 that PATH gives before the
     venv, which has no klayout, is put in front of it."""
     env = {key: value for key, value in os.environ.items() if key != "PYTHON_EXE"}
+    # PATH as a shell gives it, without the venv that make check puts in front
+    venv = str(ROOT / ".venv")
+    env["PATH"] = os.pathsep.join(folder for folder in env["PATH"].split(os.pathsep)
+                                  if not folder.startswith(venv))
     done = subprocess.run(["make", "-n", "layout"], cwd=fresh, capture_output=True, text=True,
                           env=env)
     assert done.returncode == 0, done.stderr
