@@ -142,7 +142,12 @@ def amplifier_deck(blocks, vdd, vcm, header=None):
 
 
 def servo_lines(vdd, vcm):
-    return [f"VDD    vdd   0     {vdd}",
+    # The nodeset starts SUM and OUT at VCM, where the servo holds them: from
+    # scratch, with the extracted T-switch reset, the op at the first trim code
+    # at ff, 125 C, 3.6 V failed gmin, source stepping and the transient op.
+    # It sets only the first guess, so a converged point is unchanged.
+    return [f".nodeset v(sum)={vcm} v(out)={vcm}",
+            f"VDD    vdd   0     {vdd}",
             "XBIAS  vbp   vbn   vdd   0     tsb_bias",
             f"VCM    vcm   0     {vcm}",
             "XTRIM  vcm   t4 t3 t2 t1 t0  vbp vbn ta tb vdd 0 tsb_trimdac",
@@ -250,17 +255,18 @@ def mismatch_header(header, seed):
 
 
 def noise_deck(blocks):
-    """benches/noise.sp on this bench's netlist, with the loop capacitance taken at 10 Hz.
+    """benches/noise.sp on this bench's netlist, with the capacitances taken at 10 kHz.
 
     At 100 kHz the read loop's gain of a few hundred adds about 1% to the
-    feedback capacitance, more than the SUM-to-OUT coupling the model needs,
-    so this copy measures at 10 Hz, where the 1 TOhm bias resistor is still
-    a thousand times the capacitor's reactance.
+    cell's capacitance, and at 10 kHz about 0.1%. The deck holds SUM through
+    1 GOhm (design review R24), whose current the magnitude reads as
+    capacitance: at 10 Hz it read 15.9 pF for the 2 pF cell. At 10 kHz the
+    cell's reactance is 1/125 of it, an error of 3e-5, and C_SUM's 1/16, 0.2%.
     """
     text = (blocks.root / "benches" / "noise.sp").read_text()
     body = [line for line in text.splitlines()[1:] if not re.match(r"(?i)\s*\.include\s+cells/", line)]
-    body = "\n".join(body).replace("ac lin 1 100k 100k", "ac lin 1 10 10").replace("2*pi*100e3", "2*pi*10")
-    if "ac lin 1 10 10" not in body:
+    body = "\n".join(body).replace("ac lin 1 100k 100k", "ac lin 1 10k 10k").replace("2*pi*100e3", "2*pi*10e3")
+    if "ac lin 1 10k 10k" not in body or "2*pi*100e3" in body:
         raise spice.SpiceError("benches/noise.sp no longer has the capacitance runs this bench rewrites")
     lines = ["model bench: noise terms and capacitances",
              *blocks.includes(blocks=("tsb_bias", "tsb_readamp", "tsb_trimdac", "tsb_array")),

@@ -36,7 +36,7 @@ DRAW_MV       = 0.02       # amplifier at code 0 in the first and the last opera
 TEMP_C        = 0.01       # simulated temperature against the one asked for
 # rshunt (Ohm) and the points' reltol, the next pair after a failed transient
 SETTINGS      = (("1e13", "1e-3"), ("1e12", "1e-3"), ("1e13", "1e-4"), ("1e12", "1e-4"), ("3e13", "1e-4"))
-RETRIED       = r"timestep too small|operating point|read not settled"
+RETRIED       = r"timestep too small|operating point|read not settled|select:"
 REREAD_RELTOL = "1e-4"     # re-reads of one write: 1e-3 stalls the step size after the trim pins move
 TSTEP, TMAX   = 1, 20      # ns
 STOP_NS       = 2          # a point's transient ends this long after its last strobe
@@ -180,7 +180,7 @@ def testbench(header, netlist, root, dut_file, dut):
         "",
         f"xdut vdd 0 vcm in0 in1 in2 in3 vout clk wr rd d1 d0 c1 c0 trim4 trim3 trim2 trim1 trim0 {dut}",
         *seqgen.empty_cells("xdut.xarray", extracted="tsb_array" in given),
-        ".save v(adc) v(vout) v(vcm) v(vdd) v(temper)",
+        ".save v(adc) v(vout) v(vcm) v(vdd) v(temper) v(xdut.wt0) v(xdut.rt0)",
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -242,6 +242,7 @@ class Part:
         self.session.command(f"alter @vsup[pwl] = {vector([(time, 1) for time, level in points], supply)}")
         self.session.command(f"option temp={temp}")
         self.condition = (temp, supply)
+        self.sequence = sequence
 
     def _move_trim(self, code, change, vdd):
         """Trim pins stepped at change (ns) in the held transient."""
@@ -260,7 +261,33 @@ class Part:
         if abs(simulated - temp) > TEMP_C or abs(supply - vdd) > 1e-6:
             raise spice.SpiceError(f"simulated at {simulated:g} C and {supply:g} V, not {temp} C and {vdd} V")
 
+    def _check_selected(self, read):
+        """The read's cell was written and then read: its row's WT line high in the
+        middle of each write of that row before the read, its RT line high at the strobe.
+
+        At reltol 1e-3 and trtol 20 a select latch can land in its other state within
+        one time step (the D0 and D1 latches at sf, 125 C, 3.0 V: doc/offset_runs.rst
+        10), and the read then takes a cell that was never written. The point is run
+        again at the next setting, and fails if every setting does.
+        """
+        row, channel, rise, fall, strobe, label = read
+        _, supply_at = self.condition
+        writes = [write for write in self.sequence.writes if write[0] == row and write[3] <= rise]
+        if not writes:
+            raise spice.SpiceError(f"read {label}: no write of row {row} before it")
+        for _, _, start, end in writes:
+            middle = (start + end) / 2
+            level = self.session.value_at(f"v(xdut.wt{row})", middle * ns)
+            if level < supply_at(middle) / 2:
+                raise spice.SpiceError(f"select: WT{row} at {level:.3f} V in the write at {middle:g} ns, "
+                                       "cell not written")
+        cell = 4 * row + channel
+        level = self.session.value_at(f"v(xdut.rt{cell})", strobe * ns)
+        if level < supply_at(strobe) / 2:
+            raise spice.SpiceError(f"select: RT{cell} at {level:.3f} V at the strobe, {strobe:g} ns, cell not read")
+
     def _offset_mv(self, read):
+        self._check_selected(read)
         row, channel, rise, fall, strobe, label = read
         held = self.session.value_at("v(adc)", strobe * ns)
         driven = self.session.value_at("v(vout)", strobe * ns)

@@ -1,6 +1,7 @@
 # =====================================================================
 # test_model_bench.py   block-run measurements of the model bench
 # =====================================================================
+import math
 import sys
 from pathlib import Path
 
@@ -140,3 +141,25 @@ def test_grid_deck_pins_follow_the_code_source(tmp_path):
     assert deck.count("alter vcode dc = -1") == 3
     assert "let vos_4_15 = vos[1]" in deck and "let vos_8_30 = vos[2]" in deck and "let vos_3_0 = vos[0]" in deck
 
+
+
+def test_servo_decks_start_sum_and_out_at_vcm(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt tsb_readamp a\n.ends\n")
+    blocks = model_bench.Blocks(tmp_path, tmp_path / "header.spice", netlist, tmp_path)
+    for deck in (model_bench.amplifier_deck(blocks, 3.6, 1.3), model_bench.grid_deck(blocks, 3.3, 1.3)):
+        assert deck.count(".nodeset v(sum)=1.3 v(out)=1.3") == 1
+        assert deck.index(".nodeset") < deck.index(".control")
+
+
+def test_noise_deck_capacitances_above_the_sum_resistor(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt tsb_readamp a\n.ends\n")
+    root = Path(model_bench.__file__).resolve().parents[1]
+    blocks = model_bench.Blocks(tmp_path, tmp_path / "header.spice", netlist, root)
+    deck = model_bench.noise_deck(blocks)
+    assert deck.count("ac lin 1 10k 10k") == 2 and deck.count("2*pi*10e3") == 2
+    assert "100k" not in deck and "100e3" not in deck
+    rdc = float(next(line.split()[3] for line in deck.splitlines() if line.lower().startswith("rdc")))
+    # the 2 pF cell's reactance at 10 kHz against the resistor that holds SUM
+    assert 1 / (2 * math.pi * 1e4 * 2e-12) / rdc < 0.01

@@ -163,3 +163,18 @@ def test_operating_point_skips_direct_newton(tmp_path):
     deck = settled_module().testbench("header.spice", CASES / "no_cells.spice", ROOT, "top.spice", "tsb_top")
     options = [line for line in deck.splitlines() if line.startswith(".options")]
     assert len(options) == 1 and " noopiter " in f" {options[0]} "
+
+
+@pytest.mark.parametrize("line, message", [("BWT0    WT0 VSS V =", "cell not written"),
+                                           ("BRT0    RT0 VSS V =", "cell not read")])
+def test_point_whose_cell_is_not_selected_fails(tmp_path, line, message):
+    """A write or read that misses cell 0 fails at every setting, and the bench with it."""
+    top = standin(tmp_path, 1.0)
+    text = top.read_text()
+    start = text.index(line)
+    end = text.index("\n", start)
+    top.write_text(text[:start] + line + " 0" + text[end:])
+    done, found = bench(tmp_path, top, header(tmp_path))
+    assert done.returncode != 0
+    assert message in done.stderr
+    assert "trimmed_mv" not in found

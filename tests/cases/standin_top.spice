@@ -19,6 +19,11 @@ Bwrite  WE  VSS V = v(WR,VSS)*v(CLK,VSS)*(v(VDD,VSS)-v(RD,VSS))/pwr(v(VDD,VSS),3
 Bread   RE  VSS V = v(RD,VSS)*v(CLK,VSS)*(v(VDD,VSS)-v(WR,VSS))/pwr(v(VDD,VSS),3)
 Brest   IE  VSS V = 1 - v(RE,VSS)
 
+* cell 0's switch lines, row 0 and channel 0 decoded from D and C
+Brow0   R0  VSS V = (1 - v(D1,VSS)/v(VDD,VSS))*(1 - v(D0,VSS)/v(VDD,VSS))
+BWT0    WT0 VSS V = v(WE,VSS)*v(R0,VSS)*v(VDD,VSS)
+BRT0    RT0 VSS V = v(RE,VSS)*v(R0,VSS)*(1 - v(C1,VSS)/v(VDD,VSS))*(1 - v(C0,VSS)/v(VDD,VSS))*v(VDD,VSS)
+
 * storage
 Swrite  VIN0 HOLD WE VSS standin_switch
 Chold   HOLD VSS 1p
