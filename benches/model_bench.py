@@ -351,7 +351,7 @@ def run(args, root, steps):
     sum_f = terms["c_sum_pf"] * 1e-12
     print(f"# noise (estimate from .noise): kT/C {terms['ktc_uv']:.1f} uV, reset {terms['reset_uv']:.1f} uV, "
           f"read {terms['read_uv']:.1f} uV, total {terms['total_uv']:.1f} uV")
-    print(f"# read loop {terms['c_cell_pf'] * 1e3:.2f} fF at 10 Hz, SUM to OUT "
+    print(f"# read loop {terms['c_cell_pf'] * 1e3:.2f} fF at 10 kHz, SUM to OUT "
           + ", ".join(f"{name} {value * 1e15:.3f} fF" for name, value in feedback_parts.items())
           + f" from the netlist, so C = {cell_f * 1e15:.2f} fF; C_SUM {sum_f * 1e15:.1f} fF")
     steps.end("noise deck")

@@ -221,7 +221,8 @@ class Part:
                     raise
                 failed = describe(SETTINGS[self.setting])
                 self.setting = (self.setting + 1) % len(SETTINGS)
-                reason = "read not settled" if "not settled" in str(problem) else "did not converge"
+                reason = ("read not settled" if "not settled" in str(problem) else
+                          "cell not selected" if str(problem).startswith("select:") else "did not converge")
                 self.retries.append(f"{self.transients[-1][0]} {reason} with {failed}, "
                                     f"run again with {describe(SETTINGS[self.setting])}")
 

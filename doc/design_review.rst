@@ -9,7 +9,8 @@ The plan was reviewed before any circuit was drawn, by reading cases through it 
 kit's model files. A second reading of the plan added two cases (S1, S2). The first whole-circuit
 cut was then read and run again (R12 to R19), the drawn core was read and run again
 (R20 to R27), and each of those findings names the run that
-covers it. A clean-clone run without ``PYTHON_EXE`` added S3. Each finding below has
+covers it. A clean-clone run without ``PYTHON_EXE`` added S3, and the clean-clone run of b5af02c
+added S4 to S6. Each finding below has
 its failing case, its severity, the fix that is now in the circuit or the benches, and the test or
 run that covers it. A covering bench that has not met its figure yet is listed in
 ``signoff/pending``.
@@ -273,3 +274,34 @@ The following table holds every finding with its fix and its covering test.
        PATH.
      - ``tests/test_make.py`` runs ``make -n layout`` without ``PYTHON_EXE`` and requires the
        python3 that PATH gives, outside the venv.
+   * - S4
+     - The model bench gave no value at ff: the servo deck's first operating point (trim code
+       -15, 125 C, 3.6 V) failed gmin stepping, source stepping and the transient op, with every
+       node NaN, once the amplifier's reset became a T-switch (clean-clone run of b5af02c). The
+       model rows were not run at ff after that redraw.
+     - major
+     - The servo decks start SUM and OUT at VCM with a nodeset. It sets only the first guess.
+       At tt the amplifier, grid and one mismatch deck give the same offsets and gain table
+       within 20 nV (``doc/model.rst`` section 9).
+     - ``model`` at ff in ``signoff/tyresamplebank.toml``, and
+       ``tests/test_model_bench.py::test_servo_decks_start_sum_and_out_at_vcm``.
+   * - S5
+     - At sf, 125 C and 3.0 V, two of the model bench's ramp points read 1.498 V, an empty cell.
+       At reltol 1e-3 and trtol 20, the solver flipped the closed D0 and D1 latches within one
+       time step, so the write went to row 3. At reltol 1e-4, or at trtol 7, the latch holds.
+     - serious
+     - Every point of the offset and model benches checks that WT of the read's row was high in
+       each write, and that the read cell's RT was high at the strobe. A point that fails the
+       check is run again at the next setting, and fails the bench if every setting fails
+       (``doc/offset_runs.rst`` section 10).
+     - ``tests/test_offset_bench.py::test_point_whose_cell_is_not_selected_fails``, and
+       ``model`` at sf.
+   * - S6
+     - The model's noise deck read the capacitances at 10 Hz. Since the noise bench holds SUM
+       through 1 GOhm (R24), that resistor dominated there: the cell read as 16.0 pF, and the
+       model's noise as 251 uV.
+     - major
+     - The model's copy of the deck measures at 10 kHz, where the cell's reactance is 1/125 of
+       the resistor (``doc/model.rst`` section 9).
+     - ``tests/test_model_bench.py::test_noise_deck_capacitances_above_the_sum_resistor``, and
+       ``model_snr`` at every corner.

@@ -216,3 +216,43 @@ in the CI run of commit 95da75c).
 The 17 ramp points were also tried as write-read cycles in one transient. The channel sources'
 PWL for 17 writes is longer than ngspice's command line, and ``alter`` failed with "missing }",
 so every point still runs from its own operating point.
+
+9. Three faults of the bench found by the clean-clone run of b5af02c
+====================================================================
+
+In that run the model bench gave no value at ff, 998.8 mV at sf, and an SNR of 68.9 to 71.8 dB
+at every corner, against 74.9 to 78.4 dB in the run of 95da75c. The drawn blocks had changed
+since the model was last run at every corner. The changes below affect the bench alone.
+
+- **Servo operating point at ff.** The amplifier deck's first op (trim code -15, 125 C, 3.6 V)
+  failed gmin stepping, source stepping and the transient op, with every node NaN. The op at
+  the other two codes converged. Both servo decks now start SUM and OUT at VCM with a
+  ``.nodeset``, and the op converges. A nodeset sets only the first guess. At tt, copies of the
+  run's amplifier, grid and seed-1 mismatch decks with the nodeset give the same offsets within
+  20 nV, and the same gain table within 50 pV.
+- **Ramp points that read an empty cell at sf.** At 125 C and 3.0 V, the points at 0.5 and
+  0.875 V read 1.498 V. The solver had flipped a select latch at reltol 1e-3, so the write went
+  to another row. The offset bench's points now check the write and read lines and run such a
+  point again (``doc/offset_runs.rst`` section 10).
+- **Capacitances read at 10 Hz.** Since design review R24, the noise deck holds SUM through
+  1 GOhm. At 10 Hz that resistor dominated the test current, and the deck read 16.0 pF as the
+  cell and 15.9 pF as C_SUM. The model's C and C_SUM were then wrong, and so were its noise
+  terms: reset 229 uV and a total of 251 uV at sf. The bench's copy of the deck now measures at
+  10 kHz. There the cell's reactance is 1/125 of the resistor's, and the read loop's gain adds
+  about 0.1% to C. ``tests/test_model_bench.py`` holds the frequency against the resistor.
+
+The following table gives ``signoff sim signoff/tyresamplebank.toml model`` on the extracted
+array and amplifier before and after the changes.
+
+======  =======================  ======================================  ==============
+Corner  Before (CI of b5af02c)   After                                   Commit
+======  =======================  ======================================  ==============
+ff      no value                 0.0829 mV, 68.91 dB (10 Hz deck still)  nodeset only
+sf      998.8 mV, 68.96 dB       0.1306 mV, 74.85 dB                     04b2e4f
+tt      0.1478 mV, 70.48 dB      0.1416 mV, 77.07 dB                     04b2e4f
+======  =======================  ======================================  ==============
+
+At sf the deck now reads the cell as 2008.3 fF and C_SUM as 486.3 fF, and the model's noise
+terms are kT/C 52.3 uV, reset 55.9 uV and read 101.5 uV (127.2 uV in all). The point at 0.5 V
+was caught by the new check at rshunt 1e13 Ohm and reltol 1e-3. Run again at 1e12 Ohm, it
+read 0.4089 mV below its input, within 7 uV of the model's -0.4156 mV.

@@ -108,15 +108,15 @@ code 0) was then run at several values of reltol, by a script outside the reposi
 rshunt 1e13 Ohm, whole transient to 1120 ns. The following table lists the offsets against those
 at reltol 1e-5, in uV, and the CPU of the three points.
 
-======  ===========  ===========  ===========  =================  ===========
-reltol  27 C, 3.3 V  -40 C, 3.0 V  125 C, 3.6 V  Time points         CPU, s
-======  ===========  ===========  ===========  =================  ===========
-1e-5    1152.8 uV    1267.2 uV    844.7 uV     4067 to 4537       123
-1e-4    +6.7         +6.1         +9.2         1919 to 2123       80
-2e-4    +10.7        -4.0         +13.8        1474 to 1617       61
-3e-4    +28.0        +3.8         +26.7        1197 to 1364       65
-1e-3    +19.8        +4.4         +26.4        545 to 661         34
-======  ===========  ===========  ===========  =================  ===========
+======  ===========  ============  ============  ============  ======
+reltol  27 C, 3.3 V  -40 C, 3.0 V  125 C, 3.6 V  Time points   CPU, s
+======  ===========  ============  ============  ============  ======
+1e-5    1152.8 uV    1267.2 uV     844.7 uV      4067 to 4537  123
+1e-4    +6.7         +6.1          +9.2          1919 to 2123  80
+2e-4    +10.7        -4.0          +13.8         1474 to 1617  61
+3e-4    +28.0        +3.8          +26.7         1197 to 1364  65
+1e-3    +19.8        +4.4          +26.4         545 to 661    34
+======  ===========  ============  ============  ============  ======
 
 At 1e-3 the offset moves by at most 26 uV, under 2% of the 1.5 mV limit, for about a third of the
 CPU time of 1e-4, so the points run there. Ending each point 2 ns after its strobe cuts a further
@@ -419,3 +419,29 @@ ff      2     0.3587, 1.5954, 0.2225, +4   0.3587, 1.5954, 0.2225, +4   124     
 The samples retried the same transients before and after. The last simulation took 1.2 and
 1.7 CPU-seconds against 7 to 8 for the write and read it replaces, and the amplifier term at
 code 0 repeated to 0.01 uV in every sample (+1.1345 and -1.5552 mV at tt).
+
+10. A select latch that flips in the solver
+===========================================
+
+The model bench runs its ramp points with this bench's ``Part``. In the clean-clone run of
+b5af02c, at sf, 125 C and 3.0 V, the points at 0.5 V and 0.875 V read 1.498 V, the level that
+every empty cell starts from. A copy of the point at 0.5 V, with every node saved, showed why.
+The D0 and D1 latches of tsb_select closed correctly on 0 when IDLE fell at 61.5 ns. Then, in
+one time step from 74.82 to 75.48 ns, with the latch closed and no pin moving, the latch's inner
+node went from 0.000 to 2.29 V. The write went to row 3, and the read then read row 0, which was
+never written. At reltol 1e-4, or at reltol 1e-3 with ngspice's default trtol of 7 instead of 20,
+the same point reads 0.4995 V and the latch stays at 0. The flip therefore comes from the step
+size at reltol 1e-3 and trtol 20 on a bistable node. It is not in the circuit.
+
+The bench now saves WT0 and RT0 and checks every read:
+
+- WT of the read's row must be above half the supply in the middle of each write of that row
+  before the read;
+- the read cell's RT must be above half the supply at the strobe.
+
+A point that fails either check is run again at the next rshunt and reltol setting, as for a
+failed time step. If it fails at every setting, the bench fails.
+``tests/test_offset_bench.py::test_point_whose_cell_is_not_selected_fails`` ties WT0 and then
+RT0 low in the stand-in top, and expects the bench to fail with the reason. A passing point's
+figures do not change. The offset bench's 100 samples in that run gave no read near 300 mV, so
+none of them had flipped. The checks make the next run show it if one does.
