@@ -20,6 +20,7 @@ A        152 CPU-s                   1.0                 CI runs of c300d4f and 
 B        317 CPU-s                   2.1                 design review R27 (clean clone of 5f6492c)
 C        182 CPU-s                   1.2                 section 2, and the CI run of this table
 D        136 CPU-s                   0.89                section 2.1
+E        175 CPU-s                   1.15                section 2.2
 =======  ==========================  ==================  ===================================
 
 CPU time also rises when the machine is loaded. The function bench at tt took 1338 CPU-s on
@@ -37,29 +38,29 @@ The following table lists one run of each bench before and after, with the runs 
 the CPU they take there. Figures from machine A are scaled by 1.2 where a machine C figure is
 missing, and marked so.
 
-=================  ======  ==================  ==================  ============  ==============
-Bench              Corner  Before, CPU-s       After, CPU-s        Runs in CI    CPU in CI, min
-=================  ======  ==================  ==================  ============  ==============
-function           tt      1338 (C, loaded)    1199 (C, loaded)    5             100
-function_cosim     tt      about 1200 (A x1.2) 1260 (C, loaded)    1             21
-inl                ss      554 (A x1.2, tt)    464 (C, loaded)     5             39
-settle             tt      182 (C)             unchanged           5             15
-droop              ff      277 (A x1.2)        181 (C, loaded)     1             3
-power              tt      142 (A x1.2)        not run after       1             2.4
-offset, a sample   tt      158 to 168 (C)      93 to 96 (C)        100           165
-offset, a sample   ss      132 to 135 (C)      78 to 79 (C)
-offset, a sample   ff      111 to 124 (C)      103 to 105 (C)
-model              tt      600 (C)             355 (C)             5             about 25
-select_timing      tt      428 (C)             247 (C)             3             13
-select_timing      sf      about 500           264 (C)
-select_timing      fs      about 500           280 (C, ngspice)
-startup            tt      10 (A x1.2)         unchanged           10 and 10     3.3
-trim_lsb, gain,    tt      under 5 each        unchanged           about 30      1
+=================  ======  ===================  ==================  ============  ==============
+Bench              Corner  Before, CPU-s        After, CPU-s        Runs in CI    CPU in CI, min
+=================  ======  ===================  ==================  ============  ==============
+function           tt      1338 (C, loaded)     1199 (C, loaded)    5             100
+function_cosim     tt      about 1200 (A x1.2)  1260 (C, loaded)    1             21
+inl                ss      554 (A x1.2, tt)     464 (C, loaded)     5             39
+settle             tt      182 (C)              unchanged           5             15
+droop              ff      277 (A x1.2)         181 (C, loaded)     1             3
+power              tt      142 (A x1.2)         not run after       1             2.4
+offset, a sample   tt      158 to 168 (C)       93 to 96 (C)        100           165
+offset, a sample   ss      132 to 135 (C)       78 to 79 (C)
+offset, a sample   ff      111 to 124 (C)       103 to 105 (C)
+model              tt      600 (C)              355 (C)             5             about 25
+select_timing      tt      428 (C)              247 (C)             3             13
+select_timing      sf      about 500            264 (C)
+select_timing      fs      about 500            280 (C, ngspice)
+startup            tt      10 (A x1.2)          unchanged           10 and 10     3.3
+trim_lsb, gain,    tt      under 5 each         unchanged           about 30      1
 loop, noise,
 array_bus
-seq_bench          tt      2                   unchanged           2             0.1
-seq_flow           tt      230 (A x1.2)        unchanged           1             3.8
-=================  ======  ==================  ==================  ============  ==============
+seq_bench          tt      2                    unchanged           2             0.1
+seq_flow           tt      230 (A x1.2)         unchanged           1             3.8
+=================  ======  ===================  ==================  ============  ==============
 
 The function figures are the 52-access deck before and after its largest step was set to 20 ns.
 Both runs were made side by side on machine C, and every read agrees within 10 uV. After the
@@ -95,6 +96,18 @@ cell_top_leak
 
 The supply-step deck runs on the sparse solver, because KLU's operating point failed with VSS
 on a node of its own. Read on machine C, these benches add about 10 CPU-minutes to a whole run.
+
+2.2 Whole run
+-------------
+
+``.ci/run`` on a clean clone of b5af02c, with an empty HOME and ``CI=true``, ran alone on
+machine E. ``/usr/bin/time`` of the whole command gave 25513 s user and 130 s system time, which
+is 427 CPU-minutes, and 72.8 minutes of wall time on 8 cores. The run ended SIGNOFF FAIL only
+because the model bench gave no value at ff (design review S4). That bench takes about 4 CPU-
+minutes a corner, so a run with a value there costs about the same. Within the run, the model
+bench at tt took 442 CPU-s, against the 355 of section 2, so it runs longer on this machine.
+After the model bench's changes of design review S4 to S6, a run at tt beside another model
+run took 536 CPU-s, still within 600. sf took 318 CPU-s alone.
 
 3. Changes and their effect
 ===========================
@@ -143,7 +156,8 @@ The function bench takes 1160 to 1400 CPU-s a corner on machine C, above the 600
 configuration sets ``minutes = 70``, three times its slowest run. function_cosim took 1260 CPU-s
 and sets ``minutes = 63``. The other benches are within 600 s a run on machine C.
 
-The sum of the last column of section 2 is about 390 CPU-minutes on machine C, against 250, so
+The sum of the last column of section 2 is about 390 CPU-minutes on machine C. The whole run of
+section 2.2 took 427 CPU-minutes and 72.8 minutes on machine E, against 250 and 45, so
 ``ci:cpu_minutes`` stays in ``signoff/pending``. The offset bench (165) and the function bench
 (100) are two thirds of it, and both are bound by the transient points at the access edges (about
 800 accepted points an access at reltol 1e-4 on the whole circuit, and 170 at 1e-3 on the read
