@@ -148,9 +148,14 @@ def number(value):
     return text if "e" not in text else f"{value:.3e}"
 
 
+COUNTS = ("errors", "failures", "violations", "outputs")
+
+
 def with_unit(text, unit):
     if not unit:
         return text
+    if unit in COUNTS and text == "1":
+        unit = unit[:-1]
     return f"{text}{unit}" if unit == "%" else f"{text} {unit}"
 
 

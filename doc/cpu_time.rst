@@ -109,6 +109,12 @@ bench at tt took 442 CPU-s, against the 355 of section 2, so it runs longer on t
 After the model bench's changes of design review S4 to S6, a run at tt beside another model
 run took 536 CPU-s, still within 600. sf took 318 CPU-s alone.
 
+The clean-clone run of 76bdd23, with those changes, ran alone on the same machine E and ended
+with ``.ci/run`` passing: 27516 s user and 139 s system time, 461 CPU-minutes, and 82.0 minutes
+of wall time. The model bench took 233 to 548 CPU-s a corner (525 at tt, 548 at fs), each within
+600. Two points were run again because their cell was not selected: one in the model bench at
+sf, and one in offset sample 11 at sf, in its trim search at 27 C and 3.3 V.
+
 3. Changes and their effect
 ===========================
 
@@ -157,7 +163,8 @@ configuration sets ``minutes = 70``, three times its slowest run. function_cosim
 and sets ``minutes = 63``. The other benches are within 600 s a run on machine C.
 
 The sum of the last column of section 2 is about 390 CPU-minutes on machine C. The whole run of
-section 2.2 took 427 CPU-minutes and 72.8 minutes on machine E, against 250 and 45, so
+section 2.2 took 427 and 461 CPU-minutes, and 72.8 and 82.0 minutes, on machine E, against 250
+and 45, so
 ``ci:cpu_minutes`` stays in ``signoff/pending``. The offset bench (165) and the function bench
 (100) are two thirds of it, and both are bound by the transient points at the access edges (about
 800 accepted points an access at reltol 1e-4 on the whole circuit, and 170 at 1e-3 on the read

@@ -13,9 +13,10 @@ ADC through one trimmed read amplifier.
 A write samples the channels by bottom-plate sampling. The top-plate switch to VCM opens before
 the input switch, so the charge it injects does not depend on the signal. A read places the cell
 around the read amplifier (flip-around), so the stored input appears at VOUT whatever the cell's
-capacitance, and the cell keeps its charge for the next read. Note that a cell of the extracted
-array still moves by about 1e-3 of its distance from VCM at each read, through 1.9 fF of wiring
-from SUM to OUT, so the pattern rows of section 6 are pending.
+capacitance, and the cell keeps its charge for the next read. Note that on the extracted array
+and amplifier a cell still moves by 35 to 63 ppm of its distance from VCM at each read, plus a
+shift of -161 to +124 uV a read that depends on the corner. A cell read 16 times can therefore
+move by up to 3.1 mV, so the pattern rows of section 6 are pending.
 
 The macro has the following features:
 
@@ -128,7 +129,7 @@ sequencer through ngspice's d_cosim, with the ADC window taken from its adc_trac
 6. Electrical characteristics
 =============================
 
-The tables below come from the clean-clone CI run of commit 95da75c, in which ``signoff run``
+The tables below come from the clean-clone CI run of commit 76bdd23, in which ``signoff run``
 ran every configuration in ``signoff/``, and are written by ``make datasheet``. The source column
 says whether a figure comes from the error model, the sequencer's RTL or routed layout, or the
 transistors, and names the blocks that were simulated from their extracted layout. Every other
@@ -169,42 +170,46 @@ amplifier 200 ns of reset at the new code before the next access.
 An error model of the macro (kT/C, amplifier noise, offset, trim, pedestal and droop, with
 parameters from block runs at each corner) runs the same procedure over 200 Monte Carlo parts. At
 the typical corner every part is within 1.5 mV at every temperature and supply after the trim,
-with a worst of 0.53 mV, against 2.74 mV before it (``doc/model.rst`` section 7). The same
+with a worst of 0.565 mV, against 1.99 mV before it (CI run of commit 76bdd23, model parameters
+from the extracted array and amplifier; ``doc/model.rst`` sections 7 and 9). The same
 procedure on the transistors at typical, 20 seeds by ``make trim``, left at most 0.235 mV at
-27 C and 3.3 V and 0.595 mV over temperature and supply (``doc/trim_runs.rst``).
+27 C and 3.3 V and 0.595 mV over temperature and supply (``doc/trim_runs.rst``), a run made
+before the read loop was redrawn and not repeated since.
 
 8. Typical curves
 =================
 
-The curves below are drawn by ``make plots`` from the same CI run of commit 95da75c as section 6.
+The curves below are drawn by ``make plots`` from the same CI run of commit 76bdd23 as section 6.
 
 .. figure:: plot_inl.png
 
-   Write-read INL at every corner, from the CI run of commit 95da75c on the extracted array and
+   Write-read INL at every corner, from the CI run of commit 76bdd23 on the extracted array and
    read amplifier.
 
 .. figure:: plot_settle.png
 
    A read settling into 4 pF at tt and at ss, the slowest corner, from the CI run of commit
-   95da75c on the extracted array and read amplifier.
+   76bdd23 on the extracted array and read amplifier.
 
 .. figure:: plot_noise.png
 
-   Noise terms at ss and ff at 125 C, estimated from .noise in the CI run of commit 95da75c on the
+   Noise terms at ss and ff at 125 C, estimated from .noise in the CI run of commit 76bdd23 on the
    extracted array and read amplifier.
 
 .. figure:: plot_offset.png
 
    Offset after trim of the 20 mismatch samples at tt over temperature and supply, from the CI
-   run of commit 95da75c on the extracted array with the read amplifier's schematic.
+   run of commit 76bdd23 on the extracted array with the read amplifier's schematic.
 
 9. Layout
 =========
 
 The array and the read amplifier are drawn by ``make layout`` and pass DRC and LVS in
-``signoff/tsb_array.toml`` and ``signoff/tsb_readamp.toml`` in the CI run of commit 95da75c.
-Every other block is a schematic. The array measures 290 by 397 um and the read amplifier 264 by
-140 um.
+``signoff/tsb_array.toml`` and ``signoff/tsb_readamp.toml`` in the CI run of commit 76bdd23.
+Every other block is a schematic. The array measures 288 by 398 um and the read amplifier 264 by
+140 um. In the array, SUM runs in a tube of VCM metal, and the read amplifier's reset is a
+T-switch whose middle node is held at VCM in a read, so the read loop sees 0.024 fF and
+0.001 fF of stray feedback capacitance.
 
 .. figure:: layout_array.png
 

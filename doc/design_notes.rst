@@ -171,7 +171,7 @@ in both drawn blocks, and the read shift at VCM must also be halved. Neither is 
 function rows stay open. The model carries C_FB as a term of its own (``doc/model.rst``).
 
 3.12 Read loss after the redraw
-------------------------------
+-------------------------------
 
 The array's SUM now runs in a tube of VCM metal, and the amplifier's reset switch is a T-switch
 whose middle node is clamped to VCM in a read (``doc/array_cfb.rst``, ``doc/readamp_cfb.rst``).
@@ -217,6 +217,23 @@ deck but a phase margin of 58.6 to 59.9 degrees at fs, ss and ff. Attempt 3 was 
 circuit, because it meets the 2.5 V cell's limit by 10 uV at tt only and misses s0 at ss, and
 because offset, settle and noise were not run on it. With XSRC changed alone, the phase margins were 66.4 to
 68.8 degrees (``loop`` at every corner).
+
+The clean-clone run of b5af02c ran the function bench on attempt 2 at every corner. The
+following table lists the two repeated cells' moves over 16 reads, and e and s0 solved from them.
+
+======  ======  ================  ================  ======  =======
+Corner  Errors  0.5 V cell, mV    2.5 V cell, mV    e, ppm  s0, uV
+======  ======  ================  ================  ======  =======
+tt      1       0.03              1.29              44.1    -28.8
+ss      1       0.393             2.30              63.4    -70.7
+ff      1       1.482             0.23              41.9    +69.5
+sf      2       2.048             3.09              34.8    -161.0
+fs      2       2.274             1.10              39.1    +123.9
+======  ======  ================  ================  ======  =======
+
+e stays within 35 to 63 ppm. s0 changes sign between the corners, from -161 uV at sf to +124 uV
+at fs. That fits the charges of XZRS and RT following the nMOS and pMOS corners differently,
+which was not run apart.
 
 The next attempt needs a ZR and RT gate-high level that does not follow VDD, so that the two
 charges track over the corners, and more second-stage gain with the compensation redone.

@@ -443,5 +443,8 @@ A point that fails either check is run again at the next rshunt and reltol setti
 failed time step. If it fails at every setting, the bench fails.
 ``tests/test_offset_bench.py::test_point_whose_cell_is_not_selected_fails`` ties WT0 and then
 RT0 low in the stand-in top, and expects the bench to fail with the reason. A passing point's
-figures do not change. The offset bench's 100 samples in that run gave no read near 300 mV, so
-none of them had flipped. The checks make the next run show it if one does.
+figures do not change. The offset bench's own points write 1.5 V, the level at which an empty
+cell starts, so a flipped write there reads almost the right value, and the figures of earlier
+runs cannot show whether one happened. In the clean-clone run of 76bdd23 the check caught one
+flip in the offset bench, in sample 11 at sf, during the trim search at 27 C and 3.3 V. That
+point was run again at rshunt 1e12 Ohm, and the sample gave 0.111 mV trimmed.

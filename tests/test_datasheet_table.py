@@ -153,3 +153,11 @@ def test_command_fails_clearly(case, tmp_path):
     assert done.returncode == 1
     assert "datasheet_table failed: missing" in done.stderr
     assert not (tmp_path / "table.rst").exists()
+
+
+def test_one_of_a_count_is_singular():
+    assert datasheet_table.with_unit("1", "errors") == "1 error"
+    assert datasheet_table.with_unit("2", "errors") == "2 errors"
+    assert datasheet_table.with_unit("0", "violations") == "0 violations"
+    assert datasheet_table.with_unit("1", "mV") == "1 mV"
+    assert datasheet_table.with_unit("2.1", "%") == "2.1%"

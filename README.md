@@ -32,54 +32,60 @@ The macro contains the following blocks.
 ## 2. Results
 
 The figures below come from the clean-clone CI run (`.ci/run`, which calls `signoff run` on
-every configuration) of commit 95da75c. The array and the read amplifier are simulated from their
-extracted layouts, and every other block from its schematic. The model rows compare the error
-model (`model/`, parameters from block runs at each corner) with those transistors, and the
-sequencer rows come from its RTL in Icarus and its routed layout. The rows not met are listed in
-`signoff/pending`. Since that run, the access decks, the offset, model and select_timing benches
-were made cheaper, and their single-corner runs before and after agree within each bench's
-resolution (`doc/cpu_time.rst`). The whole check has not been run again on those changes.
+every configuration) of commit 76bdd23, with an empty HOME. The array and the read amplifier are
+simulated from their extracted layouts, and every other block from its schematic. The model rows
+compare the error model (`model/`, parameters from block runs at each corner) with those
+transistors, and the sequencer rows come from its RTL in Icarus and its routed layout. The rows
+not met are listed in `signoff/pending`.
 
 The following table holds the rows of the specification and of the project's own checks.
 
 | Row | Limit | Figure, worst corner | Source | Corners run |
 |---|---|---|---|---|
-| Pattern errors, 16 cells, a 0.5 V and a 2.5 V cell read 16 times each | 0 | 2 errors at every corner: the two repeated cells move 11.6 to 22.1 mV over 16 reads, through 1.9 fF from SUM to OUT (design note 3.11) | extracted array and amplifier | all |
-| Pattern errors with tsb_seq driving every pin through d_cosim, 16 cells read once | 0 | 0 (worst read 1.6 mV) | extracted array and amplifier, sequencer RTL | tt |
-| Input-referred noise of one write and read (estimate from .noise) | 150 uV | 127.5 uV at ff | extracted array and amplifier | ss, ff at 125 C |
-| Offset after the 27 C trim, over temperature and supply | 1.5 mV | 0.595 mV at tt (sample 8 of 100) | extracted array, schematic amplifier | all, 20 samples each |
-| Offset before trim (printed) | none | 0.022 to 1.595 mV (100 samples) | extracted array, schematic amplifier | all, 20 samples each |
-| Trim residual at 27 C, 3.3 V (stretch) | 0.5 mV | 0.235 mV (20 samples) | extracted array, schematic amplifier | tt, 20 samples |
-| Endpoint INL, 17 points | 1.0 mV | 0.040 mV at ff (read path of cell 0) | extracted array and amplifier | all |
-| Read settling to 0.5 mV into 4 pF | 400 ns | 256 ns at ss | extracted array and amplifier | all |
-| Droop, 100 us hold | 2 mV | 1.45 mV (0.048 mV before the array was drawn; the read shift of design note 3.10 is suspected) | extracted array and amplifier | ff, 125 C |
-| Phase margin, worst loop | 60 deg | 69.1 deg at fs | extracted amplifier | all |
-| Bias start-up after the supply reaches 90% | 10 us | 2.9 us at fs, -40 C | schematic bias, extracted amplifier | all, -40 and 125 C |
+| Pattern errors, 16 cells, a 0.5 V and a 2.5 V cell read 16 times each | 0 | 2 errors at sf and fs, 1 at tt, ss and ff (missed): the repeated cells move up to 3.09 mV over 16 reads (design note 3.12) | extracted array and amplifier | all |
+| Read loss e and read shift s0, solved from the two repeated cells (printed) | none | e 35 to 63 ppm a read, s0 -161 uV at sf to +124 uV at fs | extracted array and amplifier | all |
+| Pattern errors with tsb_seq driving every pin through d_cosim, 16 cells read once | 0 | 0 (worst read 0.375 mV) | extracted array and amplifier, sequencer RTL | tt |
+| Input-referred noise of one write and read (estimate from .noise) | 150 uV | 137.9 uV at ff | extracted array and amplifier | ss, ff at 125 C |
+| Offset after the 27 C trim, over temperature and supply | 1.5 mV | 0.552 mV at ss (sample 1 of 100) | extracted array, schematic amplifier | all, 20 samples each |
+| Offset before trim (printed) | none | 0.007 to 1.482 mV (100 samples) | extracted array, schematic amplifier | all, 20 samples each |
+| Trim residual at 27 C, 3.3 V (stretch) | 0.5 mV | 0.192 mV (20 samples) | extracted array, schematic amplifier | tt, 20 samples |
+| Endpoint INL, 17 points | 1.0 mV | 0.032 mV at ss (read path of cell 0) | extracted array and amplifier | all |
+| Read settling to 0.5 mV into 4 pF | 400 ns | 257 ns at ss | extracted array and amplifier | all |
+| Droop, 100 us hold, net of one read's change | 2 mV | 0.033 mV; the planted leak on cell 2 is caught | extracted array and amplifier | ff, 125 C |
+| Read change from a 10 mV VSS, then VDD, step during a read, and the next read | 0.1 mV | 0.137 mV (missed, `doc/supply_step.rst`) | extracted array and amplifier | tt |
+| Phase margin, worst loop | 60 deg | 67.3 deg at fs | extracted amplifier | all |
+| Bias start-up after the supply reaches 90% | 10 us | 2.85 us at ff and fs, -40 C | schematic bias, extracted amplifier | all, -40 and 125 C |
 | Read-mode power | 2.4 mW | 1.49 mW | extracted array and amplifier | tt, 3.3 V |
-| Error model against transistors, 17 ramp points | 0.3 mV | 0.140 mV at tt | model against extracted array and amplifier | all |
-| Error model SNR of stored full-scale sine bursts (stretch) | 72 dB | 74.9 dB at ff | model | all |
-| Trimmed offset on the model, 200 Monte Carlo parts over temperature and supply (printed) | none | 0.532 mV worst, every part within 1.5 mV (0.70 mV untrimmed sigma) | model | tt |
+| Error model against transistors, 17 ramp points | 0.3 mV | 0.142 mV at tt | model against extracted array and amplifier | all |
+| Error model SNR of stored full-scale sine bursts (stretch) | 72 dB | 74.5 dB at ff | model | all |
+| Trimmed offset on the model, 200 Monte Carlo parts over temperature and supply (printed) | none | 0.565 mV worst, every part within 1.5 mV (0.49 mV untrimmed sigma) | model | tt |
 | Amplifier gain, OUT = 0.5 to 2.5 V (`signoff/tsb_readamp.toml`) | 86 dB | 89.2 dB at ff | extracted amplifier | tt, ss, ff |
-| Array bus loads (`signoff/tsb_array.toml`) | OUT 1.5 pF, SUM 0.35 pF | 320 fF, 261 fF | extracted array | tt, ss, ff |
+| Read-loop feedback capacitance of the amplifier, OUT to SUM at 100 kHz (`signoff/tsb_readamp.toml`) | 0.01 fF | 0.00105 fF at ff | extracted amplifier | tt, ss, ff |
+| Array bus loads (`signoff/tsb_array.toml`) | OUT 1.5 pF, SUM 0.35 pF | 334 fF, 281 fF | extracted array | tt, ss, ff |
+| Array feedback capacitance outside the read cell, cell 0 selected (`signoff/tsb_array.toml`) | 0.04 fF | 0.0237 fF at tt | extracted array | tt, ss, ff |
 | Trim LSB at 27 C (`signoff/tsb_blocks.toml`) | 0.4 to 0.5 mV | 0.464 to 0.472 mV | schematic | all |
 | Trim LSB change at -40 and 125 C | 5% | 2.1% at ff | schematic | all |
 | Trim range | 6 mV each way | 6.94 mV at fs | schematic | all |
-| Unaddressed switch gate, pins toggled at CLK fall | 0.3 V | 0.129 V at sf | schematic | tt, sf, fs |
+| Unaddressed switch gate, pins toggled at CLK fall | 0.3 V | 0.130 V at sf | schematic | tt, sf, fs |
 | Non-overlap and bottom-plate delay at the switch thresholds | 2 ns | 6.9 ns and 5.2 ns at fs | schematic | tt, sf, fs |
 | CLK fall to ZR closed again | 30 ns | 80 ns at sf (missed) | schematic | tt, sf, fs |
 | Sequencer testbench failures, and unknown outputs after reset (`doc/sequencer.rst`) | 0 and 0 | 0 and 0 | RTL in Icarus | once (no corner bears on it) |
 | Sequencer routed at 20 ns: setup slack, hold slack, violations | 0, 0, 0 | 14.10 ns at slow, 0.090 ns at fast, 0 | stock flow, ihp-sg13g2 standard cells | slow and fast Liberty |
 
 The offset bench simulates the read path of cell 0 and runs its points at reltol 1e-3, with a
-read that has not settled at its strobe run again at 1e-4 (`doc/offset_runs.rst` sections 7
-and 8). The drawn blocks pass DRC and LVS in `signoff/tsb_array.toml` and
-`signoff/tsb_readamp.toml`, whose pictures are `doc/layout_array.png` and
-`doc/layout_readamp.png`.
+read that has not settled at its strobe, or whose write or read line did not switch, run again
+at the next shunt and tolerance setting, down to 1e-4 (`doc/offset_runs.rst` sections 7, 8 and
+10). The drawn blocks pass DRC and LVS in
+`signoff/tsb_array.toml` and `signoff/tsb_readamp.toml`, whose pictures are
+`doc/layout_array.png` and `doc/layout_readamp.png`. The noise row at ff, 3.0 V and 125 C, a
+corner crossing run outside CI by `make crossings`, gives 139.7 uV on the extracted blocks
+(`doc/noise_low_supply.rst`). The whole CI run took 461 CPU-minutes and 82 minutes of wall time on
+8 cores, against its budget of 250 and 45 (`doc/cpu_time.rst`).
 
 The production trim on transistors at typical (`make trim`, 20 seeds) is recorded in
-`doc/trim_runs.rst`, and the model's block runs and Monte Carlo in `doc/model.rst`. The datasheet
-is `doc/datasheet.rst`. Its characteristics table and curves come from the CI run of commit
-95da75c.
+`doc/trim_runs.rst`, from a run made before the read loop was redrawn, and the model's block
+runs and Monte Carlo in `doc/model.rst`. The datasheet is `doc/datasheet.rst`. Its
+characteristics table and curves come from the CI run of commit 76bdd23.
 
 ## 3. Pins
 
