@@ -258,10 +258,11 @@ def noise_deck(blocks):
     """benches/noise.sp on this bench's netlist, with the capacitances taken at 10 kHz.
 
     At 100 kHz the read loop's gain of a few hundred adds about 1% to the
-    cell's capacitance, and at 10 kHz about 0.1%. The deck holds SUM through
-    1 GOhm (design review R24), whose current the magnitude reads as
-    capacitance: at 10 Hz it read 15.9 pF for the 2 pF cell. At 10 kHz the
-    cell's reactance is 1/125 of it, an error of 3e-5, and C_SUM's 1/16, 0.2%.
+    cell's capacitance; with ten times the gain at 10 kHz that should fall to
+    about 0.1% (scaled, not measured). The deck holds SUM through 1 GOhm
+    (design review R24), whose current the magnitude reads as capacitance: at
+    10 Hz it read 16.0 pF for the 2 pF cell. At 10 kHz the cell's reactance is
+    1/125 of it, an error of 3e-5, and C_SUM's 1/16, 0.2%.
     """
     text = (blocks.root / "benches" / "noise.sp").read_text()
     body = [line for line in text.splitlines()[1:] if not re.match(r"(?i)\s*\.include\s+cells/", line)]

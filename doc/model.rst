@@ -238,8 +238,8 @@ since the model was last run at every corner. The changes below affect the bench
   1 GOhm. At 10 Hz that resistor dominated the test current, and the deck read 16.0 pF as the
   cell and 15.9 pF as C_SUM. The model's C and C_SUM were then wrong, and so were its noise
   terms: reset 229 uV and a total of 251 uV at sf. The bench's copy of the deck now measures at
-  10 kHz. There the cell's reactance is 1/125 of the resistor's, and the read loop's gain adds
-  about 0.1% to C. ``tests/test_model_bench.py`` holds the frequency against the resistor.
+  10 kHz. There the cell's reactance is 1/125 of the resistor's, and the read loop's gain should
+  add about 0.1% to C, a figure scaled from the 1% at 100 kHz and not measured. ``tests/test_model_bench.py`` holds the frequency against the resistor.
 
 The following table gives ``signoff sim signoff/tyresamplebank.toml model`` on the extracted
 array and amplifier before and after the changes.

@@ -142,7 +142,6 @@ def test_grid_deck_pins_follow_the_code_source(tmp_path):
     assert "let vos_4_15 = vos[1]" in deck and "let vos_8_30 = vos[2]" in deck and "let vos_3_0 = vos[0]" in deck
 
 
-
 def test_servo_decks_start_sum_and_out_at_vcm(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt tsb_readamp a\n.ends\n")
