@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 # =====================================================================
-# seqgen.py   pin sequences and deck writer for whole-circuit benches
+# seqgen.py   pin sequences and writer of every generated deck
 # =====================================================================
-"""Writes the whole-circuit benches (function, inl, settle, power, droop, supply_step).
+"""Writes the whole-circuit benches (function, inl, settle, power, droop, supply_step)
+and the select timing bench of the clock generator and select.
 
 Run `python3 benches/seqgen.py` from the project root after changing the
 timing or the patterns; the decks it writes say that they are generated.
@@ -640,6 +641,308 @@ def main(argv):
         (root / name).write_text(build())
         print(f"wrote {name}")
     return 0
+
+
+
+# ---------------------------------------------------------------------
+# Select timing bench: clock generator and select on their own
+# ---------------------------------------------------------------------
+SELECT_PERIOD_NS = 150     # CLK low must outlast the closing sequence (up to 67 ns) and IDLE
+SELECT_HIGH_NS   = 40
+SELECT_FIRST_NS  = 20
+SELECT_SETUP_NS  = 10      # first sequence only
+SELECT_STEP_NS   = 5       # steps between edges are set by the truncation error, not by tstep
+SELECT_OFFSETS   = (None, -1, 0, 1)   # pin change against the CLK fall before, ns
+SELECT_PINS      = ("WR", "RD", "D1", "D0", "C1", "C0")
+SELECT_ACCESSES  = ((1, 0, 0, 0, 0, 0),     # write row 0
+                    (1, 0, 0, 1, 0, 0),     # write row 1
+                    (0, 1, 0, 0, 0, 0),     # read cell 0
+                    (0, 1, 0, 0, 0, 1),     # read cell 1
+                    (0, 1, 1, 1, 1, 0))     # read cell 14
+
+
+def select_rule(title):
+    rule = "*" + "-" * 69
+    return [rule, f"* {title}", rule]
+
+
+def select_edges():
+    """CLK rise and fall and the pin change of every access, in ns; the first has no change."""
+    count = len(SELECT_ACCESSES) * len(SELECT_OFFSETS)
+    rises = [SELECT_FIRST_NS + SELECT_PERIOD_NS * number for number in range(count)]
+    falls = [rise + SELECT_HIGH_NS for rise in rises]
+    changes = [None]
+    for number in range(1, count):
+        offset = SELECT_OFFSETS[number // len(SELECT_ACCESSES)]
+        changes.append(rises[number] - SELECT_SETUP_NS if offset is None else falls[number - 1] + offset)
+    return rises, falls, changes
+
+
+def select_gates(access):
+    """(switch gate, pMOS gate) that an access addresses."""
+    write, _, d1, d0, c1, c0 = access
+    row, channel = 2 * d1 + d0, 2 * c1 + c0
+    if write:
+        return [f"wt{row}", f"wb{row}"], f"wbn{row}"
+    return [f"rt{4 * row + channel}", f"rb{4 * row + channel}"], f"rbn{4 * row + channel}"
+
+
+def select_pins(changes):
+    lines = []
+    for pin_index, pin in enumerate(SELECT_PINS):
+        level = SELECT_ACCESSES[0][pin_index]
+        points = [(0, level)]
+        for number in range(1, len(changes)):
+            new = SELECT_ACCESSES[number % len(SELECT_ACCESSES)][pin_index]
+            if new != level:
+                points += [(changes[number], level), (changes[number] + 1, new)]
+                level = new
+        pwl = " ".join(f"{time}n {'{vdd}' if high else 0}" for time, high in points)
+        name = pin.lower()
+        lines += [f"V{name:<6} {name}s 0 PWL({pwl})", f"R{name:<6} {name}s {name} 100"]
+    return lines
+
+
+def select_worst_lines():
+    """Highest switch gate and lowest pMOS gate of each addressed switch outside its own window."""
+    lines = []
+    for window, access in enumerate(SELECT_ACCESSES):
+        for gate in select_gates(access)[0]:
+            lines += [f"let x = vecmax(v({gate}) * (1 - v(win{window})))", "if x > worst", "  let worst = x", "end"]
+    for window, access in enumerate(SELECT_ACCESSES):
+        gate = select_gates(access)[1]
+        lines += [f"let x = vecmin(v({gate}) + (vsupply - v({gate})) * v(win{window}))",
+                  "if x < lowest", "  let lowest = x", "end"]
+    return lines
+
+
+def select_timing_deck():
+    rises, falls, changes = select_edges()
+    stop = falls[-1] + SELECT_PERIOD_NS - SELECT_HIGH_NS - 2
+    read_lines = {kind: " ".join(f"{kind}{cell}" for cell in range(16)) for kind in ("rt", "rb", "rbn")}
+    write_lines = "wt0 wt1 wt2 wt3 wb0 wb1 wb2 wb3 wbn0 wbn1 wbn2 wbn3"
+    addressed = {gate for access in SELECT_ACCESSES for gate in select_gates(access)[0]}
+    addressed_pmos = {select_gates(access)[1] for access in SELECT_ACCESSES}
+    unaddressed = [f"{kind}{line}" for kind, count in (("wt", 4), ("wb", 4), ("rt", 16), ("rb", 16))
+                   for line in range(count) if f"{kind}{line}" not in addressed]
+    unaddressed_pmos = [f"{kind}{line}" for kind, count in (("wbn", 4), ("rbn", 16))
+                        for line in range(count) if f"{kind}{line}" not in addressed_pmos]
+    rule = "*" + "=" * 69
+
+    lines = ["tyresamplebank select and clock generator timing", rule,
+             "* select_timing.sp   phase order, slow edges and address hold", rule,
+             "* Generated by benches/seqgen.py; edit the generator, not this deck.",
+             ".include cells/tsb_cell.spice",
+             ".include cells/tsb_array.spice",
+             ".include cells/tsb_clkgen.spice",
+             ".include cells/tsb_select.spice",
+             "* reltol 1e-3 stops with \"timestep too small\" at fs even with cshunt. The",
+             "* 0.1 fF of cshunt on every node moves no figure by more than the bench",
+             "* resolves (doc/select_timing.rst). The operating point needs both the",
+             "* shunt and the cells' initial values.",
+             ".options method=gear reltol=3e-4 abstol=1e-10 vntol=1e-5 itl4=50 rshunt=1e12 cshunt=1e-16", ""]
+    lines += select_rule("supplies")
+    lines += ["Vdd     vdd   0     {vdd}",
+              "Vload   vddl  0     {vdd}",
+              "Vmid    mid   0     1.2", ""]
+    lines += select_rule("logic inputs, 1 ns edges through 100 Ohm")
+    lines += [f"Vclk    clks  0     PULSE(0 {{vdd}} {SELECT_FIRST_NS}n 1n 1n {SELECT_HIGH_NS - 1}n {SELECT_PERIOD_NS}n)",
+              "Rclk    clks  clk   100",
+              "* five accesses, first with pins set 10 ns before CLK rises, then with",
+              "* every pin changed 1 ns before, at and 1 ns after the CLK fall of the",
+              "* access before"]
+    lines += select_pins(changes) + [""]
+    lines += select_rule("blocks")
+    lines += ["Xclkgen clk phe phl phr idle vdd 0 tsb_clkgen",
+              "Xselect d1 d0 c1 c0 wr rd phe phl phr idle",
+              f"+ {write_lines}", f"+ {read_lines['rt']}", f"+ {read_lines['rb']}", f"+ {read_lines['rbn']}",
+              "+ zr vdd 0 tsb_select", ""]
+    lines += select_rule("loads, amplifier side held at 1.2 V")
+    lines += ["Xarray  vcm sum out l0 l1 l2 l3",
+              f"+ {write_lines}", f"+ {read_lines['rt']}", f"+ {read_lines['rb']}", f"+ {read_lines['rbn']}",
+              "+ vddl 0 tsb_array",
+              "Rvcm    vcm   mid   200",
+              "Rsum    sum   mid   1k",
+              "Rout    out   mid   1k"]
+    lines += [f"Rl{channel}     l{channel}    mid   1k" for channel in range(4)]
+    lines += ["XMzr    out   zr    sum   0     sg13_hv_nmos w=2u l=0.45u    ; reset switch",
+              "Czr     zr    0     50f", "",
+              "* cells start empty, because their plates have no DC path"]
+    lines += empty_cells("xarray", extracted=False)[1:]
+    lines += [f"C{kind}{row:<4} {kind}{row:<5} 0     100f" for row in range(4) for kind in ("wt", "wb", "wbn")]
+    lines += [f"C{kind}{cell:<4} {kind}{cell:<5} 0     50f" for cell in range(16) for kind in ("rt", "rb", "rbn")]
+    lines += [""] + select_rule("windows of the addressed switches, one per access of a sequence")
+    lines += [f"Vwin{window}   win{window}  0     PULSE(0 1 {rises[window] - 2}n 0.1n 0.1n "
+              f"{SELECT_HIGH_NS + 90}n {len(SELECT_ACCESSES) * SELECT_PERIOD_NS}n)"
+              for window in range(len(SELECT_ACCESSES))]
+    lines += ["", ".csparam vsupply = {vdd}", ".control",
+              f"save clk idle zr {write_lines}", f"save {read_lines['rt']}", f"save {read_lines['rb']}",
+              f"save {read_lines['rbn']}",
+              "save " + " ".join(f"win{window}" for window in range(len(SELECT_ACCESSES))) + " i(vdd)",
+              f"tran 1n {stop}n 0 {SELECT_STEP_NS}n"]
+    lines += ["let vh = vsupply / 2",
+              "let vlo = 0.4",
+              "let vhi = vsupply - 0.4",
+              "",
+              "* Switch thresholds for the phase order: each switch is taken to conduct",
+              "* 0.5 V past its source, the lowest source it can see. nMOS switches at",
+              "* VCM (WT, RT, ZR) turn at VCM + 0.5 V. The gates' nMOS halves turn at",
+              "* 1.0 V (a 0.5 V channel), their pMOS halves at 2.0 V (a 2.5 V channel).",
+              "let vsw = 1.7",
+              "let vtgn = 1.0",
+              "let vtgp = 2.0",
+              "let failures = 0"]
+    lines += ["", "* switches that are never addressed",
+              "let worst = 0",
+              "foreach g " + " ".join(unaddressed),
+              "  let x = vecmax(v($g))", "  if x > worst", "    let worst = x", "  end", "end",
+              "let lowest = vsupply",
+              "foreach g " + " ".join(unaddressed_pmos),
+              "  let x = vecmin(v($g))", "  if x < lowest", "    let lowest = x", "  end", "end",
+              "", "* addressed switches, outside their own access"]
+    lines += select_worst_lines() + [""]
+    lines += SELECT_EDGES.splitlines()
+    return "\n".join(lines) + "\n"
+
+
+# edge measures of the select timing deck, ngspice control language
+SELECT_EDGES = """\
+* ZR stays closed in a write
+let zrmin = vecmin(v(zr) + (vsupply - v(zr)) * (1 - v(win0) - v(win1)))
+
+* reads: ZR off, then RT and RB; RT off, RB, ZR
+let tno = 1
+let tbp = 1
+let closing = 0
+let rtfall = 0
+let zrfall = 0
+let idlegap = 1
+let k = 1
+while k <= 4
+  let j = 1
+  foreach c 0 1 14
+    let nz = 3 * (k - 1) + j
+    let na = 5 * (k - 1) + 2 + j
+    let t1 = -1
+    let t2 = -1
+    let t3 = -1
+    let t4 = -1
+    let t5 = -1
+    let t6 = -1
+    let t7 = -1
+    let t8 = -1
+    let t9 = -1
+    let t10 = -1
+    let t11 = -1
+    let t12 = -1
+    let t13 = -1
+    let t14 = -1
+    let t15 = -1
+    let t16 = -1
+    let t17 = -1
+    meas tran t1 when v(zr)=$&vsw fall=$&nz
+    meas tran t2 when v(rt$c)=$&vsw rise=$&k
+    meas tran t3 when v(rb$c)=$&vtgn rise=$&k
+    meas tran t4 when v(rbn$c)=$&vtgp fall=$&k
+    meas tran t5 when v(rt$c)=$&vsw fall=$&k
+    meas tran t6 when v(rb$c)=$&vtgn fall=$&k
+    meas tran t7 when v(rbn$c)=$&vtgp rise=$&k
+    meas tran t8 when v(rb$c)=$&vtgn fall=$&k
+    meas tran t9 when v(rbn$c)=$&vtgp rise=$&k
+    meas tran t10 when v(zr)=$&vsw rise=$&nz
+    meas tran t11 when v(clk)=$&vh fall=$&na
+    meas tran t12 when v(zr)=$&vh rise=$&nz
+    meas tran t13 when v(rt$c)=$&vhi fall=$&k
+    meas tran t14 when v(zr)=$&vhi fall=$&nz
+    meas tran t15 when v(zr)=0.5 fall=$&nz
+    meas tran t16 when v(zr)=$&vhi rise=$&nz
+    meas tran t17 when v(idle)=$&vh rise=$&na
+    let t18 = -1
+    meas tran t18 when v(rt$c)=0.5 fall=$&k
+    compose tall values $&t1 $&t2 $&t3 $&t4 $&t5 $&t6 $&t7 $&t8 $&t9 $&t10 $&t11 $&t12 $&t13 $&t14 $&t15 $&t16 $&t17 $&t18
+    if vecmin(tall) < 0
+      echo select_timing: FAILED measure in read of cell $c, sequence $&k
+      let failures = failures + 1
+    end
+    compose ton values $&t2 $&t3 $&t4
+    let x = vecmin(ton) - t1
+    if x < tno
+      let tno = x
+    end
+    compose toff values $&t8 $&t9
+    let x = t10 - vecmax(toff)
+    if x < tno
+      let tno = x
+    end
+    compose tmove values $&t6 $&t7
+    let x = vecmin(tmove) - t5
+    if x < tbp
+      let tbp = x
+    end
+    let x = t12 - t11
+    if x > closing
+      let closing = x
+    end
+    let x = t18 - t13
+    if x > rtfall
+      let rtfall = x
+    end
+    let x = t15 - t14
+    if x > zrfall
+      let zrfall = x
+    end
+    let x = t17 - t16
+    if x < idlegap
+      let idlegap = x
+    end
+    let j = j + 1
+  end
+  let k = k + 1
+end
+
+* writes: WT off, then WB
+let k = 1
+while k <= 4
+  foreach d 0 1
+    let t1 = -1
+    let t2 = -1
+    let t3 = -1
+    meas tran t1 when v(wt$d)=$&vsw fall=$&k
+    meas tran t2 when v(wb$d)=$&vtgn fall=$&k
+    meas tran t3 when v(wbn$d)=$&vtgp rise=$&k
+    compose tall values $&t1 $&t2 $&t3
+    if vecmin(tall) < 0
+      echo select_timing: FAILED measure in write of row $d, sequence $&k
+      let failures = failures + 1
+    end
+    compose tmove values $&t2 $&t3
+    let x = vecmin(tmove) - t1
+    if x < tbp
+      let tbp = x
+    end
+  end
+  let k = k + 1
+end
+
+let worst_unaddressed_v = worst
+let worst_unaddressed_pgate_v = vsupply - lowest
+let zr_write_drop_v = vsupply - zrmin
+let t_no_ns = tno * 1e9
+let t_bp_ns = tbp * 1e9
+let closing_ns = closing * 1e9
+let rt_fall_ns = rtfall * 1e9
+let zr_fall_ns = zrfall * 1e9
+let idle_after_zr_ns = idlegap * 1e9
+if failures > 0
+  echo select_timing: FAILED, $&failures accesses without every edge
+else
+  print worst_unaddressed_v worst_unaddressed_pgate_v zr_write_drop_v
+  print t_no_ns t_bp_ns closing_ns rt_fall_ns zr_fall_ns idle_after_zr_ns
+end
+.endc
+.end"""
+
+DECKS["benches/select_timing.sp"] = select_timing_deck
 
 
 if __name__ == "__main__":

@@ -7,24 +7,22 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-import gen_select_timing as gen  # noqa: E402
+import seqgen  # noqa: E402
+
+DECK = seqgen.select_timing_deck()
 
 
 def pwl(name):
-    line = re.search(rf"^V{name}\s+\S+ 0 PWL\((.*)\)$", gen.text, re.M).group(1)
+    line = re.search(rf"^V{name}\s+\S+ 0 PWL\((.*)\)$", DECK, re.M).group(1)
     words = line.split()
     return [(float(t[:-1]), v != "0") for t, v in zip(words[::2], words[1::2])]
 
 
-def test_deck_as_committed():
-    assert gen.text == (ROOT / "benches/select_timing.sp").read_text()
-
-
 def test_solver_settings():
-    options = re.findall(r"^\.options (.*)$", gen.text, re.M)
+    options = re.findall(r"^\.options (.*)$", DECK, re.M)
     assert options == ["method=gear reltol=3e-4 abstol=1e-10 vntol=1e-5 itl4=50 "
                        "rshunt=1e12 cshunt=1e-16"]
-    assert re.findall(r"^tran .*$", gen.text, re.M) == ["tran 1n 3018n 0 5n"]
+    assert re.findall(r"^tran .*$", DECK, re.M) == ["tran 1n 3018n 0 5n"]
 
 
 def test_pins_change_around_the_clock_fall():
@@ -49,5 +47,4 @@ def test_accesses():
     wr, rd = pwl("wr"), pwl("rd")
     assert wr[0] == (0.0, True) and rd[0] == (0.0, False)
     assert [v for _, v in pwl("d1")][:4] == [False, False, True, True]
-    assert "vecmax(v(rt14) * (1 - v(win4)))" in gen.text
-    assert gen.stop == 3018
+    assert "vecmax(v(rt14) * (1 - v(win4)))" in DECK
