@@ -17,7 +17,6 @@ import numpy as np  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-import settle_post  # noqa: E402
 from tsb import inl, settle, spice  # noqa: E402
 from tsb.runfolder import (RunError, bench_folder, describe_where, read_printed, read_values, row_values,  # noqa: E402
                            run_label, source_of)
@@ -57,12 +56,12 @@ def settle_traces(folder, band_mv=SETTLE_BAND_MV):
     wave = folder / "settle_wave.txt"
     try:
         data = spice.read_wrdata(wave, columns=2)
-        windows = settle_post.read_windows(wave)
+        windows = settle.read_windows(wave)
         if not windows:
             edges = folder / "settle_edges.txt"
             if not edges.is_file():
                 raise RunError(f"no direction lines in {wave} and no {edges}")
-            windows = settle_post.read_windows(edges)
+            windows = settle.read_windows(edges)
         if len(windows) != 2:
             raise RunError(f"{folder}: {len(windows)} directions, 2 expected")
         traces = {}

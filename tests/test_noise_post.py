@@ -8,8 +8,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+sys.path.insert(0, str(BENCHES))
+sys.path.insert(0, str(BENCHES / "post"))
 import noise_post  # noqa: E402
+from tsb import noise  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 
@@ -25,12 +28,12 @@ def one_pole(resistance, capacitance, temperature=300.0, start=1e3, stop=1e12):
 def test_rc_integrates_to_kt_over_c():
     frequency, density = one_pole(10e3, 2e-12)
     expected = math.sqrt(BOLTZMANN * 300.0 / 2e-12)
-    assert noise_post.integrated_rms(frequency, density) == pytest.approx(expected, rel=0.01)
+    assert noise.integrated_rms(frequency, density) == pytest.approx(expected, rel=0.01)
 
 
 def test_scales_with_capacitance_not_resistance():
-    small = noise_post.integrated_rms(*one_pole(10e3, 0.5e-12))
-    large = noise_post.integrated_rms(*one_pole(1e3, 2e-12))
+    small = noise.integrated_rms(*one_pole(10e3, 0.5e-12))
+    large = noise.integrated_rms(*one_pole(1e3, 2e-12))
     assert small / large == pytest.approx(2.0, rel=0.01)
 
 
@@ -43,7 +46,7 @@ def test_scales_with_capacitance_not_resistance():
 ])
 def test_bad_spectra_fail(bad):
     with pytest.raises(ValueError):
-        noise_post.integrated_rms(*bad)
+        noise.integrated_rms(*bad)
 
 
 def write_spectra(folder, sampling, reset, read, c_sum=0.6e-12, c_cell=2e-12):
@@ -58,7 +61,7 @@ def test_terms_scale_reset_and_add_in_quadrature(tmp_path):
     flat = (np.array([1e3, 1e6 + 1e3]), np.array([30e-9, 30e-9]))   # 30 uV rms
     wide = (np.array([1e3, 4e6 + 1e3]), np.array([20e-9, 20e-9]))   # 40 uV rms
     write_spectra(tmp_path, flat, wide, flat)
-    values = noise_post.terms(tmp_path)
+    values = noise.terms(tmp_path)
     assert values["ktc_uv"] == pytest.approx(30.0, rel=1e-6)
     assert values["reset_sum_uv"] == pytest.approx(40.0, rel=1e-6)
     assert values["reset_uv"] == pytest.approx(12.0, rel=1e-6)
@@ -77,9 +80,9 @@ def test_missing_or_garbled_file_fails(tmp_path):
 def test_doubled_c_sum_doubles_the_reset_term(tmp_path):
     flat = (np.array([1e3, 1e6 + 1e3]), np.array([30e-9, 30e-9]))
     write_spectra(tmp_path, flat, flat, flat, c_sum=0.6e-12)
-    single = noise_post.terms(tmp_path)
+    single = noise.terms(tmp_path)
     write_spectra(tmp_path, flat, flat, flat, c_sum=1.2e-12)
-    double = noise_post.terms(tmp_path)
+    double = noise.terms(tmp_path)
     assert single["reset_uv"] == pytest.approx(9.0, rel=1e-6)
     assert double["reset_uv"] == pytest.approx(18.0, rel=1e-6)
     assert double["total_uv"] > single["total_uv"]
@@ -88,7 +91,7 @@ def test_doubled_c_sum_doubles_the_reset_term(tmp_path):
 def test_larger_cell_lowers_the_reset_term(tmp_path):
     flat = (np.array([1e3, 1e6 + 1e3]), np.array([30e-9, 30e-9]))
     write_spectra(tmp_path, flat, flat, flat, c_sum=0.6e-12, c_cell=4e-12)
-    assert noise_post.terms(tmp_path)["reset_uv"] == pytest.approx(4.5, rel=1e-6)
+    assert noise.terms(tmp_path)["reset_uv"] == pytest.approx(4.5, rel=1e-6)
 
 
 @pytest.mark.parametrize("text", ["", "c_sum_f 6e-13\n", "c_sum_f 6e-13\nc_cell_f abc\n",

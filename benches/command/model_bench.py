@@ -17,8 +17,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent))
 import offset  # noqa: E402
 import seqgen  # noqa: E402
-import noise_post  # noqa: E402
-from tsb import spice  # noqa: E402
+from tsb import noise, spice  # noqa: E402
 import model  # noqa: E402
 from model.__main__ import report  # noqa: E402
 
@@ -346,7 +345,7 @@ def run(args, root, steps):
     # noise terms and capacitances
     noise_folder = folder / "noise"
     spice.run_deck(noise_deck(blocks), noise_folder, name="noise")
-    terms = noise_post.terms(noise_folder)
+    terms = noise.terms(noise_folder)
     feedback_f, feedback_parts = feedback_capacitance(Path(args.netlist).read_text(errors="replace"))
     cell_f = terms["c_cell_pf"] * 1e-12 - feedback_f
     sum_f = terms["c_sum_pf"] * 1e-12

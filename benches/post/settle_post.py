@@ -19,30 +19,12 @@ time and voltage, as wrdata writes one vector:
 """
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from tsb import settle, spice  # noqa: E402
-
-
-def read_windows(path):
-    """{direction: (start, end)} from the lines before the data."""
-    windows = {}
-    for line in Path(path).read_text(errors="replace").splitlines():
-        words = line.split()
-        if not words or words[0][0] in "#*":
-            continue
-        if re.fullmatch(spice.NUMBER, words[0]):
-            break
-        if len(words) != 3 or not re.fullmatch(r"[A-Za-z]\w*", words[0]):
-            raise ValueError(f"{path}: '{line.strip()}' is not 'direction start end'")
-        if words[0].lower() in windows:
-            raise ValueError(f"{path}: direction {words[0]} given twice")
-        windows[words[0].lower()] = (spice.spice_number(words[1]), spice.spice_number(words[2]))
-    return windows
 
 
 def main():
@@ -59,12 +41,12 @@ def main():
     try:
         path = Path(args.folder) / args.file
         data = spice.read_wrdata(path, columns=2)
-        windows = read_windows(path)
+        windows = settle.read_windows(path)
         if not windows:
             edges = Path(args.folder) / args.edges
             if not edges.is_file():
                 raise ValueError(f"no direction lines in {path} and no {edges}")
-            windows = read_windows(edges)
+            windows = settle.read_windows(edges)
         if len(windows) != args.directions:
             raise ValueError(f"{len(windows)} directions, {args.directions} expected")
         directions = {name: (data[:, 0], data[:, 1], start, end) for name, (start, end) in windows.items()}

@@ -1,7 +1,12 @@
 #=====================================================================
 # tsb/settle.py   settling time of a stepped waveform
 #=====================================================================
+import re
+from pathlib import Path
+
 import numpy as np
+
+from . import spice
 
 SETTLED_SHARE = 0.05
 
@@ -64,3 +69,20 @@ def worst_settle(directions, tol):
     times = {name: settle_time(t, v, t0, tol, end=end) for name, (t, v, t0, end) in directions.items()}
     worst = max(times, key=times.get)
     return worst, times[worst], times
+
+
+def read_windows(path):
+    """{direction: (start, end)} from the lines before the data."""
+    windows = {}
+    for line in Path(path).read_text(errors="replace").splitlines():
+        words = line.split()
+        if not words or words[0][0] in "#*":
+            continue
+        if re.fullmatch(spice.NUMBER, words[0]):
+            break
+        if len(words) != 3 or not re.fullmatch(r"[A-Za-z]\w*", words[0]):
+            raise ValueError(f"{path}: '{line.strip()}' is not 'direction start end'")
+        if words[0].lower() in windows:
+            raise ValueError(f"{path}: direction {words[0]} given twice")
+        windows[words[0].lower()] = (spice.spice_number(words[1]), spice.spice_number(words[2]))
+    return windows
