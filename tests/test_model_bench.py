@@ -8,7 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+sys.path.insert(0, str(BENCHES))
+sys.path.insert(0, str(BENCHES / "command"))
 import model_bench  # noqa: E402
 from tsb import spice  # noqa: E402
 
@@ -154,7 +156,7 @@ def test_servo_decks_start_sum_and_out_at_vcm(tmp_path):
 def test_noise_deck_capacitances_above_the_sum_resistor(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt tsb_readamp a\n.ends\n")
-    root = Path(model_bench.__file__).resolve().parents[1]
+    root = BENCHES.parent
     blocks = model_bench.Blocks(tmp_path, tmp_path / "header.spice", netlist, root)
     deck = model_bench.noise_deck(blocks)
     assert deck.count("ac lin 1 10k 10k") == 2 and deck.count("2*pi*10e3") == 2

@@ -37,7 +37,7 @@ def standin(folder, offset_mv):
 
 
 def bench(folder, top, header_path, *extra):
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "offset.py"), "--whole", "--top", str(top), "--folder",
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "command" / "offset.py"), "--whole", "--top", str(top), "--folder",
                            str(folder / "run"), "--header", str(header_path), "--netlist",
                            str(CASES / "no_cells.spice"), *extra], cwd=ROOT, stdout=subprocess.PIPE,
                           stderr=subprocess.PIPE, text=True)
@@ -126,22 +126,29 @@ def test_supply_split_rejects_bad_code(tmp_path):
 # ---------------------------------------------------------------------
 # settled read
 # ---------------------------------------------------------------------
-def settled_module():
+def readbench_module():
+    sys.path.insert(0, str(ROOT))
     sys.path.insert(0, str(ROOT / "benches"))
+    from tsb import readbench
+    return readbench
+
+
+def offset_module():
+    sys.path.insert(0, str(ROOT / "benches" / "command"))
     import offset
     return offset
 
 
 @pytest.mark.parametrize("before, at", [(1.5000, 1.5004), (1.5004, 1.5000), (1.2, 1.2)])
 def test_read_settled_within_half_a_millivolt_passes(before, at):
-    settled_module().check_settled(before, at, 799)
+    readbench_module().check_settled(before, at, 799)
 
 
 @pytest.mark.parametrize("before, at", [(1.5000, 1.5006), (1.5006, 1.5000), (1.2680, 1.2756)])
 def test_read_still_moving_fails_either_sign(before, at):
-    offset = settled_module()
-    with pytest.raises(offset.spice.SpiceError, match="read not settled"):
-        offset.check_settled(before, at, 799)
+    readbench = readbench_module()
+    with pytest.raises(readbench.spice.SpiceError, match="read not settled"):
+        readbench.check_settled(before, at, 799)
 
 
 # ---------------------------------------------------------------------
@@ -149,18 +156,18 @@ def test_read_still_moving_fails_either_sign(before, at):
 # ---------------------------------------------------------------------
 @pytest.mark.parametrize("first, last", [(1.1346, 1.1346), (1.1346, 1.1500), (1.1500, 1.1346), (-1.555, -1.560)])
 def test_draw_within_twenty_microvolts_passes(first, last):
-    settled_module().check_draw(first, last)
+    offset_module().check_draw(first, last)
 
 
 @pytest.mark.parametrize("first, last", [(1.1346, -1.5550), (-1.5550, 1.1346), (1.1346, 1.1600), (1.1600, 1.1346)])
 def test_changed_draw_fails_either_order(first, last):
-    offset = settled_module()
+    offset = offset_module()
     with pytest.raises(offset.spice.SpiceError, match="draw did not hold"):
         offset.check_draw(first, last)
 
 
 def test_operating_point_skips_direct_newton(tmp_path):
-    deck = settled_module().testbench("header.spice", CASES / "no_cells.spice", ROOT, "top.spice", "tsb_top")
+    deck = readbench_module().testbench("header.spice", CASES / "no_cells.spice", ROOT, "top.spice", "tsb_top")
     options = [line for line in deck.splitlines() if line.startswith(".options")]
     assert len(options) == 1 and " noopiter " in f" {options[0]} "
 

@@ -12,13 +12,13 @@ from pathlib import Path
 import numpy as np
 
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
-HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE))
-sys.path.insert(0, str(HERE.parent))
-import offset  # noqa: E402
+BENCHES = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(BENCHES))
+sys.path.insert(0, str(BENCHES.parent))
 import seqgen  # noqa: E402
-from tsb import noise, spice  # noqa: E402
+from tsb import noise, readbench, spice  # noqa: E402
 import model  # noqa: E402
+from model import trim  # noqa: E402
 from model.__main__ import report  # noqa: E402
 
 # ---------------------------------------------------------------------
@@ -105,7 +105,7 @@ def feedback_capacitance(text, cell_top=READ_CELL_T):
 class Blocks:
     def __init__(self, folder, header, netlist, root):
         self.folder, self.header, self.netlist, self.root = Path(folder), Path(header), Path(netlist), root
-        self.given = offset.given_blocks(netlist)
+        self.given = readbench.given_blocks(netlist)
 
     def includes(self, header=None, blocks=("tsb_bias", "tsb_readamp", "tsb_trimdac")):
         lines = [f".include {header or self.header}", f".include {self.netlist}"]
@@ -128,7 +128,7 @@ def amplifier_deck(blocks, vdd, vcm, header=None):
     lines += [f"VT{bit}    t{bit}    0     0" for bit in range(5)]
     lines += ["", ".control", "set noaskquit"]
     for code in CODES:
-        for bit, level in zip((4, 3, 2, 1, 0), offset.trim.pin_levels(code)):
+        for bit, level in zip((4, 3, 2, 1, 0), trim.pin_levels(code)):
             lines.append(f"alter vt{bit} dc = {level * vdd:g}")
         lines += ["op", "let vos = (v(out) - v(vcm)) * 1e3", f'echo "vos_0_{code + 15} = $&vos"']
     lines += [f"alter vt{bit} dc = 0" for bit in range(5)]
@@ -175,7 +175,7 @@ def grid_deck(blocks, vdd, vcm, header=None):
              *blocks.includes(header), GRID_OPTIONS, "", *servo_lines(vdd, vcm),
              "VCODE  code  0     0"]
     for number, bit in enumerate((4, 3, 2, 1, 0)):
-        low, middle, high = (offset.trim.pin_levels(code)[number] for code in CODES)
+        low, middle, high = (trim.pin_levels(code)[number] for code in CODES)
         lines.append(f"BT{bit}    t{bit}    0     v = v(vdd) * (v(code) < -0.5 ? {low} : "
                      f"(v(code) > 0.5 ? {high} : {middle}))")
     lines += ["", ".control", "set noaskquit"]
@@ -284,14 +284,14 @@ def write_time(sequence):
 def cell_write(part, temp, vdd, vcm):
     """Cell 0 written at VCM, read three times, held 20 us and read again."""
     part.set_input(vcm)
-    sequence = offset.access_sequence(REREADS, (0,), vcm)
+    sequence = readbench.access_sequence(REREADS, (0,), vcm)
     sequence.idle(HOLD_CYCLES)
     sequence.read(0, 0, label="held")
     part._start()
     try:
         part._use(HOLD_RELTOL)
         part._load(sequence, temp, vdd)
-        part.session.transient(f"{offset.TSTEP}n {offset.last_strobe(sequence):g}n 0 {offset.TMAX}n")
+        part.session.transient(f"{readbench.TSTEP}n {readbench.last_strobe(sequence):g}n 0 {readbench.TMAX}n")
         reads = [part._offset_mv(read) for read in sequence.reads]
         reset = part._reset_mv(sequence.reads[0])
     finally:
@@ -304,7 +304,7 @@ def cell_write(part, temp, vdd, vcm):
 def ramp_point(part, temp, vdd, vin):
     part.set_input(vin)
     (found, reset), = part.retry(part.point, temp, vdd, [0])
-    sequence = offset.access_sequence(1, (0,), vin)
+    sequence = readbench.access_sequence(1, (0,), vin)
     return vin + found * 1e-3, (sequence.reads[0][4] - write_time(sequence)) * ns
 
 
@@ -315,10 +315,10 @@ class Steps:
     """CPU seconds of the bench's steps, this process and its ngspice children."""
 
     def __init__(self):
-        self.done, self.mark = [], offset.cpu_seconds()
+        self.done, self.mark = [], readbench.cpu_seconds()
 
     def end(self, what):
-        now = offset.cpu_seconds()
+        now = readbench.cpu_seconds()
         self.done.append((what, now - self.mark))
         self.mark = now
 
@@ -357,7 +357,7 @@ def run(args, root, steps):
     steps.end("noise deck")
 
     # read path: cell write, reads and hold, then the ramp
-    part = offset.open_part(folder / "path", args.header, args.netlist, root, args.top, False, args.max_points)
+    part = readbench.open_part(folder / "path", args.header, args.netlist, root, args.top, False, args.max_points)
     reads, reset, holds = part.retry(cell_write, part, temp, vdd, vcm)
     read_shift = (reads[REREADS - 1] - reads[0]) / (REREADS - 1)
     held_change = reads[-1] - reads[REREADS - 1] - read_shift
@@ -441,10 +441,10 @@ def run(args, root, steps):
 def main():
     root = Path.cwd().resolve()
     parser = argparse.ArgumentParser(description="Block runs, the error model and its agreement with transistors.")
-    offset.run_arguments(parser)
+    readbench.run_arguments(parser)
     parser.add_argument("--no-grid", action="store_true", help="leave out the typical corner's grid and mismatch")
-    args = offset.resolved(parser, root)
-    start = offset.cpu_seconds()
+    args = readbench.resolved(parser, root)
+    start = readbench.cpu_seconds()
     steps = Steps()
     try:
         params, part = run(args, root, steps)
@@ -462,7 +462,7 @@ def main():
         print(f"# cpu {seconds:6.1f} s  {what}")
     for retry in part.retries:
         print(f"# {retry}")
-    print(f"# cpu {offset.cpu_seconds() - start:6.1f} s  bench")
+    print(f"# cpu {readbench.cpu_seconds() - start:6.1f} s  bench")
     sys.stdout.flush()
     os._exit(0)
 
