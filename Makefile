@@ -78,10 +78,10 @@ RUN_ARGS  = --run $(RUN) $(if $(COMMIT),--commit $(COMMIT))
 plots: layout $(VENV)/.done
 	$(KLAYOUT_PYTHON) layout/png.py build/gds/tsb_array.gds doc/layout_array.png 900 1100
 	$(KLAYOUT_PYTHON) layout/png.py build/gds/tsb_readamp.gds doc/layout_readamp.png 1200 700
-	$(PYTHON) benches/plots.py $(RUN_ARGS)
+	$(PYTHON) doc/plots.py $(RUN_ARGS)
 
 datasheet: $(VENV)/.done
-	$(PYTHON) benches/datasheet_table.py $(RUN_ARGS)
+	$(PYTHON) doc/datasheet_table.py $(RUN_ARGS)
 
 # sequencer: testbench in Icarus and stock flow, through signoff
 seq: $(VENV)/.done

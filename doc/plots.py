@@ -10,7 +10,7 @@ import tomllib
 from pathlib import Path
 
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import matplotlib  # noqa: E402
 import numpy as np  # noqa: E402
 

@@ -8,8 +8,9 @@ from pathlib import Path
 
 import pytest
 
-BENCHES = Path(__file__).resolve().parents[1] / "benches"
-sys.path.insert(0, str(BENCHES))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "doc"))
 import datasheet_table  # noqa: E402
 from tsb.runfolder import RunError, Value  # noqa: E402
 
@@ -147,7 +148,7 @@ def test_table_missing_cells(case):
 
 def test_command_fails_clearly(case, tmp_path):
     (case / "signoff" / "pending").unlink()
-    done = subprocess.run([sys.executable, str(BENCHES / "datasheet_table.py"), "--run", str(case / "run"),
+    done = subprocess.run([sys.executable, str(ROOT / "doc" / "datasheet_table.py"), "--run", str(case / "run"),
                            "--root", str(case), "--out", str(tmp_path / "table.rst")],
                           stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     assert done.returncode == 1

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "command"))
 import feedback_cap  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "feedback_cap"

@@ -9,8 +9,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-BENCHES = Path(__file__).resolve().parents[1] / "benches"
-sys.path.insert(0, str(BENCHES))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "doc"))
 import plots  # noqa: E402
 from tsb.runfolder import RunError  # noqa: E402
 
@@ -175,7 +176,7 @@ def small_run(root):
 
 
 def generate(run, doc):
-    return subprocess.run([sys.executable, str(BENCHES / "plots.py"), "--run", str(run), "--doc", str(doc),
+    return subprocess.run([sys.executable, str(ROOT / "doc" / "plots.py"), "--run", str(run), "--doc", str(doc),
                            "--readme", str(CASES / "timing.md"), "--commit", "abc1234"],
                           stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
 

@@ -14,7 +14,7 @@ TOL = 0.5e-3
 
 
 def run(script, folder, *options):
-    return subprocess.run([sys.executable, str(BENCHES / script), "--folder", str(folder), *options],
+    return subprocess.run([sys.executable, str(BENCHES / "post" / script), "--folder", str(folder), *options],
                           stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
 
 

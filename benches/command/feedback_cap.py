@@ -32,7 +32,7 @@ import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from tsb import spice  # noqa: E402
 
 # At 1 MHz the drop across RT0 lifts T by about 2 mV in phase with OUT, and T's
