@@ -93,3 +93,20 @@ def test_printed_values_garbled_or_missing_fail():
         feedback_cap.printed("c_mim = 2e-12\n", ["c_mim", "real(i_sum)"])
     with pytest.raises(feedback_cap.BenchError, match="not a number"):
         feedback_cap.printed("c_mim = two\n", ["c_mim"])
+
+
+def test_amplifier_without_bias_takes_the_schematic(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt tsb_readamp VCM SUM OUT VSS VBP TA TB VDD GND\n.ends\n")
+    decks = []
+
+    def stop(deck, folder, name):
+        decks.append(deck)
+        raise feedback_cap.BenchError("stopped before ngspice")
+
+    monkeypatch.setattr(feedback_cap.spice, "run_deck", stop)
+    with pytest.raises(feedback_cap.BenchError, match="stopped"):
+        feedback_cap.run_amplifier(tmp_path, CASES / "kit.spice", netlist, 3.3, 1.2)
+    included = [line.split()[1] for line in decks[0].splitlines() if line.lower().startswith(".include")]
+    bias = [path for path in included if path.endswith("tsb_bias.spice")]
+    assert len(bias) == 1 and Path(bias[0]).is_file()

@@ -252,7 +252,7 @@ def run_amplifier(folder, header, netlist, vdd, vcm):
     text = Path(netlist).read_text(errors="replace")
     subcircuit_lines(text, "tsb_readamp")
     given = re.search(r"(?im)^\s*\.subckt\s+tsb_bias\b", text)
-    bias = None if given else Path(__file__).resolve().parents[1] / "cells" / "tsb_bias.spice"
+    bias = None if given else Path(__file__).resolve().parents[2] / "cells" / "tsb_bias.spice"
     log, _ = spice.run_deck(control_deck(amplifier_deck(header, netlist, vdd, vcm, bias=bias),
                                          ["op", "print v(ta) v(tb) v(out)"]), folder, name="amp_op")
     point = printed(log, ["v(ta)", "v(tb)", "v(out)"])
