@@ -122,7 +122,7 @@ exit code.
 6. Block runs
 =============
 
-The model bench (``benches/model_bench.py``, bench ``model`` of ``signoff/tyresamplebank.toml``)
+The model bench (``benches/command/model_bench.py``, bench ``model`` of ``signoff/tyresamplebank.toml``)
 takes every parameter from block runs at its own corner, on the extracted array and read
 amplifier and the schematic of every other block. The runs are listed below.
 

@@ -5,10 +5,12 @@ Tyresamplebank recorded offset runs
 1. Bench
 ========
 
-``benches/offset.py`` is the command bench ``offset`` of ``signoff/tyresamplebank.toml``. It runs
-once for each corner and mismatch sample and simulates one sample in one ngspice session, so the
-mismatch draw holds across all of its transients. It prints ``trimmed_mv``, ``untrimmed_mv`` and
-``residual_mv`` for the rows offset_trimmed, offset_untrimmed and trim_residual.
+``benches/command/offset.py`` is the command bench ``offset`` of ``signoff/tyresamplebank.toml``.
+It runs once for each corner and mismatch sample and simulates one sample in one ngspice session,
+so the mismatch draw holds across all of its transients. It prints ``trimmed_mv``,
+``untrimmed_mv`` and ``residual_mv`` for the rows offset_trimmed, offset_untrimmed and
+trim_residual. Its testbench and the ``Part`` class that runs the sample are in
+``benches/tsb/readbench.py``, which the model bench shares.
 
 1.1 Read path of cell 0
 -----------------------
@@ -76,7 +78,7 @@ for five or six write-read cycles at 1e-3.
 1.3 Supply split
 ----------------
 
-``python3 benches/offset.py --split TEMP --code N`` (with ``--folder``, ``--header`` and
+``python3 benches/command/offset.py --split TEMP --code N`` (with ``--folder``, ``--header`` and
 ``--netlist``) splits the supply term at one temperature and a fixed code. For each of 3.0, 3.3
 and 3.6 V it runs the normal point, and a write at 3.3 V whose supply then ramps to the point's
 value over 200 ns and settles for 2 us before the read. The difference between the two gives the

@@ -6,7 +6,7 @@ Tyresamplebank select timing bench
 =======
 
 The select timing bench (``benches/select_timing.sp``, written by
-``benches/gen_select_timing.py``) simulates the clock generator, the select decoder and the
+``benches/seqgen.py``) simulates the clock generator, the select decoder and the
 array schematic as load, with the amplifier side held at 1.2 V. Four sequences of five accesses
 (writes of rows 0 and 1, reads of cells 0, 1 and 14) are run, the first with the pins set 10 ns
 before CLK rises and the others with every pin changed 1 ns before, at and 1 ns after the CLK fall

@@ -10,7 +10,7 @@ error model's Monte Carlo and by ``make trim``. It searches the 5-bit sign-magni
 and 3.3 V with a 1.5 V input in at most six write-read cycles. The first cycle at code 0 gives the
 sign, four cycles set the magnitude bits from the top, and a sixth picks the better of the last
 two codes. On transistors each cycle is a write of row 0 and a read of cell 0 on the read path of
-cell 0 (``benches/offset.py``), extracted array and schematic amplifier.
+cell 0 (``benches/command/offset.py``), extracted array and schematic amplifier.
 
 2. Run
 ======

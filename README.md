@@ -143,7 +143,7 @@ and OpenROAD-flow-scripts under `$FLOW_HOME`.
 | `make offset CORNER=tt SAMPLES=2` | the offset bench at one corner with a few samples |
 | `make trim` | the production trim on transistors at typical, 20 seeds (`doc/trim_runs.rst`) |
 | `make crossings` | block benches at the four corner crossings, outside CI (`doc/crossings.rst`) |
-| `make decks` | rewrites the generated whole-circuit decks from `benches/seqgen.py` |
+| `make decks` | rewrites every generated deck (the whole-circuit decks and select timing) from `benches/seqgen.py` |
 | `.venv/bin/python -m model PARAMS.json` | Monte Carlo trim and SNR of the error model from a parameter file (`doc/model.rst`) |
 | `make seq` | the sequencer's testbench in Icarus |
 | `make flow` | the sequencer through the stock OpenROAD flow, timed at the slow and fast corners |
@@ -157,6 +157,8 @@ The test command is `make check`. Open items, with their best figures, are in `s
 
 ## 6. Layout of the repository
 
+The repository holds the folders below.
+
 | Path | Contents |
 |---|---|
 | `cells/` | one subcircuit a file |
@@ -164,9 +166,12 @@ The test command is `make check`. Open items, with their best figures, are in `s
 | `tb/` | the sequencer's testbench, its command bench and the cosimulation smoke deck |
 | `flow/` | the sequencer's flow settings, constraints, run script and timing script |
 | `layout/` | KLayout scripts of the drawn blocks and the picture script |
-| `benches/` | ngspice decks, post scripts, the offset command bench, `tsb/` measurement package |
+| `benches/` | ngspice decks, hand-written and generated, their generator `seqgen.py`, and the corner-crossing configuration |
+| `benches/post/` | post scripts that read what a deck wrote |
+| `benches/command/` | command benches: offset, error model, feedback capacitance |
+| `benches/tsb/` | measurement package shared by the scripts |
 | `model/` | error model, production trim search, Monte Carlo trim and SNR on the model |
 | `signoff/` | sign-off configurations (whole circuit, block checks, the two drawn blocks), copy of the locked limits, open items |
-| `doc/` | design review, design notes, error model, trim runs, offset runs, corner crossings, CPU time of each bench, layout pictures |
-| `doc/datasheet.rst` | datasheet, with its generated table (`doc/datasheet_table.rst`) and curves (`doc/plot_*.png`) |
+| `doc/` | design review, design notes, error model, trim runs, offset runs, corner crossings, CPU time of each bench, where each kind of bench file lives (`benches.rst`), layout pictures |
+| `doc/datasheet.rst` | datasheet, with its generated table (`doc/datasheet_table.rst`) and curves (`doc/plot_*.png`), and their generators `doc/datasheet_table.py` and `doc/plots.py` |
 | `tests/` | unit tests, `cases/` (own inputs), `faults/` (planted patches) |
