@@ -15,7 +15,7 @@ set_clock_uncertainty 0.2 [get_clocks clk]
 # ---------------------------------------------------------------------
 # Ports
 # ---------------------------------------------------------------------
-set command_ports [get_ports {cmd_write cmd_read cmd_row[*] cmd_channel[*]}]
+set command_ports [get_ports {cmd_write cmd_read cmd_sleep cmd_wake cmd_row[*] cmd_channel[*]}]
 
 set_input_delay  [expr {$clk_period * $io_fraction}] -clock clk $command_ports
 set_output_delay [expr {$clk_period * $io_fraction}] -clock clk [all_outputs]

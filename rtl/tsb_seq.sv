@@ -8,6 +8,8 @@ module tsb_seq (
   input  logic       rst_n,
   input  logic       cmd_write,
   input  logic       cmd_read,
+  input  logic       cmd_sleep,
+  input  logic       cmd_wake,
   input  logic [1:0] cmd_row,
   input  logic [1:0] cmd_channel,
   output logic       pin_clk,
@@ -15,6 +17,7 @@ module tsb_seq (
   output logic       pin_rd,
   output logic [1:0] pin_d,
   output logic [1:0] pin_c,
+  output logic       pin_pd,
   output logic       chan_hold,
   output logic       adc_track,
   output logic       adc_strobe,
@@ -43,6 +46,15 @@ module tsb_seq (
   localparam logic [2:0] HOLD    = 3'd3;
   localparam logic [2:0] REST    = 3'd4;
   localparam logic [2:0] RECOVER = 3'd5;
+  localparam logic [2:0] DOZE    = 3'd6;
+
+  // Cycles from PD falling to the earliest CLK rise of a read (at least 2).
+  // 500 is the 10 us wake-up limit itself, held until the wake time of the
+  // slowest corner is known.
+  localparam int WAKE_CYCLES = 500;
+
+  localparam int                    WAKE_WIDTH = $clog2(WAKE_CYCLES);
+  localparam logic [WAKE_WIDTH-1:0] WAKE_LOAD  = WAKE_CYCLES - 2;
 
   // -------------------------------------------------------------------
   // Reset synchroniser
@@ -59,18 +71,56 @@ module tsb_seq (
   // -------------------------------------------------------------------
   // Command decode
   // -------------------------------------------------------------------
-  logic request, accept;
+  logic [2:0]            state;
+  logic [4:0]            count;
+  logic                  reading;
+  logic [WAKE_WIDTH-1:0] wake_left;
+  logic                  sleep_pending, sleep_next;
+  logic [2:0]            commands;
+  logic                  request, single, waking;
+  logic                  accept_write, accept_read, accept_sleep, accept_wake, accept;
 
-  assign request = cmd_write | cmd_read;
-  assign accept  = request && !busy && !(cmd_write && cmd_read);
+  assign commands = 3'(cmd_write) + 3'(cmd_read) + 3'(cmd_sleep) + 3'(cmd_wake);
+  assign request  = commands != 3'd0;
+  assign single   = commands == 3'd1;
+  assign waking   = wake_left != '0;
+
+  assign accept_write = single && cmd_write && !busy && !pin_pd;
+  assign accept_read  = single && cmd_read && !busy && !pin_pd && !waking;
+  assign accept_sleep = single && cmd_sleep && !pin_pd && !sleep_pending;
+  assign accept_wake  = single && cmd_wake && pin_pd;
+  assign accept       = accept_write || accept_read || accept_sleep || accept_wake;
+  assign sleep_next   = sleep_pending || accept_sleep;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)     error <= 1'b0;
+    else if (request) error <= !accept;
+
+  // -------------------------------------------------------------------
+  // Power-down and wake count
+  // -------------------------------------------------------------------
+  // Reset leaves PD low and starts the wake count, because a reset while
+  // asleep drops PD at once and the amplifier is not up for the next read.
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      wake_left     <= WAKE_LOAD;
+      sleep_pending <= 1'b0;
+    end else begin
+      if (accept_sleep)
+        sleep_pending <= 1'b1;
+      else if (state == DOZE)
+        sleep_pending <= 1'b0;
+
+      if (accept_wake)
+        wake_left <= WAKE_LOAD;
+      else if (waking)
+        wake_left <= wake_left - 1'b1;
+    end
+  end
 
   // -------------------------------------------------------------------
   // Access sequence
   // -------------------------------------------------------------------
-  logic [2:0] state;
-  logic [4:0] count;
-  logic       reading;
-
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       state      <= RECOVER;
@@ -81,19 +131,22 @@ module tsb_seq (
       pin_rd     <= 1'b0;
       pin_d      <= 2'b00;
       pin_c      <= 2'b00;
+      pin_pd     <= 1'b0;
       chan_hold  <= 1'b0;
       adc_track  <= 1'b0;
       adc_strobe <= 1'b0;
       busy       <= 1'b1;
-      error      <= 1'b0;
     end else begin
       adc_strobe <= 1'b0;
 
-      if (request && !accept) error <= 1'b1;
+      if (accept_wake) pin_pd <= 1'b0;
 
       case (state)
         IDLE:
-          if (accept) begin
+          if (sleep_next) begin
+            state <= DOZE;
+            busy  <= 1'b1;
+          end else if (accept_write || accept_read) begin
             state     <= SETUP;
             reading   <= cmd_read;
             pin_wr    <= cmd_write;
@@ -102,7 +155,6 @@ module tsb_seq (
             pin_c     <= cmd_read ? cmd_channel : 2'b00;
             chan_hold <= cmd_write;
             busy      <= 1'b1;
-            error     <= 1'b0;
           end
 
         SETUP: begin
@@ -136,13 +188,21 @@ module tsb_seq (
             count <= count - 5'd1;
           end
 
+        // A sleep taken during an access or the reset low time keeps busy
+        // high, so PD rises in the cycle that the next CLK rise could take.
         REST, RECOVER:
           if (count == 5'd0) begin
             state <= IDLE;
-            busy  <= 1'b0;
+            busy  <= sleep_next;
           end else begin
             count <= count - 5'd1;
           end
+
+        DOZE: begin
+          state  <= IDLE;
+          pin_pd <= 1'b1;
+          busy   <= 1'b0;
+        end
 
         default: begin
           state   <= RECOVER;

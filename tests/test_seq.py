@@ -23,6 +23,8 @@ def load(name, path):
 
 bench = load("seq_bench", ROOT / "tb" / "seq_bench.py")
 flow = load("seq_flow", ROOT / "flow" / "run.py")
+sys.path.insert(0, str(ROOT / "benches"))
+import seqgen  # noqa: E402
 
 SLOW = (CASES / "seq_sta_slow.log").read_text()
 FAST = (CASES / "seq_sta_fast.log").read_text()
@@ -74,6 +76,25 @@ def test_bench_catches_short_read_low(tmp_path):
     done = run_bench(root, tmp_path / "run")
     assert done.returncode == 0, done.stderr
     assert bench.figures(done.stdout)["failures"] > 0
+
+
+# Sequencer slips in the power-down rules that the bench must catch. The
+# reset slip leaves PD unknown, so it shows as unknown outputs.
+@pytest.mark.parametrize("old, new, figure", [
+    ("cmd_read && !busy && !pin_pd && !waking;", "cmd_read && !busy && !pin_pd;", "failures"),
+    ("cmd_write && !busy && !pin_pd;", "cmd_write && !busy;", "failures"),
+    ("busy  <= sleep_next;", "busy  <= sleep_pending;", "failures"),
+    ("      pin_pd     <= 1'b0;\n", "", "unknown_outputs"),
+], ids=["read_while_waking", "write_while_asleep", "sleep_at_busy_end", "pd_not_reset"])
+def test_bench_catches_power_down_slips(tmp_path, old, new, figure):
+    root = copy_project(tmp_path / "copy")
+    source = root / "rtl" / "tsb_seq.sv"
+    text = source.read_text()
+    assert text.count(old) == 1
+    source.write_text(text.replace(old, new))
+    done = run_bench(root, tmp_path / "run")
+    assert done.returncode == 0, done.stderr
+    assert bench.figures(done.stdout)[figure] > 0
 
 
 def test_bench_fails_on_broken_source(tmp_path):
@@ -166,14 +187,23 @@ def test_cosim_smoke(tmp_path):
     done = subprocess.run(["ngspice", "-b", str(ROOT / "tb" / "cosim_smoke.sp")], cwd=tmp_path, text=True,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=120)
     assert done.returncode == 0, done.stdout[-2000:]
+    names = ("first_rise_ns", "write_high_ns", "pd_rise_ns", "sleep_ns", "wake_to_read_ns", "read_high_ns",
+             "first_error_ns")
     found = {}
     for line in done.stdout.splitlines():
         name, equals, value = line.partition(" = ")
-        if equals and name in ("first_rise_ns", "write_high_ns", "read_high_ns"):
+        if equals and name in names:
             found[name] = float(value)
+    assert sorted(found) == sorted(names)
     # The synchroniser lets go at the edge of 50.5 ns. Fifteen busy cycles,
     # the command cycle and the setup cycle put the rise at 390.5 ns, plus
     # about 2.5 ns through the bridges.
     assert 390 < found["first_rise_ns"] < 395
     assert found["write_high_ns"] == pytest.approx(220, abs=0.5)
+    # sleep taken at 710.5 ns, PD up one cycle later, wake taken at 910.5 ns
+    assert 730 < found["pd_rise_ns"] < 735
+    assert found["sleep_ns"] == pytest.approx(180, abs=0.5)
+    # the read asked for from 1 us is refused until the wake count runs out
+    assert 1010 < found["first_error_ns"] < 1015
+    assert found["wake_to_read_ns"] == pytest.approx(20 * seqgen.wake_cycles(), abs=0.5)
     assert found["read_high_ns"] == pytest.approx(420, abs=0.5)
