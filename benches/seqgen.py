@@ -8,6 +8,7 @@ Run `python3 benches/seqgen.py` from the project root after changing the
 timing or the patterns; the decks it writes say that they are generated.
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -173,32 +174,49 @@ class Sequence:
 # Sequencer in the loop, through ngspice's d_cosim and Icarus
 # ---------------------------------------------------------------------
 COSIM_PROGRAM = "$ROOT/build/cosim/tsb_seq.vvp"
+SEQUENCER_RTL = "rtl/tsb_seq.sv"
 RESET_NS = 100         # sequencer reset released, well before the first access
 COMMAND_NS = 10        # a command is held this long either side of the clock edge that takes it
+SLEEP_CYCLES = 10      # PD high between the writes and the reads
+COMMAND_PINS = {"write": "cmd_wr", "read": "cmd_rd", "sleep": "cmd_sleep", "wake": "cmd_wake"}
 
 
-def command_sources(sequence):
-    """MCU side: reset and one command pulse for each access of the sequence.
+def wake_cycles(text=None):
+    """WAKE_CYCLES of the sequencer RTL: cycles from PD falling to the first read's CLK rise."""
+    if text is None:
+        text = (Path(__file__).resolve().parents[1] / SEQUENCER_RTL).read_text()
+    found = re.findall(r"(?m)^\s*localparam\s+int\s+WAKE_CYCLES\s*=\s*(\S+?)\s*;", text)
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} WAKE_CYCLES definitions in the sequencer RTL, expected one")
+    if not re.fullmatch(r"\d+", found[0]) or int(found[0]) < 2:
+        raise ValueError(f"WAKE_CYCLES = {found[0]} is not a count of at least 2")
+    return int(found[0])
 
-    Each command is taken by the clock edge at the access's setup time, where the
-    sequence's own timing puts the pins, so the sequencer repeats that timing.
+
+def command_sources(commands):
+    """MCU side: reset and one command pulse for each (time, command, row, channel).
+
+    Each command is taken by the clock edge at its time. For an access that is
+    its pin setup in the sequence's own timing, so the sequencer repeats it.
     """
-    levels = {name: [(0.0, 0)] for name in ("cmd_wr", "cmd_rd", "row1", "row0", "chan1", "chan0")}
+    levels = {name: [(0.0, 0)] for name in (*COMMAND_PINS.values(), "row1", "row0", "chan1", "chan0")}
 
     def put(name, t, value):
         points = levels[name]
         if points[-1][1] != value:
             points += [(t, points[-1][1]), (t + EDGE_NS, value)]
 
-    for start, kind, row, channel in sequence.accesses():
+    for start, kind, row, channel in sorted(commands):
         if start % CYCLE_NS:
-            raise ValueError(f"access at {start:g} ns is off the 20 ns clock")
+            raise ValueError(f"{kind} command at {start:g} ns is off the 20 ns clock")
+        if kind not in COMMAND_PINS:
+            raise ValueError(f"unknown command {kind!r}")
         begin, end = start - COMMAND_NS, start + COMMAND_NS
-        command = "cmd_wr" if kind == "write" else "cmd_rd"
-        put(command, begin, 1)
-        put(command, end, 0)
-        for name, bit in (("row1", row >> 1), ("row0", row & 1), ("chan1", channel >> 1), ("chan0", channel & 1)):
-            put(name, begin, bit & 1)
+        put(COMMAND_PINS[kind], begin, 1)
+        put(COMMAND_PINS[kind], end, 0)
+        if kind in ("write", "read"):
+            for name, bit in (("row1", row >> 1), ("row0", row & 1), ("chan1", channel >> 1), ("chan0", channel & 1)):
+                put(name, begin, bit & 1)
     lines = ["* MCU side: reset and commands, logic levels at 3.3 V",
              f"VMRST     mrst_n 0 PWL(0n 0 {RESET_NS:g}n 0 {RESET_NS + EDGE_NS:g}n 3.3)"]
     for name, points in levels.items():
@@ -209,7 +227,7 @@ def command_sources(sequence):
 
 def sequencer(adc_start):
     """tsb_seq through d_cosim; its pins reach the macro through 100 Ohm with 1 ns edges."""
-    pins = ["clk", "wr", "rd", "d1", "d0", "c1", "c0"]
+    pins = ["clk", "wr", "rd", "d1", "d0", "c1", "c0", "pd"]
     return [
         "* 50 MHz clock, rising at every multiple of 20 ns. It stays digital: an analog",
         "* PULSE source put a breakpoint at each edge and took 2.6 times the time points.",
@@ -219,15 +237,15 @@ def sequencer(adc_start):
         "duty_cycle=0.5 init_phase=180 rise_delay=10p fall_delay=10p)",
         "",
         "* sequencer, first node of each vector is its most significant bit",
-        "AMIN  [mrst_n mcmd_wr mcmd_rd mrow1 mrow0 mchan1 mchan0]",
-        "+     [q_rst_n q_cmd_wr q_cmd_rd q_row1 q_row0 q_chan1 q_chan0] to_logic",
+        "AMIN  [mrst_n mcmd_wr mcmd_rd mcmd_sleep mcmd_wake mrow1 mrow0 mchan1 mchan0]",
+        "+     [q_rst_n q_cmd_wr q_cmd_rd q_cmd_sleep q_cmd_wake q_row1 q_row0 q_chan1 q_chan0] to_logic",
         ".model to_logic adc_bridge(in_low=1.65 in_high=1.65)",
-        "ASEQ  [q_clk q_rst_n q_cmd_wr q_cmd_rd q_row1 q_row0 q_chan1 q_chan0]",
-        "+     [q_pclk q_pwr q_prd q_pd1 q_pd0 q_pc1 q_pc0 q_hold q_track q_strobe q_busy q_error] sequencer",
+        "ASEQ  [q_clk q_rst_n q_cmd_wr q_cmd_rd q_cmd_sleep q_cmd_wake q_row1 q_row0 q_chan1 q_chan0]",
+        "+     [q_pclk q_pwr q_prd q_pd1 q_pd0 q_pc1 q_pc0 q_ppd q_hold q_track q_strobe q_busy q_error] sequencer",
         f".model sequencer d_cosim simulation=\"ivlng\" sim_args=[\"{COSIM_PROGRAM}\"]",
         "ATRKN q_track q_track_n invert",
         ".model invert d_inverter(rise_delay=1p fall_delay=1p)",
-        "AOUT  [q_pclk q_pwr q_prd q_pd1 q_pd0 q_pc1 q_pc0 q_track q_track_n q_busy q_error]",
+        "AOUT  [q_pclk q_pwr q_prd q_pd1 q_pd0 q_pc1 q_pc0 q_ppd q_track q_track_n q_busy q_error]",
         "+     [" + " ".join(f"{pin}s" for pin in pins) + " adcg adcgn busy error] to_volts",
         ".model to_volts dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)",
         *[f"R{pin.upper():<8s} {pin}s {pin} 100" for pin in pins],
@@ -351,23 +369,35 @@ def function_deck():
 
 
 def cosim_deck():
-    """The pattern writes and reads with every pin and the ADC window from tsb_seq.
+    """The pattern writes and reads with every pin, PD and the ADC window from tsb_seq.
 
     Only the 16 pattern reads are run. Each event of the sequencer's clock puts a
     time point in the analog run, which doubles the cost of a whole-circuit run, so
     the 32 repeated reads stay with the function bench.
     """
     seq, values = pattern_sequence(repeats=False)
-    stop = seq.end()
+    writes = [access for access in seq.accesses() if access[1] == "write"]
+    reads = [access for access in seq.accesses() if access[1] == "read"]
 
-    lines = header("tyresamplebank function_cosim: 16 writes and 16 reads driven by the sequencer",
+    # The sleep is given while the last write is busy and PD rises as that
+    # write's CLK-low time ends. The first read is taken at the first edge
+    # that the wake count lets through, so no read is refused.
+    sleep = writes[-1][0] + CYCLE_NS
+    pd_rise = seq.writes[-1][3] + WRITE_LOW * CYCLE_NS
+    wake = pd_rise + SLEEP_CYCLES * CYCLE_NS
+    delay = wake + (wake_cycles() - 1) * CYCLE_NS - reads[0][0]
+    commands = writes + [(sleep, "sleep", 0, 0), (wake, "wake", 0, 0)]
+    commands += [(start + delay, kind, row, channel) for start, kind, row, channel in reads]
+    stop = seq.end() + delay
+
+    lines = header("tyresamplebank function_cosim: 16 writes, a sleep and 16 reads driven by the sequencer",
                    "function_cosim.sp", "pattern test, tsb_seq through d_cosim")
-    lines += seq.supplies_and_inputs() + [""] + command_sources(seq) + [""] + sequencer(seq.adc_start)
+    lines += seq.supplies_and_inputs() + [""] + command_sources(commands) + [""] + sequencer(seq.adc_start)
     lines += [""] + trim_sources(0) + [""] + dut()
     # The sequencer's pin edges reach the analog side through bridges, which set no
     # breakpoint, so a step longer than 2 ns lands across an edge and stops the run.
     lines += ["", transient(2, stop, 2), "", ".control",
-              "save v(adc) v(xdut.sum) v(vcm) v(adcg) v(error) v(busy)",
+              "save v(adc) v(xdut.sum) v(vcm) v(adcg) v(error) v(busy) v(pd) v(clk)",
               "run",
               "", "* ADC value of every read, taken 1 ns before the sequencer's track window closes",
               "echo \"# label kind written_v read_v\" > function_reads.txt"]
@@ -377,6 +407,13 @@ def cosim_deck():
         lines.append(f"let s_{label} = t_{label} - 1.5e-9")
         lines.append(f"meas tran {label} find v(adc) at=$&s_{label}")
         lines.append(f"echo \"{label} pattern {values[n]:g} $&{label}\" >> function_reads.txt")
+    lines += ["", "* sleep, and PD fall to the first read's CLK rise",
+              "meas tran sleep_s trig v(pd) val=1.5 rise=1 targ v(pd) val=1.5 fall=1",
+              f"meas tran wake_s trig v(pd) val=1.5 fall=1 targ v(clk) val=1.5 rise={len(writes) + 1}",
+              "let sleep_ns = sleep_s * 1e9",
+              "let wake_to_read_ns = wake_s * 1e9",
+              "echo \"sleep_ns = $&sleep_ns\"",
+              "echo \"wake_to_read_ns = $&wake_to_read_ns\""]
     lines += ["", "* commands the sequencer refused",
               "meas tran refused_v max v(error)",
               "echo \"refused_v = $&refused_v\""]

@@ -145,3 +145,114 @@ def test_supply_step_vdd_rows_are_net_of_what_vss_left(left, own, tmp_path):
     assert values["vdd_read_mv"] == pytest.approx(own, abs=1e-6)
     assert values["vdd_next_mv"] == pytest.approx(0.0, abs=1e-6)
     assert values["supply_step_mv"] == pytest.approx(max(abs(left), abs(own)), abs=1e-6)
+
+
+# ---------------------------------------------------------------------
+# function_cosim deck: commands, sleep and wake
+# ---------------------------------------------------------------------
+def test_wake_cycles_of_the_rtl():
+    assert seqgen.wake_cycles() == 500
+    assert seqgen.wake_cycles("  localparam int WAKE_CYCLES = 640;\n") == 640
+
+
+@pytest.mark.parametrize("text, complaint", [
+    ("  localparam int READ_LOW = 15;\n", "0 WAKE_CYCLES"),
+    ("  localparam int WAKE_CYCLES = 500;\n  localparam int WAKE_CYCLES = 600;\n", "2 WAKE_CYCLES"),
+    ("  localparam int WAKE_CYCLES = 5e2;\n", "not a count"),
+    ("  localparam int WAKE_CYCLES = CYCLES;\n", "not a count"),
+    ("  localparam int WAKE_CYCLES = 1;\n", "not a count"),
+    ("", "0 WAKE_CYCLES"),
+])
+def test_wake_cycles_refused(text, complaint):
+    with pytest.raises(ValueError, match=complaint):
+        seqgen.wake_cycles(text)
+
+
+def source_line(lines, name):
+    return next(line for line in lines if line.split()[0] == f"VM{name.upper()}")
+
+
+def test_command_sources_known():
+    lines = seqgen.command_sources([(460, "read", 2, 3), (100, "write", 1, 0), (200, "sleep", 3, 3),
+                                    (400, "wake", 0, 0)])
+    assert source_line(lines, "cmd_wr").endswith("PWL(0n 0 90n 0 91n 3.3 110n 3.3 111n 0)")
+    assert source_line(lines, "cmd_sleep").endswith("PWL(0n 0 190n 0 191n 3.3 210n 3.3 211n 0)")
+    assert source_line(lines, "cmd_wake").endswith("PWL(0n 0 390n 0 391n 3.3 410n 3.3 411n 0)")
+    assert source_line(lines, "cmd_rd").endswith("PWL(0n 0 450n 0 451n 3.3 470n 3.3 471n 0)")
+    # sleep and wake leave the address alone
+    assert source_line(lines, "row0").endswith("PWL(0n 0 90n 0 91n 3.3 450n 3.3 451n 0)")
+    assert source_line(lines, "row1").endswith("PWL(0n 0 450n 0 451n 3.3)")
+    assert source_line(lines, "chan0").endswith("PWL(0n 0 450n 0 451n 3.3)")
+
+
+@pytest.mark.parametrize("commands, complaint", [
+    ([(100, "nap", 0, 0)], "unknown command"),
+    ([(110, "wake", 0, 0)], "off the 20 ns clock"),
+])
+def test_command_sources_refused(commands, complaint):
+    with pytest.raises(ValueError, match=complaint):
+        seqgen.command_sources(commands)
+
+
+def pulses(deck, name):
+    """Times of the clock edges that take the commands of one MCU source."""
+    line = next(line for line in deck.splitlines() if line.startswith(f"VM{name.upper()} "))
+    times = [float(word[:-1]) for word in line.split("PWL(")[1].split() if word.endswith("n")]
+    return [round(start + seqgen.COMMAND_NS) for start in times[1::4]]
+
+
+@pytest.mark.parametrize("wake", [500, 640])
+def test_cosim_sleep_between_writes_and_reads(wake, monkeypatch):
+    monkeypatch.setattr(seqgen, "wake_cycles", lambda: wake)
+    deck = seqgen.cosim_deck()
+    writes, reads = pulses(deck, "cmd_wr"), pulses(deck, "cmd_rd")
+    sleep, = pulses(deck, "cmd_sleep")
+    wake_at, = pulses(deck, "cmd_wake")
+    assert writes == [3000, 3340, 3680, 4020]
+    # sleep while the last write is busy, PD up 6 cycles after its CLK fall
+    assert sleep == 4040
+    pd_rise = 4020 + 20 + 220 + 120
+    assert wake_at == pd_rise + 20 * seqgen.SLEEP_CYCLES
+    assert reads[0] == wake_at + 20 * (wake - 1)
+    assert [b - a for a, b in zip(reads, reads[1:])] == [720] * 15
+    stop = float(next(line for line in deck.splitlines() if line.startswith(".tran")).split()[2][:-1])
+    assert stop == reads[-1] + 20 + 420 + 300
+    assert "RPD       pds pd 100" in deck
+
+
+def test_cosim_deck_logic_takes_every_command(tmp_path):
+    """The deck's MCU side, clock and sequencer alone: no command refused, PD where planned."""
+    import shutil
+    import subprocess
+    if shutil.which("ngspice") is None or shutil.which("iverilog") is None:
+        pytest.fail("ngspice and iverilog are needed for the sequencer in the loop")
+    # ngspice lowercases the deck, so the program is named relative to its folder
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "tsb_seq.vvp"), "-s", "tsb_seq_cosim",
+                    str(ROOT / "rtl" / "tsb_seq_cosim.sv"), str(ROOT / "rtl" / "tsb_seq.sv")], check=True)
+    deck = seqgen.cosim_deck()
+    logic = deck[deck.index("* MCU side"):deck.index("* ADC input: track switch from the sequencer")]
+    logic = logic.replace(seqgen.COSIM_PROGRAM, "tsb_seq.vvp")
+    stop = next(line for line in deck.splitlines() if line.startswith(".tran")).split()[2]
+    text = "\n".join(["cosim deck logic", ".param vdd=3.3", logic, f".tran 1n {stop}", ".control", "run",
+                      "meas tran refused_v max v(error)",
+                      "meas tran pd_s when v(pd)=1.65 rise=1",
+                      "meas tran sleep_s trig v(pd) val=1.65 rise=1 targ v(pd) val=1.65 fall=1",
+                      "meas tran wake_s trig v(pd) val=1.65 fall=1 targ v(clk) val=1.65 rise=5",
+                      "meas tran last_s when v(clk)=1.65 rise=20",
+                      "meas tran track_s when v(adcg)=1.65 fall=16",
+                      ".endc", ".end"]) + "\n"
+    (tmp_path / "logic.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "logic.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, timeout=300)
+    found = {}
+    for line in done.stdout.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[1] == "=" and words[0].endswith(("_s", "_v")):
+            found[words[0]] = float(words[2])
+    assert sorted(found) == ["last_s", "pd_s", "refused_v", "sleep_s", "track_s", "wake_s"], done.stdout[-2000:]
+    assert found["refused_v"] < 0.1
+    # PD rises 6 cycles after the last write's CLK fall, plus the bridges' delay
+    assert 4380 < found["pd_s"] * 1e9 < 4384
+    assert found["sleep_s"] * 1e9 == pytest.approx(20 * seqgen.SLEEP_CYCLES, abs=0.5)
+    assert found["wake_s"] * 1e9 == pytest.approx(20 * seqgen.wake_cycles(), abs=0.5)
+    assert found["track_s"] < found["last_s"] + 420e-9
