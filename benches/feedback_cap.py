@@ -164,11 +164,11 @@ def amplifier_deck(header, netlist, vdd, vcm, held=None, bias=None):
         *([f".include {bias}"] if bias else []),
         f"VDD  vdd 0 {vdd}",
         f"VCM  vcm 0 {vcm}",
-        "XBIAS vbp vbn vdd 0 tsb_bias",
+        "XBIAS vbp vbn 0 vdd vdd 0 tsb_bias",
     ]
     if held is None:
         # reset: ZR closed, OUT = SUM, the loop finds its own operating point
-        lines += [f"VZR zr 0 {vdd}", "XAMP vcm sum out zr vbp ta tb vdd 0 tsb_readamp", "COUT out 0 4.5p"]
+        lines += [f"VZR zr 0 {vdd}", "XAMP vcm sum out zr vbp ta tb 0 vdd vdd 0 tsb_readamp", "COUT out 0 4.5p"]
     else:
         ta, tb, out = held
         lines += [
@@ -177,7 +177,7 @@ def amplifier_deck(header, netlist, vdd, vcm, held=None, bias=None):
             f"VTB tb 0 {tb}",
             f"VSUM sum 0 dc {out} ac 0",
             f"VOUT out 0 dc {out} ac 1",
-            "XAMP vcm sum out zr vbp ta tb vdd 0 tsb_readamp",
+            "XAMP vcm sum out zr vbp ta tb 0 vdd vdd 0 tsb_readamp",
         ]
     lines.append(".end")
     return "\n".join(lines)

@@ -6,12 +6,12 @@ tyresamplebank gain: large-signal gain of the read amplifier
 .include cells/tsb_readamp.spice
 
 VDD    vdd   0     {vdd}
-XBIAS  vbp   vbn   vdd   0     tsb_bias
+XBIAS  vbp   vbn   0     vdd   vdd   0     tsb_bias
 VCM    vcm   0     {vcm}
 
 * The amplifier drives OUT to VCM + shift through a 1 GOhm servo, so
 * SUM - VCM is the input that holds OUT there.
-XAMP   vcm   sum   out   0     vbp   ta    tb    vdd   0     tsb_readamp
+XAMP   vcm   sum   out   0     vbp   ta    tb    0     vdd   vdd   0     tsb_readamp
 COUT   out   0     4.5p
 VSHIFT out   shift dc 0
 RDC    shift sum   1e9

@@ -14,9 +14,9 @@ tyresamplebank loop: phase margin of every amplifier loop
 * operating point. It returns through the injection, so the measured
 * return ratio is the whole loop.
 .subckt loop_read OA OC SUM VDD VSS level=1.5
-XBIAS  VBP   VBN   VDD   VSS   tsb_bias
+XBIAS  VBP   VBN   VSS   VDD   VDD   VSS   tsb_bias
 VCM    VCM   VSS   {vcm}
-XAMP   VCM   SUM   OA    VSS   VBP   TA    TB    VDD   VSS   tsb_readamp
+XAMP   VCM   SUM   OA    VSS   VBP   TA    TB    VSS   VDD   VDD   VSS   tsb_readamp
 CADC   OA    VSS   4p                                        ; ADC hold
 CBUS   OA    VSS   0.5p                                      ; OUT bus
 VINJ   OC    OA    dc 0 ac 1
@@ -32,9 +32,9 @@ RDC    SHIFT SUM   1e9
 VDD    vdd   0     {vdd}
 
 * reset, stimulus on VCM
-XBR    vbpr  vbnr  vdd   0     tsb_bias
+XBR    vbpr  vbnr  0     vdd   vdd   0     tsb_bias
 VCMR   vcmr  0     dc {vcm} ac 1
-XAR    vcmr  sumr  outr  vdd   vbpr  tar   tbr   vdd   0     tsb_readamp
+XAR    vcmr  sumr  outr  vdd   vbpr  tar   tbr   0     vdd   vdd   0     tsb_readamp
 CSUMR  sumr  0     0.3p
 COUTR  outr  0     4.5p
 
@@ -44,11 +44,11 @@ XRMID  oamid ocmid summid vdd  0     loop_read level=1.5
 XRHI   oahi  ochi  sumhi vdd   0     loop_read level=2.5
 
 * trim reference loop, stimulus on the DAC's VCM, code +15
-XBD    vbpd  vbnd  vdd   0     tsb_bias
+XBD    vbpd  vbnd  0     vdd   vdd   0     tsb_bias
 VCMA   vcma  0     {vcm}
 VCMD   vcmd  0     dc {vcm} ac 1
-XAD    vcma  sumd  sumd  vdd   vbpd  tad   tbd   vdd   0     tsb_readamp
-XDAC   vcmd  0     vdd   vdd   vdd   vdd   vbpd  vbnd  tad   tbd   vdd   0  tsb_trimdac
+XAD    vcma  sumd  sumd  vdd   vbpd  tad   tbd   0     vdd   vdd   0     tsb_readamp
+XDAC   vcmd  0     vdd   vdd   vdd   vdd   vbpd  vbnd  tad   tbd   0     vdd   vdd   0  tsb_trimdac
 
 *---------------------------------------------------------------------
 * return ratios and margins

@@ -148,10 +148,10 @@ def servo_lines(vdd, vcm):
     # It sets only the first guess, so a converged point is unchanged.
     return [f".nodeset v(sum)={vcm} v(out)={vcm}",
             f"VDD    vdd   0     {vdd}",
-            "XBIAS  vbp   vbn   vdd   0     tsb_bias",
+            "XBIAS  vbp   vbn   0     vdd   vdd   0     tsb_bias",
             f"VCM    vcm   0     {vcm}",
-            "XTRIM  vcm   t4 t3 t2 t1 t0  vbp vbn ta tb vdd 0 tsb_trimdac",
-            "XAMP   vcm   sum   out   0     vbp   ta    tb    vdd   0     tsb_readamp",
+            "XTRIM  vcm   t4 t3 t2 t1 t0  vbp vbn ta tb 0 vdd vdd 0 tsb_trimdac",
+            "XAMP   vcm   sum   out   0     vbp   ta    tb    0     vdd   vdd   0     tsb_readamp",
             "COUT   out   0     4.5p",
             "VSHIFT out   shift dc 0",
             "RDC    shift sum   1e9",

@@ -27,9 +27,9 @@ RVIN2     vline l2    1k
 RVIN3     vline l3    1k
 
 * bias and read amplifier, trim at code 0
-Xbias     vbp vbn vdd 0 tsb_bias
-Xtrim     vcm 0 0 0 0 0 vbp vbn ta tb vdd 0 tsb_trimdac
-Xamp      vcm sum out zr vbp ta tb vdd 0 tsb_readamp
+Xbias     vbp vbn 0 vdd vdd 0 tsb_bias
+Xtrim     vcm 0 0 0 0 0 vbp vbn ta tb 0 vdd vdd 0 tsb_trimdac
+Xamp      vcm sum out zr vbp ta tb 0 vdd vdd 0 tsb_readamp
 
 * the array, cell 0 written and read, every other switch open
 Xarray    vcm sum out l0 l1 l2 l3

@@ -26,7 +26,7 @@ TRIM_TEMP     = 27
 TRIM_VDD      = 3.3
 TEMPS         = (-40, 125, 27)
 SUPPLIES      = (3.0, 3.6, 3.3)
-BLOCKS        = ("tsb_cell", "tsb_readamp", "tsb_trimdac", "tsb_bias", "tsb_clkgen", "tsb_select")
+BLOCKS        = ("tsb_cell", "tsb_readamp", "tsb_trimdac", "tsb_bias", "tsb_power", "tsb_clkgen", "tsb_select")
 SEARCH_READS  = 6
 LEAD_NS       = 40         # first access after the operating point
 TRACK_MV      = 5.0        # ADC cap against VOUT at the strobe
@@ -178,7 +178,7 @@ def testbench(header, netlist, root, dut_file, dut):
         "cadc adc 0 4p",
         f".ic v(adc)={VPREVIOUS}",
         "",
-        f"xdut vdd 0 vcm in0 in1 in2 in3 vout clk wr rd d1 d0 c1 c0 trim4 trim3 trim2 trim1 trim0 {dut}",
+        f"xdut vdd 0 vcm in0 in1 in2 in3 vout clk wr rd d1 d0 c1 c0 trim4 trim3 trim2 trim1 trim0 pd {dut}",
         *seqgen.empty_cells("xdut.xarray", extracted="tsb_array" in given),
         ".save v(adc) v(vout) v(vcm) v(vdd) v(temper) v(xdut.wt0) v(xdut.rt0)",
         ".end",

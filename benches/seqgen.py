@@ -33,7 +33,7 @@ EDGE_NS = 1.0
 STARTUP_NS = 3000      # bias start-up and first amplifier reset
 TRIM_AFTER = 5         # trim pins move this long after a read's CLK fall
 
-LOGIC_PINS = ["CLK", "WR", "RD", "D1", "D0", "C1", "C0"]
+LOGIC_PINS = ["CLK", "WR", "RD", "D1", "D0", "C1", "C0", "PD"]
 TRIM_PINS = ["TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"]
 
 
@@ -251,7 +251,7 @@ def trim_sources(code=0):
 def dut(cell="tsb_top"):
     return ["* macro" if cell == "tsb_top" else "* read path of cell 0 in the macro",
             "XDUT vdd 0 vcm vin0 vin1 vin2 vin3 vout clk wr rd d1 d0 c1 c0",
-            f"+    trim4 trim3 trim2 trim1 trim0 {cell}",
+            f"+    trim4 trim3 trim2 trim1 trim0 pd {cell}",
             ""] + empty_cells("xdut.xarray")
 
 

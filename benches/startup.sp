@@ -1,19 +1,20 @@
-tyresamplebank startup: bias start-up from supply ramps
+tyresamplebank startup: bias start-up from supply ramps and a power-down
 *=====================================================================
-* startup.sp   bias start-up from 1 us and 100 us supply ramps
+* startup.sp   bias start-up from supply ramps and from PD falling
 *=====================================================================
 .include cells/tsb_bias.spice
 .include cells/tsb_readamp.spice
 .include cells/tsb_trimdac.spice
+.include cells/tsb_power.spice
 
 *---------------------------------------------------------------------
 * bias with its loads and probes
 *---------------------------------------------------------------------
-.subckt start_case VDD IP IN VSS
-XBIAS  VBP   VBN   VDD   VSS   tsb_bias
+.subckt start_case VDD IP IN VSS PD PDN
+XBIAS  VBP   VBN   PD    PDN   VDD   VSS   tsb_bias
 VCM    VCM   VSS   {vcm}
-XAMP   VCM   SUM   SUM   VDD   VBP   TA    TB    VDD   VSS   tsb_readamp
-XDAC   VCM   VSS   VSS   VSS   VSS   VSS   VBP   VBN   TA    TB    VDD   VSS   tsb_trimdac
+XAMP   VCM   SUM   SUM   VDD   VBP   TA    TB    PD    PDN   VDD   VSS   tsb_readamp
+XDAC   VCM   VSS   VSS   VSS   VSS   VSS   VBP   VBN   TA    TB    PD    PDN   VDD   VSS   tsb_trimdac
 CSUM   SUM   VSS   0.6p
 XPP    IP    VBP   VDD   VDD   sg13_hv_pmos w=20u l=2u         ; VBP probe
 XPN    IN    VBN   VSS   VSS   sg13_hv_nmos w=2u  l=2u         ; VBN probe
@@ -32,24 +33,43 @@ VPSLOW ipslow pdslow 0
 VNDRN  ndrain 0     1
 VNFAST ndrain infast 0
 VNSLOW ndrain inslow 0
-XFAST  vfast ipfast infast 0   start_case
-XSLOW  vslow ipslow inslow 0   start_case
+XFAST  vfast ipfast infast 0   0     vfast start_case
+XSLOW  vslow ipslow inslow 0   0     vslow start_case
+
+*---------------------------------------------------------------------
+* power-down with the supply up, PD falling at 20 us
+*---------------------------------------------------------------------
+* PD is high from the start, so the bias is held in its zero state
+* before the fall, as after a sleep.
+VWAKE  vwake 0     {vdd}
+VPDSRC pds   0     pwl(0 {vdd} 20u {vdd} 20.001u 0)
+RPD    pds   pd    100
+XPOWER pd    0     0     vwake wrg   rdg   pdq   pdqn  vwake 0     tsb_power
+VOWAKE vwake pdwake 1
+VPWAKE ipwake pdwake 0
+VNWAKE ndrain inwake 0
+XWAKE  vwake ipwake inwake 0   pdq   pdqn  start_case
 
 .options method=gear reltol=1e-4
 .control
 set noaskquit
-save v(vfast) v(vslow) i(vpfast) i(vpslow) i(vnfast) i(vnslow)
-tran 10n 130u 0 50n
+save v(vfast) v(vslow) v(vwake) v(pd) i(vpfast) i(vpslow) i(vpwake) i(vnfast) i(vnslow) i(vnwake)
+tran 10n 140u 0 50n
 
-* Each time runs from the supply's 90% point to the last sample outside the
-* 2% band of the VBP or VBN probe current, taken from the vectors so that no
-* measure can fail or keep an old value.
+* Each time runs from the supply's 90% point, or PD's 10% point on its
+* fall, to the last sample outside the 2% band of the VBP or VBN probe
+* current, taken from the vectors so that no measure can fail or keep an
+* old value.
 let last = length(time) - 1
-foreach ramp fast slow
-  let vend = v(v$ramp)[last]
+let up_fast = v(vfast)
+let up_slow = v(vslow)
+let up_wake = v(vwake) - v(pd)
+foreach ramp fast slow wake
+  let up = up_$ramp
+  let vend = up[last]
   let ipend = i(vp$ramp)[last]
   let inend = i(vn$ramp)[last]
-  let late = v(v$ramp) lt 0.9*vend
+  let late = up lt 0.9*vend
   let t90 = vecmax(time*late)
   let outside = (abs(i(vp$ramp)/ipend - 1) gt 0.02) or (abs(i(vn$ramp)/inend - 1) gt 0.02)
   let tlast = vecmax(time*outside)
@@ -65,17 +85,30 @@ foreach ramp fast slow
   if inend < 1e-6
     let start_$ramp = 999
   end
-  if tlast > 120u
+  if tlast > 130u
     let start_$ramp = 999
   end
   let ibias_$ramp = ipend*1e6
 end
+
+* the wake case counts only if the bias was off before PD fell
+let asleep = (time gt 10u) and (time lt 19u)
+let ibias_sleep = vecmax(abs(i(vpwake))*asleep)*1e6
+if ibias_sleep > 0.02*ibias_wake
+  let start_wake = 999
+end
+
 let start_us = start_fast
 if start_slow > start_us
   let start_us = start_slow
 end
+if start_wake > start_us
+  let start_us = start_wake
+end
 echo "start_fast_us = $&start_fast"
 echo "start_slow_us = $&start_slow"
+echo "start_wake_us = $&start_wake"
+echo "ibias_sleep_ua = $&ibias_sleep"
 echo "start_us = $&start_us"
 echo "ibias_vbp_ua = $&ibias_fast"
 .endc

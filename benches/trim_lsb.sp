@@ -11,9 +11,9 @@ tyresamplebank trim_lsb: trim step over temperature
 *---------------------------------------------------------------------
 VDD    vdd   0     {vdd}
 VCM    vcm   0     {vcm}
-XBIAS  vbp   vbn   vdd   0     tsb_bias
-XAMP   vcm   sum   sum   vdd   vbp   ta    tb    vdd   0     tsb_readamp
-XDAC   vcm   trim4 trim3 trim2 trim1 trim0 vbp vbn ta  tb    vdd   0     tsb_trimdac
+XBIAS  vbp   vbn   0     vdd   vdd   0     tsb_bias
+XAMP   vcm   sum   sum   vdd   vbp   ta    tb    0     vdd   vdd   0     tsb_readamp
+XDAC   vcm   trim4 trim3 trim2 trim1 trim0 vbp vbn ta  tb    0     vdd   vdd   0     tsb_trimdac
 CSUM   sum   0     0.6p
 VT4    trim4 0     0
 VT3    trim3 0     0

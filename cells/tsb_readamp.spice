@@ -1,7 +1,7 @@
 *=====================================================================
 * tsb_readamp.spice   two-stage Miller read amplifier
 *=====================================================================
-.subckt tsb_readamp VCM SUM OUT ZR VBP TA TB VDD VSS
+.subckt tsb_readamp VCM SUM OUT ZR VBP TA TB PD PDN VDD VSS
 
 * local bias for the second-stage source
 * OUT swings couple into the source's gate. Fed from VBP, that kick would
@@ -48,4 +48,14 @@ XZRO   OUT   ZR   ZM    VSS  sg13_hv_nmos w=2u   l=0.45u      ; series resistanc
 XZM    ZM    ZRN  VCM   VSS  sg13_hv_nmos w=1u   l=0.45u      ; holds ZM at VCM in a read
 XZIN   ZRN   ZR   VSS   VSS  sg13_hv_nmos w=1u   l=0.45u      ; ZR complement
 XZIP   ZRN   ZR   VDD   VDD  sg13_hv_pmos w=1u   l=0.45u      ; weak pMOS, trips low after the halves open
+
+* power-down
+* With the bias off, VBPL and LN would float to where XSRC and XLM still
+* conduct below threshold, so both are pulled off. OUT and SUM are parked
+* at VCM, where a held cell's RT and RB see the voltages of a hold.
+XPDL   VBPL  PDN  VDD   VDD  sg13_hv_pmos w=2u   l=0.45u      ; 18 pF of bypass to VDD in 0.2 us
+XPDN   LN    PD   VSS   VSS  sg13_hv_nmos w=0.5u l=0.45u
+XPDB   TB    PD   VSS   VSS  sg13_hv_nmos w=0.5u l=0.45u      ; XDRV off, minimum load on TB
+XPKO   OUT   PD   VCM   VSS  sg13_hv_nmos w=1u   l=0.45u      ; parks OUT, a few kOhm
+XPKS   SUM   PD   VCM   VSS  sg13_hv_nmos w=0.5u l=0.45u      ; parks SUM, minimum for C_SUM
 .ends tsb_readamp

@@ -1,7 +1,7 @@
 *=====================================================================
 * tsb_trimdac.spice   5-bit sign-magnitude offset trim
 *=====================================================================
-.subckt tsb_trimdac VCM TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBP VBN TA TB VDD VSS
+.subckt tsb_trimdac VCM TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBP VBN TA TB PD PDN VDD VSS
 
 * VCM across the trim resistor
 XOTN   OREF  VCM  OTAIL VSS  sg13_hv_nmos w=4u  l=2u          ; 3 mV of offset is 0.25% of the step
@@ -79,6 +79,12 @@ XGA2   GA2   TRIM2 SIGNB VDD VSS tsb_trimdac_nand
 XGB2   GB2   TRIM2 TRIM4 VDD VSS tsb_trimdac_nand
 XGA3   GA3   TRIM3 SIGNB VDD VSS tsb_trimdac_nand
 XGB3   GB3   TRIM3 TRIM4 VDD VSS tsb_trimdac_nand
+
+* power-down
+* The follower alone would still pass 7 uA through the trim resistor, so its
+* gate is pulled down, and the unit sources are shut at their gates.
+XPDO   OGATE PD   VSS   VSS  sg13_hv_nmos w=0.5u l=0.45u
+XPDR   PREF  PDN  VDD   VDD  sg13_hv_pmos w=1u  l=0.4u
 .ends tsb_trimdac
 
 * two-input nand

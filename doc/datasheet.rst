@@ -67,6 +67,7 @@ WR, RD            input      write or read, latched while idle, both high start 
 D1, D0            input      row (sample depth), latched while idle
 C1, C0            input      channel of a read, latched while idle
 TRIM4..TRIM0      input      offset trim code, sign in TRIM4, magnitude in TRIM3..TRIM0
+PD                input      power-down of bias, amplifier and trim, latched while idle
 ================  =========  ====================================================================
 
 4. Absolute limits

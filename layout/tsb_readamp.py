@@ -34,6 +34,11 @@ MOS = {
     "XZM":   ("nmosHV",   1.0,  0.45,  1, 1),
     "XZIN":  ("nmosHV",   1.0,  0.45,  1, 1),
     "XZIP":  ("pmosHV",   1.0,  0.45,  1, 1),
+    "XPDL":  ("pmosHV",   2.0,  0.45,  1, 1),
+    "XPDN":  ("nmosHV",   0.5,  0.45,  1, 1),
+    "XPDB":  ("nmosHV",   0.5,  0.45,  1, 1),
+    "XPKO":  ("nmosHV",   1.0,  0.45,  1, 1),
+    "XPKS":  ("nmosHV",   0.5,  0.45,  1, 1),
 }
 
 # resistors: PCell, w, l, straight segments in series
@@ -360,9 +365,14 @@ put(pair.cell, kit("via_stack", b_layer="Metal1", t_layer="Metal2", vn_columns=1
 # ---------------------------------------------------------------------
 # Second stage, local bias
 # ---------------------------------------------------------------------
+# The OUT park switch shares the driver's OUT bus and takes VCM on a bus
+# of its own above it, so it sits at the far end of the block from SUM.
 stage = row("stage", [
     unit("XDRV", "TB", "VSS", "OUT", ["VSS", "OUT"]),
+    unit("XPKO", "PD", "VCM", "OUT", ["VSS", "OUT", "VCM"]),
+    unit("XPDB", "PD", "VSS", "TB", ["VSS", "TB"]),
     unit("XLN", "LN", "VSS", "LN", ["VSS", "LN"]),
+    unit("XPDN", "PD", "VSS", "LN", ["VSS", "LN"]),
     unit("XLM", "LNF", "VSS", "VBPL", ["VSS", "VBPL"])], base=vss_y)
 
 # ---------------------------------------------------------------------
@@ -383,9 +393,12 @@ sources = row("sources", [
     unit("XTAIL", "VBP", "VDD", "TAIL", ["VDD", "TAIL"]),
     unit("XSRC", "VBPL", "VDD", "OUT", ["VDD", "OUT"]),
     unit("XLD", "VBPL", "VDD", "VBPL", ["VDD", "VBPL"]),
+    unit("XPDL", "PDN", "VDD", "VBPL", ["VDD", "VBPL"]),
     unit("XLP", "VBP", "VDD", "LN", ["VDD", "LN"])], pmos=True)
 bypass = {name: row(name.lower(), [unit(name, gate, "VDD", "VDD", ["VDD"])] * MOS[name][4], pmos=True)
           for name, gate in (("XTB", "VBP"), ("XLB", "VBPL"))}
+
+park_sum = row("park_sum", [unit("XPKS", "PD", "SUM", "VCM", ["SUM", "VCM"])])
 
 rz, rz_ends = resistor("XRZ", 2.5)
 lr, lr_ends = resistor("XLR", 2.0)
@@ -504,7 +517,9 @@ drive_gate = p_stage.pin("TB", "Metal1")
 tb_x = drive_gate[2].left + 1.5
 tb_extension = ("Metal2", "TB", rect(top, "Metal2", tb_bus.right - 0.5, tb_bus.bottom, tb_x + 0.5, tb_bus.top, "TB"))
 link(drive_gate, tb_extension, tb_x)
-trunk("TB", 0.4 * vss_y, (drive_gate, tb_x), (rz_pins[0], rz_pins[0][2].center().x))
+pull_tb = p_stage.pin("TB", "Metal2")
+trunk("TB", 0.4 * vss_y, (drive_gate, tb_x), (pull_tb, pull_tb[2].center().x),
+      (rz_pins[0], rz_pins[0][2].center().x))
 
 rect(top, "TopMetal1", CC_X - 6.0, CC_Y + 3.0, CC_X + 1.5, CC_Y + 7.0)
 cz_pin = ("TopMetal1", "CZ", db.DBox(CC_X - 5.0, CC_Y + 4.2, CC_X - 4.0, CC_Y + 5.8))
@@ -600,7 +615,7 @@ label("VBP", "Metal3", vbp_x, (tail_gate[2].center().y + bypass_gate[2].center()
 
 source_gate = p_sources.pin("VBPL", "Metal1")
 diode = p_sources.pin("VBPL", "Metal2")
-diode_x = diode[2].center().x
+diode_x = diode[2].left + 0.2           # XLD's drain, clear of XPDL's gate
 link(source_gate, p_lb.pin("VBPL", "Metal1"), source_gate[2].center().x - 5.0)
 link(diode, source_gate, diode_x)
 mirror_out = p_stage.pin("VBPL", "Metal2")
@@ -620,6 +635,41 @@ lnf_pin = ("TopMetal1", "LNF", db.DBox(LC_X + 5.0, LC_Y - 6.8, LC_X + 7.0, LC_Y 
 mirror_gate = p_stage.pin("LNF", "Metal1")
 trunk("LNF", LC_Y - 6.0, (mirror_gate, mirror_gate[2].center().x), (lr_pins[1], lr_pins[1][2].center().x),
       (lnf_pin, LC_X + 6.0))
+
+# ---------------------------------------------------------------------
+# Power-down
+# ---------------------------------------------------------------------
+# PD reaches the pull-downs and the park switches on one trunk under the
+# second stage.
+pd_y = 0.2 * vss_y
+pd_drops = [(pin, pin[2].center().x) for pin in p_stage.pins if pin[:2] == ("Metal1", "PD")]
+
+# The SUM park switch hangs on the far end of the pair's SUM and VCM buses,
+# away from every OUT wire. Its tie is its own (LU.b).
+PARK_X = 3.0
+PARK_Y = PAIR_Y - gate_y["SUM"] - finger("XPKS") - BUS_GAP
+p_park = park_sum.place(PARK_X, PARK_Y)
+for net in ("SUM", "VCM"):
+    bus = p_pair.pin(net, "Metal2")[2]
+    end = p_park.pin(net, "Metal2")[2]
+    rect(top, "Metal2", end.left, bus.bottom, bus.left + 0.5, bus.top, net)
+tap(top, "ptap1", PARK_X - 2.6, PARK_Y - 2.0, PARK_X - 1.6, PARK_Y + 2.0)
+park_gate = p_park.pin("PD", "Metal1")
+pd_drops.append((park_gate, park_gate[2].center().x))
+
+# VCM to the OUT park switch, from the clamp's VCM drop
+vcm_corner = ("Metal2", "VCM", db.DBox(VCM_DROP - 0.2, vcm_clamp.bottom, VCM_DROP + 0.2, vcm_clamp.top))
+park_vcm = p_stage.pin("VCM", "Metal2")
+trunk("VCM", 0.5 * (vss_y + CLAMP_Y), (vcm_corner, VCM_DROP), (park_vcm, park_vcm[2].center().x))
+
+trunk("PD", pd_y, *pd_drops)
+label("PD", "Metal4", (pd_drops[0][1] + pd_drops[1][1]) / 2, pd_y)
+
+pull_gate = p_sources.pin("PDN", "Metal1")
+pdn_x = pull_gate[2].center().x
+pdn_y = land(pull_gate, pdn_x)
+riser("PDN", pdn_x, pdn_y, pdn_y + 1.0)
+label("PDN", "Metal3", pdn_x, pdn_y + 1.0)
 
 # ---------------------------------------------------------------------
 # Output

@@ -45,6 +45,13 @@ def test_other_lines_held_open():
     assert nets["SUM"] == "SUM" and nets["OUT"] == "VOUT"
 
 
+def test_gated_mode_inputs_are_not_held():
+    text, kept, held = readpath.path_netlist(TOP, SELECT)
+    found = instances(text)
+    assert found["Xlwr_select"][0] == "WRG" and found["Xlrd_select"][0] == "RDG"
+    assert found["Xpower"][4:6] == ["WRG", "RDG"]
+
+
 # ---------------------------------------------------------------------
 # inputs that must fail
 # ---------------------------------------------------------------------

@@ -145,3 +145,13 @@ def test_supply_step_vdd_rows_are_net_of_what_vss_left(left, own, tmp_path):
     assert values["vdd_read_mv"] == pytest.approx(own, abs=1e-6)
     assert values["vdd_next_mv"] == pytest.approx(0.0, abs=1e-6)
     assert values["supply_step_mv"] == pytest.approx(max(abs(left), abs(own)), abs=1e-6)
+
+
+def test_every_deck_ties_pd_low_through_100_ohm():
+    for name, build in seqgen.DECKS.items():
+        deck = build()
+        if "XDUT" not in deck:
+            continue
+        assert "trim0 pd " in deck, name
+        if name != "benches/function_cosim.sp":
+            assert "RPD     pds pd 100" in deck, name

@@ -6,6 +6,7 @@ import re
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
 SUPPLIES = ("VDD", "VSS")
 CELL_LINES = ("WT0", "WB0", "WBN0", "RT0", "RB0", "RBN0", "ZR")
+SWITCH_LINE = re.compile(r"(WT|WBN?|RT|RBN?)\d+")
 NAME = "tsb_readpath"
 
 
@@ -125,7 +126,8 @@ def path_netlist(top_text, select_text, lines=CELL_LINES):
 
     cone = select_cone(cells, lines)
     outputs = driven_ports(cells, "tsb_select")
-    held = {outside[port]: off_level(port) for port in outputs if port not in lines and outside[port] not in ports}
+    held = {outside[port]: off_level(port) for port in outputs
+            if port not in lines and outside[port] not in ports and SWITCH_LINE.fullmatch(port)}
 
     body = []
     for name, nets, cell, parameters in instances:

@@ -12,7 +12,7 @@
 .param standin_lsb_mv    = 0.45
 
 .subckt tsb_top VDD VSS VCM VIN0 VIN1 VIN2 VIN3 VOUT CLK WR RD D1 D0 C1 C0
-+ TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PD
 
 * access decode, 0 to 1
 Bwrite  WE  VSS V = v(WR,VSS)*v(CLK,VSS)*(v(VDD,VSS)-v(RD,VSS))/pwr(v(VDD,VSS),3)

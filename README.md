@@ -102,6 +102,7 @@ The pins of `tsb_top` are listed below.
 | D1, D0 | input | row (sample depth), latched while idle |
 | C1, C0 | input | channel of a read, latched while idle |
 | TRIM4..TRIM0 | input | offset trim, sign in TRIM4, magnitude in TRIM3..TRIM0 |
+| PD | input | power-down of the bias, amplifier and trim DAC with the cells held and OUT and SUM parked at VCM, latched while idle |
 
 ## 4. Timing
 
