@@ -2,7 +2,7 @@
 # =====================================================================
 # seqgen.py   pin sequences and deck writer for whole-circuit benches
 # =====================================================================
-"""Writes the whole-circuit benches (function, inl, settle, power, droop, supply_step).
+"""Writes the whole-circuit benches (function, inl, settle, power, droop, supply_step, sleep, wake).
 
 Run `python3 benches/seqgen.py` from the project root after changing the
 timing or the patterns; the decks it writes say that they are generated.
@@ -49,6 +49,7 @@ class Sequence:
         self.adc_start = adc_start
         self.reads = []
         self.writes = []
+        self.sleeps = []
 
     # waveform edits
     def _set(self, pin, t, value):
@@ -117,6 +118,28 @@ class Sequence:
 
     def idle(self, cycles):
         self.t += cycles * CYCLE_NS
+
+    def sleep(self, length_ns):
+        """Pins idle and PD high from now for length_ns; the next access may start as PD falls.
+
+        RD left high through a long sleep made RD's gate switch with PD's fall,
+        and that step stopped with "timestep too small" at VCM.
+        """
+        rise = self.t
+        fall = rise + length_ns
+        self._pins(rise, 0, 0, 0, 0)
+        self._set("PD", rise, 1)
+        self._set("PD", fall, 0)
+        self.sleeps.append((rise, fall))
+        self.t = fall
+        return rise, fall
+
+    def rise_at(self, t):
+        """The next access's CLK rises at t."""
+        start = t - SETUP * CYCLE_NS
+        if start < self.t:
+            raise ValueError(f"CLK rise at {t:g} ns is before the last access has closed")
+        self.t = start
 
     def end(self):
         return self.t + SETUP * CYCLE_NS
@@ -608,6 +631,124 @@ def supply_step_deck():
     return "\n".join(lines) + "\n"
 
 
+# ---------------------------------------------------------------------
+# Power-down benches
+# ---------------------------------------------------------------------
+WAKE_NS = 10000            # PD fall to the first read, the datasheet wake-up time
+SLEEP_NS = 100000          # sleep of the held cells
+SETTLE_SLEEP_NS = 5000     # sleep before the burst, long enough to reach the sleep current
+TAIL_NS = 10000            # after the burst, for the supply current to return to it
+SLEEP_STEP_NS = 100        # largest step, for the sleeps
+CURRENT_WINDOW_NS = 10000  # sleep current, averaged over the end of the long sleep
+HOLD_LINES = (2.5, 0.5, 2.5, 0.5)
+BURST_VALUES = (1.0, 2.0, 0.7, 2.3)
+
+
+def sleep_sequence():
+    """Held cells through a 100 us sleep, then a burst from PD falling to PD rising."""
+    seq = Sequence(vin_start=(0.5, 2.5, 0.5, 2.5), adc_start=2.5)
+    seq.write(0, [0.5, 2.5, 0.5, 2.5])
+    for label, channel in DROOP_READS:
+        seq.read(0, channel, label=label)
+
+    # the held cells sleep against the opposite line levels
+    rise, fall = seq.sleep(SLEEP_NS)
+    for channel, value in enumerate(HOLD_LINES):
+        seq._set_vin(channel, rise, value)
+    for channel, value in enumerate(BURST_VALUES):
+        seq._set_vin(channel, fall - 200, value)
+    seq.rise_at(fall + WAKE_NS)
+    for label, channel in DROOP_AFTER:
+        seq.read(0, channel, label=label)
+
+    # burst: a write as PD falls, the wake-up time, four reads, PD high
+    seq.sleep(SETTLE_SLEEP_NS)
+    seq.write(1, list(BURST_VALUES))
+    seq.rise_at(seq.sleeps[-1][1] + WAKE_NS)
+    for channel in range(4):
+        seq.read(1, channel, label=f"burst{channel}")
+    seq.sleep(TAIL_NS)
+    return seq
+
+
+def sleep_deck():
+    seq = sleep_sequence()
+    (_, hold_fall), (_, burst_start), (burst_stop, stop) = seq.sleeps
+    written = {label: [0.5, 2.5, 0.5, 2.5][channel] for label, channel in DROOP_READS + DROOP_AFTER}
+    written.update({f"burst{channel}": value for channel, value in enumerate(BURST_VALUES)})
+
+    lines = header("tyresamplebank sleep: supply current, held cells and one burst around a sleep",
+                   "sleep.sp", "power-down current, hold and burst energy")
+    lines += seq.sources() + [""] + trim_sources(0) + [""] + dut() + [""] + seq.adc()
+    lines += ["", transient(5, stop, SLEEP_STEP_NS), "", ".control",
+              "save v(adc) i(vdd) i(vcmsrc) v(vdd) v(vcms)",
+              "run",
+              "", "* every read against its written value, in uV so that echo keeps the digits",
+              "echo \"# label written_v error_uv\" > sleep_reads.txt"]
+    for row, channel, rise, fall, strobe, label in seq.reads:
+        lines.append(f"meas tran {label} find v(adc) at={strobe:g}n")
+        lines.append(f"let {label}_uv = ({label} - {written[label]:g}) * 1e6")
+        lines.append(f"echo \"{label} {written[label]:g} $&{label}_uv\" >> sleep_reads.txt")
+    events = (("sleep_current_start", hold_fall - CURRENT_WINDOW_NS), ("sleep_current_stop", hold_fall),
+              ("burst_start", burst_start), ("burst_sleep", burst_stop))
+    lines += ["", "* supply and common-mode currents, with the times the post script needs",
+              "echo \"# event time_s\" > sleep_events.txt"]
+    lines += [f"echo \"{name} {time * 1e-9:g}\" >> sleep_events.txt" for name, time in events]
+    lines += ["set wr_singlescale",
+              "wrdata sleep_supply.txt i(vdd) i(vcmsrc) v(vdd) v(vcms)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+WAKE_DELAYS_NS = (1000, 1800, 2600, 3400, 5000, 10000)   # a read and its reset take 740 ns
+WAKE_SLEEP_NS = 5000
+WAKE_TRIM = 15             # the DAC's full current, so its own start counts
+WAKE_VALUES = ((0.5, 2.5, 0.5, 2.5), (2.5, 0.5, 2.5, 0.5))
+
+
+def wake_sequence():
+    """Cells read before a sleep, then each read once at its own delay after PD falls.
+
+    A read while the amplifier is still off shares its cell's charge with SUM and
+    can spoil that cell, so every delay has a cell of its own. The ADC starts at
+    the last cell's level, so each cell's two reads follow the same level.
+    """
+    last = len(WAKE_DELAYS_NS) - 1
+    seq = Sequence(vin_start=WAKE_VALUES[0], adc_start=WAKE_VALUES[last // 4][last % 4], trim_code=WAKE_TRIM)
+    for row, values in enumerate(WAKE_VALUES):
+        seq.write(row, list(values))
+    for cell in range(len(WAKE_DELAYS_NS)):
+        seq.read(cell // 4, cell % 4, label=f"before{cell}")
+    rise, fall = seq.sleep(WAKE_SLEEP_NS)
+    for cell, delay in enumerate(WAKE_DELAYS_NS):
+        seq.rise_at(fall + delay)
+        seq.read(cell // 4, cell % 4, label=f"after{cell}")
+    return seq
+
+
+def wake_deck():
+    seq = wake_sequence()
+    stop = seq.end()
+
+    lines = header("tyresamplebank wake: reads at increasing delays after PD falls",
+                   "wake.sp", "wake-up time from PD falling")
+    lines += seq.sources() + [""] + trim_sources(WAKE_TRIM) + [""] + dut() + [""] + seq.adc()
+    lines += ["", transient(2, stop), "", ".control",
+              "save v(adc)",
+              "run"]
+    for row, channel, rise, fall, strobe, label in seq.reads:
+        lines.append(f"meas tran {label} find v(adc) at={strobe:g}n")
+    lines += ["", "* each cell's reads before the sleep and after its delay, in uV from its written value",
+              "echo \"# cell delay_us written_v before_uv after_uv\" > wake_reads.txt"]
+    for cell, delay in enumerate(WAKE_DELAYS_NS):
+        value = WAKE_VALUES[cell // 4][cell % 4]
+        lines.append(f"let before{cell}_uv = (before{cell} - {value:g}) * 1e6")
+        lines.append(f"let after{cell}_uv = (after{cell} - {value:g}) * 1e6")
+        lines.append(f"echo \"{cell} {delay / 1000:g} {value:g} $&before{cell}_uv $&after{cell}_uv\" >> wake_reads.txt")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 READ_PATH = "benches/readpath0.spice"
 
 
@@ -631,6 +772,8 @@ DECKS = {
     "benches/power.sp": power_deck,
     "benches/droop.sp": droop_deck,
     "benches/supply_step.sp": supply_step_deck,
+    "benches/sleep.sp": sleep_deck,
+    "benches/wake.sp": wake_deck,
 }
 
 

@@ -147,6 +147,57 @@ def test_supply_step_vdd_rows_are_net_of_what_vss_left(left, own, tmp_path):
     assert values["supply_step_mv"] == pytest.approx(max(abs(left), abs(own)), abs=1e-6)
 
 
+# ---------------------------------------------------------------------
+# power-down decks
+# ---------------------------------------------------------------------
+def test_sleep_sets_pd_and_the_next_access_starts_as_it_falls():
+    sequence = seqgen.Sequence(start_ns=40)
+    sequence.write(0, [1.5] * 4)
+    start = sequence.t
+    rise, fall = sequence.sleep(5000)
+    assert (rise, fall) == (start, start + 5000)
+    assert sequence.levels["PD"] == [(0.0, 0.0), (rise, 0.0), (rise + 1.0, 1), (fall, 1), (fall + 1.0, 0)]
+    sequence.write(1, [1.5] * 4)
+    assert sequence.writes[-1][2] == fall + seqgen.SETUP * seqgen.CYCLE_NS
+
+
+def test_rise_at_refuses_a_time_inside_the_last_access():
+    sequence = seqgen.Sequence(start_ns=40)
+    sequence.read(0, 0)
+    with pytest.raises(ValueError):
+        sequence.rise_at(sequence.reads[-1][3])
+    rise = sequence.reads[-1][3] + seqgen.READ_LOW * seqgen.CYCLE_NS + 500
+    sequence.rise_at(rise)
+    sequence.read(0, 1)
+    assert sequence.reads[-1][2] == rise
+
+
+def test_wake_reads_each_cell_once_at_its_delay():
+    sequence = seqgen.wake_sequence()
+    (rise, fall), = sequence.sleeps
+    before = [read for read in sequence.reads if read[5].startswith("before")]
+    after = [read for read in sequence.reads if read[5].startswith("after")]
+    assert len(before) == len(after) == len(seqgen.WAKE_DELAYS_NS)
+    assert all(read[3] < rise for read in before)
+    cells = [4 * row + channel for row, channel, *_ in after]
+    assert sorted(cells) == list(range(len(seqgen.WAKE_DELAYS_NS)))
+    assert [read[2] - fall for read in after] == list(seqgen.WAKE_DELAYS_NS)
+    assert max(seqgen.WAKE_DELAYS_NS) >= 10000
+
+
+def test_sleep_holds_the_cells_for_the_whole_sleep_and_wakes_for_the_reads():
+    sequence = seqgen.sleep_sequence()
+    (hold_rise, hold_fall), (burst_rise, burst_fall), (tail_rise, tail_fall) = sequence.sleeps
+    assert hold_fall - hold_rise == seqgen.SLEEP_NS
+    reads = {read[5]: read for read in sequence.reads}
+    assert reads["high_before"][3] < hold_rise
+    assert reads["high_after"][2] == hold_fall + seqgen.WAKE_NS
+    assert sequence.writes[-1][2] == burst_fall + seqgen.SETUP * seqgen.CYCLE_NS
+    assert reads["burst0"][2] == burst_fall + seqgen.WAKE_NS
+    assert reads["burst3"][3] < tail_rise
+    assert tail_fall - tail_rise == seqgen.TAIL_NS
+
+
 def test_every_deck_ties_pd_low_through_100_ohm():
     for name, build in seqgen.DECKS.items():
         deck = build()
