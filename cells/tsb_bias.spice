@@ -18,13 +18,16 @@ XR1    VDD   R1   VSS   rppd w=1u l=26u                       ; 6.8 kOhm unit
 XR2    R1    RS   VSS   rppd w=1u l=26u
 
 * start-up
-XSPU   KICK  PD   VDD   VDD  sg13_hv_pmos w=0.5u l=80u        ; weak pull-up, 0.6 uA once running
+XSPU   KICK  VSS  PULL  VDD  sg13_hv_pmos w=0.5u l=80u        ; weak pull-up, 0.6 uA once running
 XSDN   KICK  VBN  VSS   VSS  sg13_hv_nmos w=1u  l=4u          ; weak, so a stalled low-current state still kicks
 XSK    VBP   KICK VSS   VSS  sg13_hv_nmos w=1u  l=0.45u       ; pulls VBP down from the zero state
 
 * power-down
 * Both rails are pulled to the zero-current state and the kick is held off,
 * so no pull-up fights it when PD falls and the start-up runs as from a ramp.
+* The pull-up is switched at its source. PD on XSPU's own 80 um gate threw
+* KICK above VDD as PD rose, and the transient stopped there at sf.
+XSPS   PULL  PD   VDD   VDD  sg13_hv_pmos w=1u  l=0.4u        ; small gate, little charge into PULL
 XPDP   VBP   PDN  VDD   VDD  sg13_hv_pmos w=2u  l=0.4u        ; 18 pF of VBP bypass to VDD in 0.2 us
 XPDN   VBN   PD   VSS   VSS  sg13_hv_nmos w=1u  l=0.45u
 XPDK   KICK  PD   VSS   VSS  sg13_hv_nmos w=1u  l=0.45u       ; XSK off, no path from VBP's pull-up
