@@ -672,7 +672,7 @@ def supply_step_deck():
 # ---------------------------------------------------------------------
 # Power-down benches
 # ---------------------------------------------------------------------
-WAKE_NS = 10000            # PD fall to the first read, the datasheet wake-up time
+WAKE_NS = wake_cycles() * CYCLE_NS   # PD fall to the first read's CLK rise, the sequencer's count
 SLEEP_NS = 100000          # sleep of the held cells
 SETTLE_SLEEP_NS = 5000     # sleep before the burst, long enough to reach the sleep current
 TAIL_NS = 10000            # after the burst, for the supply current to return to it

@@ -15,12 +15,13 @@ Kind                    Place                         Contents
 ======================  ============================  ==============================================
 Hand-written decks      ``benches/*.sp``              loop, noise, gain, startup, trim_lsb, array_bus
 Generated decks         ``benches/*.sp``,             function, function_cosim, inl, settle, power,
-                        ``benches/readpath0.spice``   droop, supply_step, select_timing, and the read
-                                                      path of cell 0
+                        ``benches/readpath0.spice``   droop, supply_step, select_timing, sleep, wake,
+                                                      and the read path of cell 0
 Deck generator          ``benches/seqgen.py``         pin sequences and every generated deck
-Post scripts            ``benches/post/``             function_post, inl_post, noise_post, settle_post
+Post scripts            ``benches/post/``             function_post, inl_post, noise_post, settle_post,
+                                                      sleep_post
 Command benches         ``benches/command/``          offset, model_bench, feedback_cap
-Measurement package     ``benches/tsb/``              inl, noise, readbench, readpath, runfolder,
+Measurement package     ``benches/tsb/``              inl, noise, readbench, readpath, runfolder, sleep,
                                                       settle, spice
 Crossings               ``benches/crossings.toml``    block benches at the corner crossings, outside CI
 Document generators     ``doc/plots.py``,             datasheet curves (``doc/plot_*.png``) and

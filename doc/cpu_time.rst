@@ -21,6 +21,7 @@ B        317 CPU-s                   2.1                 design review R27 (clea
 C        182 CPU-s                   1.2                 section 2, and the CI run of this table
 D        136 CPU-s                   0.89                section 2.1
 E        175 CPU-s                   1.15                section 2.2
+F        151 to 156 CPU-s, loaded    1.0                 section 2.3
 =======  ==========================  ==================  ===================================
 
 CPU time also rises when the machine is loaded. The function bench at tt took 1338 CPU-s on
@@ -115,6 +116,37 @@ of wall time. The model bench took 233 to 548 CPU-s a corner (525 at tt, 548 at 
 600. Two points were run again because their cell was not selected: one in the model bench at
 sf, and one in offset sample 11 at sf, in its trim search at 27 C and 3.3 V.
 
+2.3 Power-down benches
+----------------------
+
+The sleep and wake benches were added with the power-down, and the start-up deck gained a case
+from PD falling. Each was run alone with ``signoff sim`` on machine F beside up to three other
+simulations, whose yardstick (settle at tt, beside other runs) took 151 to 156 CPU-s in the same
+hours.
+
+The following table lists their runs.
+
+=====================  ======  ===================  ============  ==============
+Bench                  Corner  CPU-s                Runs in CI    CPU in CI, min
+=====================  ======  ===================  ============  ==============
+sleep                  tt      309, 327 (F)         2             10
+sleep                  ff      265 (F)
+wake                   tt, ss  249 to 282 (F)       5             23
+                       sf, ff
+                       fs
+startup, one           tt      about 40 (F)         10 and 10     13
+temperature run
+sleep under the fault  tt      309 (F)              1             5.2
+sleep_pullup_on
+function_cosim with    tt      1098 (F)             1             18
+its sleep
+=====================  ======  ===================  ============  ==============
+
+function_cosim now sleeps for 10 cycles between its writes and its reads and waits the
+sequencer's wake count. With a count of 500 cycles the deck grew from 15.9 to 26.1 us and took
+1098 CPU-s, against 1260 before on machine C beside six other runs, so the two do not compare
+directly. The count is now 250 cycles, which shortens the deck by 5 us. Together these benches add about 40 CPU-minutes to a whole run.
+
 3. Changes and their effect
 ===========================
 
@@ -160,7 +192,7 @@ whole of ``.ci/run`` must stay within 250 CPU-minutes and 45 minutes of wall tim
 
 The function bench takes 1160 to 1400 CPU-s a corner on machine C, above the 600 s a run, so its
 configuration sets ``minutes = 70``, three times its slowest run. function_cosim took 1260 CPU-s
-and sets ``minutes = 63``. The other benches are within 600 s a run on machine C.
+and 1098 CPU-s with its sleep, and sets ``minutes = 63``. The other benches are within 600 s a run on machine C.
 
 The sum of the last column of section 2 is about 390 CPU-minutes on machine C. The whole run of
 section 2.2 took 427 and 461 CPU-minutes, and 72.8 and 82.0 minutes, on machine E, against 250

@@ -26,6 +26,7 @@ The macro has the following features:
 * inputs from 0.5 to 2.5 V with a 1.2 V common mode
 * 3.0 to 3.6 V supply, -40 to 125 C
 * every access framed by one clock pin and counted in 20 ns cycles of the MCU's sequencer
+* power-down pin that holds the cells between bursts at under 1 nA at 27 C
 
 2. Block diagram
 ================
@@ -48,6 +49,7 @@ the array, with its top plate T, bottom plate B and switches WT, WB, RT and RB.
 
    tsb_bias (beta multiplier) --> VBP, VBN
    CLK --> tsb_clkgen --> PHE, PHL, PHR, IDLE
+   PD, WR, RD --> tsb_power (PD latched on IDLE) --> gated WR, RD; PDQ, PDQN to bias, trim, amplifier
    WR, RD, D1, D0, C1, C0 --> tsb_select (latched on IDLE) --> WT, WB, RT, RB, ZR
 
 3. Pins
@@ -127,6 +129,36 @@ a read cut short leaves charge on SUM (design review S2). Its ports are listed i
 ``doc/sequencer.rst``. The function_cosim row of section 6 is the whole macro driven by this
 sequencer through ngspice's d_cosim, with the ADC window taken from its adc_track output.
 
+5.2 Power-down
+--------------
+
+PD high turns the bias, the read amplifier and the trim DAC off. It is latched like the other
+pins, only while the clock generator is idle, so an access that has started runs to its end on a
+live amplifier. While PD is latched high, WR and RD reach the select low, so a CLK edge starts
+nothing and every cell switch stays open. OUT and SUM are parked at VCM through two switches in
+the amplifier, and ZR stays closed, so a held cell's read switches see the voltages of an
+ordinary hold and the cells keep their charge through a sleep.
+
+When PD falls, the bias start-up kicks the beta multiplier, the amplifier settles in its reset,
+and a read may start after the wake-up time. A write needs no amplifier and may start at once.
+A PD edge while CLK is high takes effect only after that access has closed, and the wake-up time
+then runs from there, so PD needs the same setup before CLK rises as the other pins. The steps
+are listed below.
+
+================================================  ========  ======
+Step                                              Minimum   Cycles
+================================================  ========  ======
+PD stable before CLK rises                        10 ns     1
+PD falling to the CLK rise of a write             20 ns     1
+PD falling to the CLK rise of a read (wake-up)    5 us      250
+================================================  ========  ======
+
+The wake-up time of 5 us is about twice the slowest corner's measured wake time, 2.6 us at fs
+(section 6.1). The sequencer counts it (WAKE_CYCLES in ``rtl/tsb_seq.sv``) and refuses a read
+before it with its error flag, as it refuses a command while busy. Its first write after a wake
+comes two cycles after PD fell. A sleep command given while busy raises PD once the access has
+closed.
+
 6. Electrical characteristics
 =============================
 
@@ -137,6 +169,34 @@ transistors, and names the blocks that were simulated from their extracted layou
 block was simulated from its schematic. A pending row is listed in ``signoff/pending`` with its reason.
 
 .. include:: datasheet_table.rst
+
+6.1 Power-down
+--------------
+
+The figures below come from ``signoff sim signoff/tyresamplebank.toml BENCH --corner C`` on the
+extracted array and read amplifier, with every other block as its schematic. The sleep run at tt
+was made on the commit that adds the burst curve of section 8. The wake runs, and the sleep run
+at ff, were made on commit d85c591, whose circuit is the same and whose hold read came 10 us
+after PD fell instead of 5 us.
+
+==========================================  =====================  ========  ===============
+Parameter                                   Figure                 Limit     Corner
+==========================================  =====================  ========  ===============
+Sleep current, VDD plus VCM                 0.51 nA                100 nA    tt, 27 C
+Sleep current, VDD plus VCM                 96.5 nA                5 uA      ff, 125 C
+Wake time, PD falling to a good read        1.8 us (2.6 us at fs)  10 us     every corner
+Hold through a 100 us sleep, net of a read  0.010 mV (0.0315 ff)   2 mV      tt and ff
+Energy of one burst                         10.8 nJ                none      tt, 3.3 V
+==========================================  =====================  ========  ===============
+
+The sleep current is averaged over the last 10 us of a 100 us sleep in a transient. It is still
+falling there, from 1.9 nA at 20 to 30 us into the sleep at tt, because floating nodes take
+hundreds of microseconds to settle. A burst starts as PD falls: the four channels are written at
+once, four cells are read from 5 us on, and PD rises again after the last read. Its energy counts
+VDD and VCM until the supply current is back near the sleep current, 11.6 us after PD fell. The
+macro draws about 415 uA while awake, so each microsecond of the wake-up wait costs about 1.4 nJ.
+A burst every second therefore costs about 11 nW on average, against 1.7 nW for the sleep current
+at 27 C.
 
 7. Trim procedure
 =================
@@ -197,6 +257,12 @@ The curves below are drawn by ``make plots`` from the same CI run of commit 76bd
    Noise terms at ss and ff at 125 C, estimated from .noise in the CI run of commit 76bdd23 on the
    extracted array and read amplifier.
 
+.. figure:: plot_burst.png
+
+   Supply current through one burst at tt and 3.3 V: a write as PD falls, four reads after the
+   5 us wake-up time, and PD high again, from the sleep bench at tt on the extracted array and
+   read amplifier.
+
 .. figure:: plot_offset.png
 
    Offset after trim of the 20 mismatch samples at tt over temperature and supply, from the CI
@@ -207,8 +273,8 @@ The curves below are drawn by ``make plots`` from the same CI run of commit 76bd
 
 The array and the read amplifier are drawn by ``make layout`` and pass DRC and LVS in
 ``signoff/tsb_array.toml`` and ``signoff/tsb_readamp.toml`` in the CI run of commit 76bdd23.
-Every other block is a schematic. The array measures 288 by 398 um and the read amplifier 264 by
-140 um. In the array, SUM runs in a tube of VCM metal, and the read amplifier's reset is a
+Every other block is a schematic. The array measures 288 by 398 um and the read amplifier 271 by
+140 um with its park switches. In the array, SUM runs in a tube of VCM metal, and the read amplifier's reset is a
 T-switch whose middle node is held at VCM in a read, so the read loop sees 0.024 fF and
 0.001 fF of stray feedback capacitance.
 

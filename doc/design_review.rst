@@ -10,7 +10,7 @@ kit's model files. A second reading of the plan added two cases (S1, S2). The fi
 cut was then read and run again (R12 to R19), the drawn core was read and run again
 (R20 to R27), and each of those findings names the run that
 covers it. A clean-clone run without ``PYTHON_EXE`` added S3, and the clean-clone run of b5af02c
-added S4 to S6. Each finding below has
+added S4 to S6. The power-down added R28, R29 and S7 to S10. Each finding below has
 its failing case, its severity, the fix that is now in the circuit or the benches, and the test or
 run that covers it. A covering bench that has not met its figure yet is listed in
 ``signoff/pending``.
@@ -305,3 +305,51 @@ The following table holds every finding with its fix and its covering test.
        the resistor (``doc/model.rst`` section 9).
      - ``tests/test_model_bench.py::test_noise_deck_capacitances_above_the_sum_resistor``, and
        ``model_snr`` at every corner.
+   * - R28
+     - With PD on the 80 um gate of the bias start-up pull-up, PD's rising edge coupled the kick
+       node to 3.7 V with VDD at 3.0 V at sf. The kick transistor turned on against the VBP
+       pull-up, and the wake run stopped at VBN and the kick node.
+     - serious
+     - The pull-up's gate stays on VSS and a small pMOS (XSPS) switches its source. The kick
+       node stays within 45 mV of VSS as PD rises (``doc/power_down.rst`` section 3.1).
+     - ``wake`` at every corner, and ``startup`` with its PD-fall case at -40 and 125 C.
+   * - R29
+     - A park switch left out is not seen by any 100 us power-down row. ZR is closed in a sleep,
+       so either switch parks both OUT and SUM, and with both removed OUT and SUM settle near
+       0.96 V and the hold at ff and 125 C is unchanged at 0.0315 mV.
+     - minor
+     - The planted power-down fault is the start-up pull-up's switch left out, which the
+       ``sleep_current`` row catches (573 nA at tt). The park switches stay, because a sleep much
+       longer than 100 us lets OUT and SUM drift (``doc/power_down.rst`` section 3.4).
+     - ``[[fault]] sleep_pullup_on`` on ``sleep_current``.
+   * - S7
+     - The read-path netlist of the offset and model benches held WR and RD at VSS once they
+       reached the select through tsb_power, because every select input driven through a
+       transistor was held, and no access ran.
+     - major
+     - Only the indexed switch lines (WT, WB, WBN, RT, RB, RBN) are held.
+     - ``tests/test_readpath.py::test_gated_mode_inputs_are_not_held``.
+   * - S8
+     - The sleep deck stopped with "timestep too small" at VCM as PD fell after the 100 us sleep
+       at tt, with RD left high through the sleep, so the gated RD switched with PD's edge.
+     - major
+     - The sequence returns the pins to idle before PD rises and moves the input lines 200 ns
+       before PD falls.
+     - ``sleep`` at tt and ff, and
+       ``tests/test_seqgen.py::test_sleep_sets_pd_and_the_next_access_starts_as_it_falls``.
+   * - S9
+     - The start-up deck read ``up_$ramp[last]`` as an index into the loop variable, so every
+       90% time came out as 0.
+     - serious
+     - The vector is copied before it is indexed.
+     - ``startup`` at every corner, and ``[[fault]] startup_missing``, which gives 999 in every
+       case.
+   * - S10
+     - ngspice lowercases the deck, ``sim_args`` of d_cosim included, so the sequencer program
+       under a path with capitals is not found. ngspice then runs on with a sequencer that drives
+       nothing.
+     - minor
+     - Not mended in the deck: from a clone under a path with capitals, function_cosim gives no
+       pattern reads or hangs, and its row fails. The test of the cosim deck's logic builds the
+       program in its own folder and names it relative to the deck.
+     - ``tests/test_seqgen.py::test_cosim_deck_logic_takes_every_command``.

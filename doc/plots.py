@@ -126,6 +126,18 @@ TIMING_STEPS = {
 }
 
 
+def burst_current(folder):
+    """(us from PD falling, VDD uA, VCM uA) of the sleep bench's burst table."""
+    path = Path(folder) / "burst_current.txt"
+    try:
+        data = spice.read_wrdata(path, columns=3)
+    except (spice.SpiceError, ValueError) as problem:
+        raise RunError(str(problem)) from None
+    if len(data) < 10 or np.any(np.diff(data[:, 0]) <= 0):
+        raise RunError(f"{path}: {len(data)} rows, not a rising time column of at least 10")
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
 def timing_cycles(readme):
     """Cycles of each step of the README's timing table (| Step | Minimum | Cycles |)."""
     path = Path(readme)
@@ -320,6 +332,31 @@ def plot_offset(run, label, values, path):
 # ---------------------------------------------------------------------
 # timing diagram
 # ---------------------------------------------------------------------
+def plot_burst(run, label, values, path, vdd=3.3, vcm=1.2):
+    runs = [value for value in row_values(values, "burst_energy") if value.where == "tt"]
+    if len(runs) != 1:
+        raise RunError(f"values.csv has {len(runs)} burst_energy figures at tt, one expected")
+    folder = bench_folder(run, CONFIG, "sleep", "tt")
+    time, vdd_ua, vcm_ua = burst_current(folder)
+    step = np.median(np.diff(time))
+    energy_nj = float(np.sum(vdd * vdd_ua + vcm * vcm_ua) * step * 1e-3)
+    agree(energy_nj, runs[0].value, 0.03 * runs[0].value, "burst energy from the current table")
+    figure, axis = new_figure("Supply current through one burst at 3.3 V, tt",
+                              source_caption(label, source_of([folder])))
+    axis.step(time, vdd_ua, where="post", color="tab:blue", linewidth=1.2, label="VDD")
+    axis.step(time, vcm_ua, where="post", color="tab:orange", linewidth=1.2, label="VCM")
+    axis.text(0.98, 0.55, f"{runs[0].value:.1f} nJ from PD falling until the sleep current",
+              transform=axis.transAxes, ha="right", va="center", fontsize=9)
+    axis.set_xlabel("time from PD falling (us)")
+    axis.set_ylabel("current drawn, 0.1 us averages (uA)")
+    axis.grid(True, color="0.9")
+    axis.legend(fontsize=8, loc="center right")
+    figure.text(0.5, 0.015, "A write as PD falls, four reads after the wake count, then PD high until the "
+                "current is back at the sleep current.", ha="center", fontsize=8)
+    figure.subplots_adjust(top=0.86, bottom=0.15, left=0.1, right=0.97)
+    save(figure, path)
+
+
 def access_edges(cycles, lead=2, gap=3):
     """Cycle of every edge of one write and, gap idle cycles later, one read."""
     write_set = lead
@@ -450,6 +487,7 @@ def main():
         plot_settle(run, label, values, doc / "plot_settle.png")
         plot_noise(run, label, values, doc / "plot_noise.png")
         plot_offset(run, label, values, doc / "plot_offset.png")
+        plot_burst(run, label, values, doc / "plot_burst.png")
         plot_timing(timing_cycles(args.readme), doc / "plot_timing.png", Path(args.readme).name)
     except (RunError, OSError) as problem:
         print(f"plots failed: {problem}", file=sys.stderr)

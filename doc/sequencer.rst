@@ -105,10 +105,11 @@ therefore be taken WAKE_CYCLES - 1 cycles after the wake. Writes need no amplifi
 accepted during the wake count. The first write after a wake can be taken in the next cycle, so
 its CLK rises two cycles (40 ns) after PD fell.
 
-WAKE_CYCLES is a localparam of ``rtl/tsb_seq.sv`` and is 500 (10 us), the wake-up limit of the
-power-down rows. It stands at the limit until the macro's wake time has been measured at every
-corner, and the final value is the slowest corner's wake time with margin. The testbench and the
-function_cosim deck take the value from the RTL, so it is set in one place only.
+WAKE_CYCLES is a localparam of ``rtl/tsb_seq.sv`` and is 250 (5 us). The wake bench found the
+first good read 2.6 us after PD fell at fs and 1.8 to 2.6 us at the other corners (``wake``
+row, schematic blocks with the extracted array and amplifier), so the count is about twice the
+slowest corner. The testbench, the function_cosim deck and the sleep bench take the value from
+the RTL, so it is set in one place only.
 
 3.3 Timing
 ----------
@@ -122,7 +123,7 @@ PD rises, sleep taken while idle          1 after the command
 PD rises, sleep taken while busy          L after the access's CLK fall (6 or 15)
 PD falls                                  at the wake command's edge
 first write CLK rise after a wake         2 after PD fell, at the earliest
-first read CLK rise after a wake          WAKE_CYCLES after PD fell (500, 10 us)
+first read CLK rise after a wake          WAKE_CYCLES after PD fell (250, 5 us)
 shortest PD high time                     1, a wake in the cycle after PD rose
 ========================================  ===============================================
 
@@ -229,7 +230,7 @@ state. The bridges and the code model add about 2.7 ns from a clk edge to the pi
 
 ``tb/cosim_smoke.sp`` is a standalone deck run from the project's root by ``make cosim``. It
 writes row 2, gives a sleep and a wake, and then asks for a read of row 2, channel 1 in every
-cycle, so the read is refused until the wake count has run out. On commit 89f35f3 it printed the
+cycle, so the read is refused until the wake count has run out. With WAKE_CYCLES at 250 it printed the
 figures below, from the RTL.
 
 ================  ========  ===================================================================
@@ -240,7 +241,7 @@ write_high_ns     220       11 cycles
 pd_rise_ns        733.2     sleep sampled at 710.5 ns, PD one cycle later
 sleep_ns          180       wake sampled at 910.5 ns
 first_error_ns    1013.2    first read refused at 1010.5 ns, during the wake count
-wake_to_read_ns   10000     WAKE_CYCLES, from the PD fall to the read's CLK rise
+wake_to_read_ns   5000      WAKE_CYCLES, from the PD fall to the read's CLK rise
 read_high_ns      420       21 cycles
 ================  ========  ===================================================================
 

@@ -49,9 +49,8 @@ module tsb_seq (
   localparam logic [2:0] DOZE    = 3'd6;
 
   // Cycles from PD falling to the earliest CLK rise of a read (at least 2).
-  // 500 is the 10 us wake-up limit itself, held until the wake time of the
-  // slowest corner is known.
-  localparam int WAKE_CYCLES = 500;
+  // 5 us, about twice the slowest corner's measured wake time of 2.6 us.
+  localparam int WAKE_CYCLES = 250;
 
   localparam int                    WAKE_WIDTH = $clog2(WAKE_CYCLES);
   localparam logic [WAKE_WIDTH-1:0] WAKE_LOAD  = WAKE_CYCLES - 2;

@@ -161,17 +161,31 @@ def test_timing_missing(tmp_path):
 CELLS = "* The cells of bench {bench}\n* tsb_array, extracted by Magic\n.subckt tsb_array A B\n.ends\n"
 
 
+def burst_table(folder, awake_us=20.0, vdd_ua=450.0, vcm_ua=2.0):
+    """0.1 us bins: the given currents until awake_us, then 1 nA, for 30 us."""
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["# supply current through one burst, 0.1 us averages from PD falling", "# time_us vdd_ua vcm_ua"]
+    for step in range(300):
+        awake = step < awake_us * 10
+        lines.append(f"{step / 10:.2f} {vdd_ua if awake else 0.001:g} {vcm_ua if awake else 0:g}")
+    (folder / "burst_current.txt").write_text("\n".join(lines) + "\n")
+
+
 def small_run(root):
     spec = root / "tyresamplebank" / "spec"
     for bench, where, case in (("inl", "tt", "inl"), ("settle", "tt", "settle"),
                                ("noise", "ss_temp_125", "noise"), ("offset", "tt_sample_1", "offset")):
         shutil.copytree(CASES / case, spec / bench / where)
         (spec / bench / where / "cells.spice").write_text(CELLS.format(bench=bench))
+    burst_table(spec / "sleep" / "tt")
+    (spec / "sleep" / "tt" / "cells.spice").write_text(CELLS.format(bench="sleep"))
+    # 3.3 V x 450 uA x 20 us + 1.2 V x 2 uA x 20 us
     (spec / "values.csv").write_text("row,where,value,unit,netlist\n"
                                      "inl,tt,0.3,mV,schematic\n"
                                      "settling,tt,120.833,ns,schematic\n"
                                      "noise,ss temp=125,122.5,uV,schematic\n"
-                                     "offset_trimmed,tt sample 1,0.3284,mV,configured\n")
+                                     "offset_trimmed,tt sample 1,0.3284,mV,configured\n"
+                                     "burst_energy,tt,29.748,nJ,configured\n")
     return spec
 
 
@@ -187,7 +201,7 @@ def test_generator_writes_every_plot(tmp_path):
     doc.mkdir()
     done = generate(tmp_path / "run", doc)
     assert done.returncode == 0, done.stderr
-    for name in ("inl", "settle", "noise", "offset", "timing"):
+    for name in ("inl", "settle", "noise", "offset", "burst", "timing"):
         path = doc / f"plot_{name}.png"
         assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
         assert 5_000 < path.stat().st_size < 100_000
@@ -208,3 +222,44 @@ def test_generator_fails_on_other_figure(tmp_path):
     done = generate(tmp_path / "run", tmp_path)
     assert done.returncode == 1
     assert "INL at tt" in done.stderr
+
+
+# ---------------------------------------------------------------------
+# burst current
+# ---------------------------------------------------------------------
+def test_burst_known(tmp_path):
+    burst_table(tmp_path, awake_us=10.0, vdd_ua=300.0, vcm_ua=0.0)
+    time, vdd, vcm = plots.burst_current(tmp_path)
+    assert len(time) == 300 and time[1] == pytest.approx(0.1)
+    assert vdd[99] == 300.0 and vdd[100] == pytest.approx(0.001) and not vcm.any()
+
+
+def test_burst_garbled(tmp_path):
+    (tmp_path / "burst_current.txt").write_text("# time_us vdd_ua vcm_ua\n0.0 1 0\n0.1 two 0\n")
+    with pytest.raises(RunError):
+        plots.burst_current(tmp_path)
+
+
+def test_burst_time_must_rise(tmp_path):
+    burst_table(tmp_path)
+    path = tmp_path / "burst_current.txt"
+    lines = path.read_text().splitlines()
+    lines[5], lines[6] = lines[6], lines[5]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(RunError, match="rising"):
+        plots.burst_current(tmp_path)
+
+
+def test_burst_missing(tmp_path):
+    with pytest.raises(RunError, match="missing"):
+        plots.burst_current(tmp_path)
+
+
+@pytest.mark.parametrize("recorded", ["59.496", "14.874"])
+def test_generator_fails_on_other_burst_energy(tmp_path, recorded):
+    spec = small_run(tmp_path / "run")
+    values = spec / "values.csv"
+    values.write_text(values.read_text().replace("burst_energy,tt,29.748,", f"burst_energy,tt,{recorded},"))
+    done = generate(tmp_path / "run", tmp_path)
+    assert done.returncode == 1
+    assert "burst energy" in done.stderr

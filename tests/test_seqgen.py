@@ -151,7 +151,7 @@ def test_supply_step_vdd_rows_are_net_of_what_vss_left(left, own, tmp_path):
 # function_cosim deck: commands, sleep and wake
 # ---------------------------------------------------------------------
 def test_wake_cycles_of_the_rtl():
-    assert seqgen.wake_cycles() == 500
+    assert seqgen.wake_cycles() == 250
     assert seqgen.wake_cycles("  localparam int WAKE_CYCLES = 640;\n") == 640
 
 

@@ -26,8 +26,14 @@ The macro contains the following blocks.
                        tsb_trimdac <-- TRIM[4:0], VCM
                        tsb_bias (beta multiplier) --> VBP, VBN
   CLK --> tsb_clkgen --> PHE, PHL, PHR, IDLE
+  PD, WR, RD --> tsb_power (PD latched on IDLE) --> gated WR, RD; PDQ, PDQN to bias, trim, amplifier
   WR, RD, D[1:0], C[1:0] --> tsb_select (latches on IDLE, decode) --> WT, WB, RT, RB, ZR
 ```
+
+PD high turns the bias, the read amplifier and the trim DAC off and parks OUT and SUM at VCM,
+while every cell switch stays open, so the cells hold between bursts at under 1 nA at 27 C. PD is
+latched only while the macro is idle. A write may start one cycle after PD falls, and a read
+after the 5 us wake-up time (`doc/power_down.rst`).
 
 ## 2. Results
 
@@ -120,6 +126,8 @@ times are listed below.
 | channel inputs held after a write's CLK falls | 40 ns | 2 |
 | ADC tracking starts after CLK rises | 20 ns | 1 |
 | ADC holds before CLK falls | 20 ns | 1 |
+| PD falling to the CLK rise of a write | 20 ns | 1 |
+| PD falling to the CLK rise of a read (wake-up) | 5 us | 250 |
 
 The ADC starts tracking one cycle after CLK rises, once the reset switch ZR is open, because a
 kick from its 4 pF while ZR is still closed would be trapped on SUM. Settling is still counted
