@@ -633,8 +633,10 @@ def supply_step_deck():
               "* VOUT. The same sequence runs without and with the steps, and each read is",
               "* compared with itself. The cell's next read shows what the step left behind.", ""]
     # With VSS a node of its own, KLU's operating point found a singular matrix
-    # and failed at tt on the drawn blocks; the sparse solver converges.
-    lines[lines.index(OPTIONS)] = OPTIONS.replace(" klu", "")
+    # and failed at tt on the drawn blocks. The sparse solver converged until the
+    # power-down block came in, and needs VDD and VSS started at their sources.
+    at = lines.index(OPTIONS)
+    lines[at:at + 1] = [OPTIONS.replace(" klu", ""), ".nodeset v(vdd)={vdd} v(vss)=0"]
     sources = seq.sources()
     sources[1:2] = [".param step=0",
                     f"VDDSRC    vdds  0     {step_pwl('vdd', windows['vdd'])}",

@@ -116,6 +116,11 @@ of wall time. The model bench took 233 to 548 CPU-s a corner (525 at tt, 548 at 
 600. Two points were run again because their cell was not selected: one in the model bench at
 sf, and one in offset sample 11 at sf, in its trim search at 27 C and 3.3 V.
 
+The clean-clone run of 7be911c, the first with the power-down benches, ran alone on machine F
+(yardstick 151 to 156 CPU-s, measured beside other runs): 28126 s user and 138 s system time,
+471 CPU-minutes, and 74.7 minutes of wall time. It ended SIGNOFF FAIL on three benches that gave
+no value or a wrong one (``doc/power_down.rst`` section 3.5).
+
 2.3 Power-down benches
 ----------------------
 

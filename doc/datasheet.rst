@@ -173,11 +173,10 @@ block was simulated from its schematic. A pending row is listed in ``signoff/pen
 6.1 Power-down
 --------------
 
-The figures below come from ``signoff sim signoff/tyresamplebank.toml BENCH --corner C`` on the
-extracted array and read amplifier, with every other block as its schematic. The sleep run at tt
-was made on the commit that adds the burst curve of section 8. The wake runs, and the sleep run
-at ff, were made on commit d85c591, whose circuit is the same and whose hold read came 10 us
-after PD fell instead of 5 us.
+The figures below come from the clean-clone CI run of commit 7be911c on the extracted array and
+read amplifier, with every other block as its schematic, except the hold at tt, which comes from
+``signoff sim signoff/tyresamplebank.toml sleep --corner tt`` on commit 933dbdc with the same
+circuit and deck.
 
 ==========================================  =====================  ========  ===============
 Parameter                                   Figure                 Limit     Corner
@@ -185,7 +184,7 @@ Parameter                                   Figure                 Limit     Cor
 Sleep current, VDD plus VCM                 0.51 nA                100 nA    tt, 27 C
 Sleep current, VDD plus VCM                 96.5 nA                5 uA      ff, 125 C
 Wake time, PD falling to a good read        1.8 us (2.6 us at fs)  10 us     every corner
-Hold through a 100 us sleep, net of a read  0.010 mV (0.0315 ff)   2 mV      tt and ff
+Hold through a 100 us sleep, net of a read  0.010 mV (0.0307 ff)   2 mV      tt and ff
 Energy of one burst                         10.8 nJ                none      tt, 3.3 V
 ==========================================  =====================  ========  ===============
 

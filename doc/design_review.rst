@@ -10,7 +10,7 @@ kit's model files. A second reading of the plan added two cases (S1, S2). The fi
 cut was then read and run again (R12 to R19), the drawn core was read and run again
 (R20 to R27), and each of those findings names the run that
 covers it. A clean-clone run without ``PYTHON_EXE`` added S3, and the clean-clone run of b5af02c
-added S4 to S6. The power-down added R28, R29 and S7 to S10. Each finding below has
+added S4 to S6. The power-down added R28, R29 and S7 to S10, and its first clean-clone run R30 and S11. Each finding below has
 its failing case, its severity, the fix that is now in the circuit or the benches, and the test or
 run that covers it. A covering bench that has not met its figure yet is listed in
 ``signoff/pending``.
@@ -353,3 +353,18 @@ The following table holds every finding with its fix and its covering test.
        pattern reads or hangs, and its row fails. The test of the cosim deck's logic builds the
        program in its own folder and names it relative to the deck.
      - ``tests/test_seqgen.py::test_cosim_deck_logic_takes_every_command``.
+   * - S11
+     - In the clean-clone run of 7be911c, the supply-step deck's operating point failed at tt on
+       the sparse solver once the power-down block was in, so the row gave no value.
+     - major
+     - The deck starts VDD and VSS at their sources with a nodeset (0.143 mV in a later
+       ``signoff sim`` run at tt).
+     - ``tests/test_seqgen.py::test_supply_step_starts_the_supplies_at_their_sources``, and
+       ``supply_step`` at tt.
+   * - R30
+     - In the same run the model bench read its 0.875 V ramp point at ss 2.7 mV off its
+       neighbours, and offset samples ff 2 and sf 11 stopped with "timestep too small" at every
+       solver setting.
+     - serious
+     - Open. Both rows are listed in ``signoff/pending`` (``doc/power_down.rst`` section 3.5).
+     - ``model`` at ss and ``offset`` at ff and sf.

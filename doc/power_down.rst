@@ -34,7 +34,7 @@ hold.
 The figures below come from ``signoff sim signoff/tyresamplebank.toml BENCH --corner C`` on the
 extracted array and read amplifier with the other blocks as schematics. The wake and start-up
 runs were made on commit d85c591 with a 10 us wait before the hold read. The sleep run at tt was
-made again with the sequencer's 5 us wake count (commit of this document).
+made again with the sequencer's 5 us wake count on commit 933dbdc.
 
 ================================  ==========================  ========  ============
 Row                               Figure                      Limit     Corner
@@ -88,3 +88,15 @@ leaks. The switches matter only in much longer sleeps, which the 100 us rows do 
 planted power-down fault is therefore the start-up pull-up's switch left out
 (``tests/faults/sleep_pullup_on.patch``), which raises the sleep current at tt from 0.5 nA to
 573 nA and fails ``sleep_current``.
+
+3.5 First clean-clone run with the power-down
+---------------------------------------------
+
+The clean-clone CI run of 7be911c met every power-down row and caught all four planted faults,
+but three benches that held before gave no value or a wrong one. The supply-step deck's operating
+point failed at tt on the sparse solver. It now starts VDD and VSS at their sources with a
+nodeset, and a ``signoff sim`` run then gave 0.143 mV (0.137 mV before). The model bench read its
+0.875 V ramp point at ss 2.7 mV off, while its neighbours agree with the model within 0.06 mV, and
+two offset samples (ff sample 2, sf sample 11) stopped with "timestep too small" at every solver
+setting of the bench. The causes of the last two are not found yet, and both rows are listed in
+``signoff/pending``.

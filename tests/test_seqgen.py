@@ -317,3 +317,10 @@ def test_every_deck_ties_pd_low_through_100_ohm():
         assert "trim0 pd " in deck, name
         if name != "benches/function_cosim.sp":
             assert "RPD     pds pd 100" in deck, name
+
+
+def test_supply_step_starts_the_supplies_at_their_sources():
+    deck = seqgen.DECKS["benches/supply_step.sp"]().splitlines()
+    options = next(n for n, line in enumerate(deck) if line.startswith(".options"))
+    assert " klu" not in deck[options]
+    assert deck[options + 1] == ".nodeset v(vdd)={vdd} v(vss)=0"

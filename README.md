@@ -44,15 +44,23 @@ compare the error model (`model/`, parameters from block runs at each corner) wi
 transistors, and the sequencer rows come from its RTL in Icarus and its routed layout. The rows
 not met are listed in `signoff/pending`.
 
+The clean-clone CI run of commit 7be911c, the first with the power-down, ran every configuration
+in 471 CPU-minutes and 74.7 minutes of wall time, and ended SIGNOFF FAIL. The model bench read one
+ramp point at ss 2.7 mV off, two of the 100 offset samples stopped with "timestep too small", and
+the supply-step deck's operating point failed. The last is mended in the deck (0.143 mV in a
+later `signoff sim` run), and all three are listed in `signoff/pending`. The rows marked with that
+run come from it, and the others keep the figures of 76bdd23. Apart from the three above, the
+rows it measured agree with those within about 6% (model agreement 0.134 mV at tt against 0.142).
+
 The following table holds the rows of the specification and of the project's own checks.
 
 | Row | Limit | Figure, worst corner | Source | Corners run |
 |---|---|---|---|---|
 | Pattern errors, 16 cells, a 0.5 V and a 2.5 V cell read 16 times each | 0 | 2 errors at sf and fs, 1 at tt, ss and ff (missed): the repeated cells move up to 3.09 mV over 16 reads (design note 3.12) | extracted array and amplifier | all |
 | Read loss e and read shift s0, solved from the two repeated cells (printed) | none | e 35 to 63 ppm a read, s0 -161 uV at sf to +124 uV at fs | extracted array and amplifier | all |
-| Pattern errors with tsb_seq driving every pin through d_cosim, 16 cells read once | 0 | 0 (worst read 0.375 mV) | extracted array and amplifier, sequencer RTL | tt |
+| Pattern errors with tsb_seq driving every pin through d_cosim, a sleep between the writes and the 16 reads | 0 | 0 (worst read 0.376 mV, CI run of 7be911c) | extracted array and amplifier, sequencer RTL | tt |
 | Input-referred noise of one write and read (estimate from .noise) | 150 uV | 137.9 uV at ff | extracted array and amplifier | ss, ff at 125 C |
-| Offset after the 27 C trim, over temperature and supply | 1.5 mV | 0.552 mV at ss (sample 1 of 100) | extracted array, schematic amplifier | all, 20 samples each |
+| Offset after the 27 C trim, over temperature and supply | 1.5 mV | 0.552 mV at ss (sample 1 of 100) (run of 76bdd23; in that of 7be911c two samples gave no value) | extracted array, schematic amplifier | all, 20 samples each |
 | Offset before trim (printed) | none | 0.007 to 1.482 mV (100 samples) | extracted array, schematic amplifier | all, 20 samples each |
 | Trim residual at 27 C, 3.3 V (stretch) | 0.5 mV | 0.192 mV (20 samples) | extracted array, schematic amplifier | tt, 20 samples |
 | Endpoint INL, 17 points | 1.0 mV | 0.032 mV at ss (read path of cell 0) | extracted array and amplifier | all |
@@ -60,9 +68,13 @@ The following table holds the rows of the specification and of the project's own
 | Droop, 100 us hold, net of one read's change | 2 mV | 0.033 mV; the planted leak on cell 2 is caught | extracted array and amplifier | ff, 125 C |
 | Read change from a 10 mV VSS, then VDD, step during a read, and the next read | 0.1 mV | 0.137 mV (missed, `doc/supply_step.rst`) | extracted array and amplifier | tt |
 | Phase margin, worst loop | 60 deg | 67.3 deg at fs | extracted amplifier | all |
-| Bias start-up after the supply reaches 90% | 10 us | 2.85 us at ff and fs, -40 C | schematic bias, extracted amplifier | all, -40 and 125 C |
+| Bias start-up after the supply reaches 90%, or after PD falls | 10 us | 2.85 us at ff and fs, -40 C (CI run of 7be911c, the same figure) | schematic bias, extracted amplifier | all, -40 and 125 C |
+| Sleep current, VDD plus VCM, 100 us sleep in a transient (own row) | 100 nA at tt, 5 uA at ff | 0.511 nA at tt, 96.5 nA at ff (CI run of 7be911c) | extracted array and amplifier | tt, ff |
+| PD falling to a read within 0.5 mV of the read before the sleep (own row) | 10 us | 2.6 us at fs, 1.8 us elsewhere (CI run of 7be911c) | extracted array and amplifier | all |
+| Cell held through 100 us of sleep and the wake, net of one read (own row) | 2 mV | 0.0307 mV (CI run of 7be911c) | extracted array and amplifier | ff, 125 C |
+| Energy of one burst: four channels written as PD falls, four reads, sleep (printed) | none | 10.76 nJ (CI run of 7be911c) | extracted array and amplifier | tt, 3.3 V |
 | Read-mode power | 2.4 mW | 1.49 mW | extracted array and amplifier | tt, 3.3 V |
-| Error model against transistors, 17 ramp points | 0.3 mV | 0.142 mV at tt | model against extracted array and amplifier | all |
+| Error model against transistors, 17 ramp points | 0.3 mV | 2.98 mV at ss (missed: one ramp point, CI run of 7be911c), 0.039 to 0.134 mV at the other corners | model against extracted array and amplifier | all |
 | Error model SNR of stored full-scale sine bursts (stretch) | 72 dB | 74.5 dB at ff | model | all |
 | Trimmed offset on the model, 200 Monte Carlo parts over temperature and supply (printed) | none | 0.565 mV worst, every part within 1.5 mV (0.49 mV untrimmed sigma) | model | tt |
 | Amplifier gain, OUT = 0.5 to 2.5 V (`signoff/tsb_readamp.toml`) | 86 dB | 89.2 dB at ff | extracted amplifier | tt, ss, ff |
@@ -76,7 +88,7 @@ The following table holds the rows of the specification and of the project's own
 | Non-overlap and bottom-plate delay at the switch thresholds | 2 ns | 6.9 ns and 5.2 ns at fs | schematic | tt, sf, fs |
 | CLK fall to ZR closed again | 30 ns | 80 ns at sf (missed) | schematic | tt, sf, fs |
 | Sequencer testbench failures, and unknown outputs after reset (`doc/sequencer.rst`) | 0 and 0 | 0 and 0 | RTL in Icarus | once (no corner bears on it) |
-| Sequencer routed at 20 ns: setup slack, hold slack, violations | 0, 0, 0 | 14.10 ns at slow, 0.090 ns at fast, 0 | stock flow, ihp-sg13g2 standard cells | slow and fast Liberty |
+| Sequencer routed at 20 ns: setup slack, hold slack, violations | 0, 0, 0 | 13.61 ns at slow, 0.092 ns at fast, 0 (CI run of 7be911c, with sleep and wake) | stock flow, ihp-sg13g2 standard cells | slow and fast Liberty |
 
 The offset bench simulates the read path of cell 0 and runs its points at reltol 1e-3, with a
 read that has not settled at its strobe, or whose write or read line did not switch, run again
