@@ -12,7 +12,7 @@ KLAYOUT_PYTHON := $(or $(PYTHON_EXE),$(shell command -v python3))
 endif
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all function check test signoff pending decks bench offset crossings layout plots datasheet seq flow cosim trim clean
+.PHONY: all function check test signoff pending decks bench offset crossings layout plots datasheet datasheet-status seq flow cosim trim clean
 
 # main job: whole circuit at the typical corner
 all: function
@@ -82,6 +82,11 @@ plots: layout $(VENV)/.done
 
 datasheet: $(VENV)/.done
 	$(PYTHON) doc/datasheet_table.py $(RUN_ARGS)
+
+# the table's statuses again from signoff/pending, its figures kept, when
+# the list changes and the run folder is gone
+datasheet-status: $(VENV)/.done
+	$(PYTHON) doc/datasheet_table.py --status-only
 
 # sequencer: testbench in Icarus and stock flow, through signoff
 seq: $(VENV)/.done

@@ -62,3 +62,5 @@ read check) are in ``benches/command/offset.py``.
 ``make plots`` and ``make datasheet`` run the document generators on a signoff run folder
 (``RUN``, by default ``build/signoff``), and they write into ``doc/``. Both read the run folder
 through ``tsb/runfolder.py``, and ``make plots`` also redraws the layout pictures from the GDS.
+``make datasheet-status`` needs no run folder: it writes only the status column of the table again
+from ``signoff/pending``, and keeps its figures.

@@ -55,7 +55,8 @@ the array, with its top plate T, bottom plate B and switches WT, WB, RT and RB.
 3. Pins
 =======
 
-The pins of tsb_top are listed below.
+The pins of tsb_top are listed below. The logic pins are CMOS inputs on VDD and must swing from VSS
+to VDD, so a sequencer in the 1.2 V core logic drives them through level shifters.
 
 ================  =========  ====================================================================
 Pin               Direction  Function
@@ -122,12 +123,13 @@ access, and pins that change during an access act only at the next one.
 5.1 Sequencer
 -------------
 
-The project's SystemVerilog sequencer tsb_seq runs at 50 MHz and produces this timing. It has a
-busy output, and an error flag that is set when a command arrives while busy and is refused. A
-reset holds CLK low for the full 15-cycle low time of a read before a command is accepted, since
-a read cut short leaves charge on SUM (design review S2). Its ports are listed in
-``doc/sequencer.rst``. The function_cosim row of section 6 is the whole macro driven by this
-sequencer through ngspice's d_cosim, with the ADC window taken from its adc_track output.
+The project's SystemVerilog sequencer tsb_seq runs at 50 MHz and produces this timing. It sits in
+the 1.2 V core logic and drives the pins through level shifters (section 3). It has a busy output,
+and an error flag that is set when a command arrives while busy and is refused. A reset holds CLK
+low for the full 15-cycle low time of a read before a command is accepted, since a read cut short
+leaves charge on SUM (design review S2). Its ports are listed in ``doc/sequencer.rst``. The
+function_cosim row of section 6 is the whole macro driven by this sequencer through ngspice's
+d_cosim, with the ADC window taken from its adc_track output.
 
 5.2 Power-down
 --------------
@@ -162,11 +164,14 @@ closed.
 6. Electrical characteristics
 =============================
 
-The tables below come from the clean-clone CI run of commit 76bdd23, in which ``signoff run``
-ran every configuration in ``signoff/``, and are written by ``make datasheet``. The source column
-says whether a figure comes from the error model, the sequencer's RTL or routed layout, or the
-transistors, and names the blocks that were simulated from their extracted layout. Every other
-block was simulated from its schematic. A pending row is listed in ``signoff/pending`` with its reason.
+The tables below come from the clean-clone CI run of commit 76bdd23, in which ``signoff run`` ran
+every configuration in ``signoff/``, and are written by ``make datasheet``.
+``make datasheet-status`` writes the status column again from ``signoff/pending`` as it stands, so
+a row that a later run missed reads pending while its figure stays that of the 76bdd23 run. The
+source column says whether a figure comes from the error model, the sequencer's RTL or routed
+layout, or the transistors, and names the blocks that were simulated from their extracted layout.
+Every other block was simulated from its schematic. A pending row is listed in ``signoff/pending``
+with its reason.
 
 .. include:: datasheet_table.rst
 

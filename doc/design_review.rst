@@ -368,3 +368,9 @@ The following table holds every finding with its fix and its covering test.
      - serious
      - Open. Both rows are listed in ``signoff/pending`` (``doc/power_down.rst`` section 3.5).
      - ``model`` at ss and ``offset`` at ff and sf.
+   * - R31
+     - Documents gave the first read after reset at the 502nd clk edge (Icarus: 252nd), no logic
+       levels for the pins, and two pending rows as met.
+     - major
+     - Corrected; table statuses rewritten by ``make datasheet-status``.
+     - ``tests/test_datasheet_table.py``.

@@ -2,13 +2,14 @@
 Tyresamplebank access sequencer
 =====================================================================
 
-The sequencer ``tsb_seq`` (``rtl/tsb_seq.sv``) sits in the microcontroller's core logic and turns
-a one-cycle command into the macro's pin waveforms. A write or read command becomes one access,
-and a sleep or wake command raises or lowers the macro's PD pin. It runs from the 50 MHz system
-clock, so every time below is counted in 20 ns cycles. One state machine with a 5-bit down
-counter frames each access, a second counter holds reads back after PD falls, and a two-flop
-synchroniser releases the reset. Every output is driven by a flip-flop, so CLK, PD and the other
-pins carry no glitches.
+The sequencer ``tsb_seq`` (``rtl/tsb_seq.sv``) sits in the microcontroller's 1.2 V core logic and
+turns a one-cycle command into the macro's pin waveforms. The macro's logic pins are CMOS inputs on
+VDD and must swing from VSS to VDD, so the sequencer drives them through level shifters. A write or
+read command becomes one access, and a sleep or wake command raises or lowers the macro's PD pin.
+It runs from the 50 MHz system clock, so every time below is counted in 20 ns cycles. One state
+machine with a 5-bit down counter frames each access, a second counter holds reads back after PD
+falls, and a two-flop synchroniser releases the reset. Every output is driven by a flip-flop, so
+CLK, PD and the other pins carry no glitches.
 
 1. Ports
 ========
@@ -177,7 +178,7 @@ a write therefore comes on the 19th rising clk edge after rst_n rises at the ear
 After reset the macro is awake (PD low), as today's decks and the MCU expect. Reset also starts
 the wake count, because a reset while asleep lowers PD at once and leaves the amplifier off. The
 first read's CLK rises WAKE_CYCLES cycles after the synchroniser's release at the earliest, on the
-502nd rising clk edge after rst_n rises. The same wait applies after power-up.
+252nd rising clk edge after rst_n rises. The same wait applies after power-up.
 
 5. Cosimulation in ngspice
 ==========================
@@ -208,7 +209,8 @@ Note that ngspice lowercases the deck, ``sim_args`` included. A program path wit
 therefore not found, and ngspice goes on with a sequencer that drives nothing. A deck under
 signoff must be run from a project root whose path has no capitals.
 
-A deck instantiates the sequencer as follows, with the bridges at the macro's 3.3 V.
+A deck instantiates the sequencer as follows. The output bridges swing from 0 to VDD, and so stand
+in for the level shifters of the introduction.
 
 .. code-block:: spice
 

@@ -162,3 +162,94 @@ def test_one_of_a_count_is_singular():
     assert datasheet_table.with_unit("0", "violations") == "0 violations"
     assert datasheet_table.with_unit("1", "mV") == "1 mV"
     assert datasheet_table.with_unit("2.1", "%") == "2.1%"
+
+
+# ---------------------------------------------------------------------
+# statuses again from signoff/pending, figures kept
+# ---------------------------------------------------------------------
+def add_pending(case, line):
+    pending = case / "signoff" / "pending"
+    pending.write_text(pending.read_text() + line + "\n")
+
+
+def test_restatus_known(case):
+    before = datasheet_table.build(case / "run", case, LABEL, "make datasheet")
+    add_pending(case, "tyresamplebank:spec:inl   0.9 mV at ff (at most 1) in a later run: cause (a: b); attempts")
+    after = datasheet_table.restatus(before, case)
+    first = after.splitlines()[0]
+    assert "commit abc1234, and signoff/pending" in first and "make datasheet-status" in first
+    old, new = rows_of(before), rows_of(after)
+    assert new["Write-read INL, endpoint fit"] == old["Write-read INL, endpoint fit"][:6] + [
+        "pending (0.9 mV at ff in a later run)"]
+    assert {name: cells for name, cells in new.items() if name != "Write-read INL, endpoint fit"} == \
+           {name: cells for name, cells in old.items() if name != "Write-read INL, endpoint fit"}
+    assert datasheet_table.restatus(after, case) == after
+
+
+def test_restatus_same_wording_by_order(case):
+    shutil.copy(case / "signoff" / "tsb_demo.toml", case / "signoff" / "tsb_demo2.toml")
+    shutil.copytree(case / "run" / "tsb_demo", case / "run" / "tsb_demo2")
+    before = datasheet_table.build(case / "run", case, LABEL, "make datasheet")
+    for pended in ("tsb_demo2", "tsb_demo"):
+        pending = case / "signoff" / "pending"
+        kept = pending.read_text()
+        add_pending(case, f"{pended}:spec:trim_lsb   410 uV drifts: cause")
+        statuses = [line for line in datasheet_table.restatus(before, case).splitlines()
+                    if line in ("     - met", "     - pending (410 uV drifts)")]
+        expected = ["     - met", "     - pending (410 uV drifts)"]
+        assert statuses[-2:] == (expected if pended == "tsb_demo2" else expected[::-1])
+        pending.write_text(kept)
+
+
+def test_restatus_row_added_since_the_run(case):
+    before = datasheet_table.build(case / "run", case, LABEL, "make datasheet")
+    lines = before.splitlines()
+    at = lines.index("   * - Write-read INL, endpoint fit")
+    del lines[at:at + 7]
+    add_pending(case, "tyresamplebank:spec:settling   450 ns at ss")
+    after = rows_of(datasheet_table.restatus("\n".join(lines) + "\n", case))
+    assert "Write-read INL, endpoint fit" not in after
+    assert after["Read settling time"][-1] == "pending (450 ns at ss)"
+
+
+def test_restatus_pending_row_without_line(case):
+    before = datasheet_table.build(case / "run", case, LABEL, "make datasheet")
+    pending = case / "signoff" / "pending"
+    pending.write_text(pending.read_text().replace("tyresamplebank:spec:model_agreement", "other:spec:x"))
+    with pytest.raises(RunError, match="model_agreement of tyresamplebank is pending in the table"):
+        datasheet_table.restatus(before, case)
+
+
+def test_restatus_garbled(case):
+    before = datasheet_table.build(case / "run", case, LABEL, "make datasheet")
+    with pytest.raises(RunError, match="first line names no run"):
+        datasheet_table.restatus("\n".join(before.splitlines()[1:]), case)
+    with pytest.raises(RunError, match="first line names no run"):
+        datasheet_table.restatus("", case)
+    lines = before.splitlines()
+    del lines[lines.index("   * - Read settling time") + 3]
+    with pytest.raises(RunError, match="has 6 cells, not 7"):
+        datasheet_table.restatus("\n".join(lines), case)
+    with pytest.raises(RunError, match="'Read settling timer' .* matches no row"):
+        datasheet_table.restatus(before.replace("Read settling time", "Read settling timer"), case)
+    with pytest.raises(RunError, match="no rows"):
+        datasheet_table.restatus(before.splitlines()[0] + "\n", case)
+
+
+def test_restatus_command(case, tmp_path):
+    table = tmp_path / "table.rst"
+    table.write_text(datasheet_table.build(case / "run", case, LABEL, "make datasheet"))
+    command = [sys.executable, str(ROOT / "doc" / "datasheet_table.py"), "--status-only", "--root", str(case),
+               "--out", str(table)]
+    add_pending(case, "tyresamplebank:spec:inl   0.9 mV at ff")
+    done = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    assert done.returncode == 0, done.stderr
+    assert rows_of(table.read_text())["Write-read INL, endpoint fit"][-1] == "pending (0.9 mV at ff)"
+    kept = table.read_text()
+    (case / "signoff" / "pending").unlink()
+    done = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    assert done.returncode == 1 and "datasheet_table failed: missing" in done.stderr
+    assert table.read_text() == kept
+    done = subprocess.run(command[:-1] + [str(tmp_path / "none.rst")], stdout=subprocess.PIPE,
+                          stderr=subprocess.PIPE, text=True)
+    assert done.returncode == 1 and "missing" in done.stderr

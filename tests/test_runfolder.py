@@ -144,6 +144,9 @@ def test_pending_missing(tmp_path):
     ("53 ns at fs, 80 ns at sf (at most 30 ns) since RT falls; CLK low after a read is 15 cycles",
      "53 ns at fs, 80 ns at sf since RT falls"),
     ("the error model is not built yet", "the error model is not built yet"),
+    ("0.143 mV at tt (at most 0.1) from a rerun (the run of abc1234 gave no value: its op failed); 0.137 before",
+     "0.143 mV at tt from a rerun"),
+    ("1 mV (a (nested) aside; still inside) at ss: cause", "1 mV at ss"),
 ])
 def test_short_reason(reason, short):
     assert runfolder.short_reason(reason) == short

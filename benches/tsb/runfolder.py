@@ -201,9 +201,20 @@ def read_pending(path):
 
 
 def short_reason(reason):
-    """First clause of a pending reason, without its parentheses."""
-    clause = re.split(r":\s|;\s", reason, maxsplit=1)[0]
-    clause = re.sub(r"\s*\([^()]*\)", "", clause)
+    """First clause of a pending reason, without its parentheses. A colon or
+    semicolon inside parentheses does not end the clause."""
+    depth, end = 0, len(reason)
+    for index, char in enumerate(reason):
+        if char == "(":
+            depth += 1
+        elif char == ")":
+            depth = max(depth - 1, 0)
+        elif char in ":;" and depth == 0 and reason[index + 1:index + 2].isspace():
+            end = index
+            break
+    clause, before = reason[:end], None
+    while clause != before:
+        before, clause = clause, re.sub(r"\s*\([^()]*\)", "", clause)
     return " ".join(clause.split()).rstrip(".,")
 
 

@@ -107,7 +107,7 @@ characteristics table and curves come from the CI run of commit 76bdd23.
 
 ## 3. Pins
 
-The pins of `tsb_top` are listed below.
+The pins of `tsb_top` are listed below. The logic pins are CMOS inputs on VDD and must swing from VSS to VDD, so a sequencer in the 1.2 V core logic drives them through level shifters.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -161,6 +161,7 @@ and OpenROAD-flow-scripts under `$FLOW_HOME`.
 | `make layout` | draws the array and the read amplifier into `build/gds/` with KLayout and the kit's PCells |
 | `make plots RUN=build/signoff` | rewrites the layout pictures, and the datasheet curves from a signoff run, in `doc/` |
 | `make datasheet RUN=build/signoff` | rewrites the datasheet's characteristics table from a signoff run |
+| `make datasheet-status` | rewrites only the status column of that table from `signoff/pending`, its figures kept |
 | `make offset CORNER=tt SAMPLES=2` | the offset bench at one corner with a few samples |
 | `make trim` | the production trim on transistors at typical, 20 seeds (`doc/trim_runs.rst`) |
 | `make crossings` | block benches at the four corner crossings, outside CI (`doc/crossings.rst`) |
